@@ -1,0 +1,1 @@
+"""atrium-pipe measurement and trim code."""

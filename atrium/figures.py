@@ -1,0 +1,187 @@
+"""Bench figures from ngspice waveforms.
+
+Each bench deck writes its vectors with wrdata into its run folder ($SIGNOFF_DIR), and this
+script prints the bench's figures as `name = number` lines for signoff to judge.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from atrium import measure
+from atrium.measure import MeasurementError
+
+ENABLE = 10e-9
+WINDOW = (200e-9, 400e-9)
+IF = 10e6
+LO = 400e6
+WANTED = LO + IF
+IMAGE = LO - IF
+SOURCE_OHMS = 50.0
+
+OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
+PIPELINE = ["v(xrx.pb_ip)", "v(xrx.pb_in)", "v(xrx.pb_qp)", "v(xrx.pb_qn)"]
+GMC_INPUTS = ["v(xrx.xgmc.g_ip)", "v(xrx.xgmc.g_in)", "v(xrx.xgmc.g_qp)", "v(xrx.xgmc.g_qn)"]
+
+
+def window():
+    return ENABLE + WINDOW[0], ENABLE + WINDOW[1]
+
+
+def differential(data, names):
+    """I and Q differential signals from four single-ended nodes."""
+    return data[names[0]] - data[names[1]], data[names[2]] - data[names[3]]
+
+
+def pin_tone(data, frequency):
+    """Complex RF pin voltage and port current at the tone."""
+    start, stop = window()
+    voltage = measure.tone(data["time"], data["v(rf)"], frequency, start, stop)
+    current = measure.tone(data["time"], (data["v(src)"] - data["v(rf)"]) / SOURCE_OHMS, frequency, start, stop)
+    return voltage, current
+
+
+def path_gains_db(data, names, frequency):
+    """Gain of the I and the Q differential output at the IF over the pin voltage at the tone."""
+    start, stop = window()
+    pin, _ = pin_tone(data, frequency)
+    in_phase, quadrature = differential(data, names)
+    gain_i = measure.gain_db(measure.tone(data["time"], in_phase, IF, start, stop), pin)
+    gain_q = measure.gain_db(measure.tone(data["time"], quadrature, IF, start, stop), pin)
+    return gain_i, gain_q
+
+
+def complex_gain(data, names, frequency, signed_if):
+    """|I + jQ| at a signed IF over the pin voltage at the tone."""
+    start, stop = window()
+    pin, _ = pin_tone(data, frequency)
+    in_phase, quadrature = differential(data, names)
+    return abs(measure.complex_tone(data["time"], in_phase, quadrature, signed_if, start, stop)) / abs(pin)
+
+
+def worst_gain_db(gain_i, gain_q):
+    """The smaller of the I and the Q gain."""
+    return min(gain_i, gain_q)
+
+
+def worst_change_db(change_i, change_q):
+    """The larger drop of the two paths (the more negative change)."""
+    return min(change_i, change_q)
+
+
+def worst_offset_mv(offsets):
+    """The largest offset magnitude, in mV."""
+    if not offsets:
+        raise MeasurementError("no offsets to compare")
+    return max(abs(value) for value in offsets) * 1e3
+
+
+def balance_db(gain_upper, gain_lower):
+    """Signed and absolute image balance in dB."""
+    signed = measure.db20(gain_upper / gain_lower)
+    return signed, abs(signed)
+
+
+def power_mw(data):
+    start, stop = window()
+    return measure.mean_over(data["time"], data["v(vdd)"] * -data["i(vdd)"], start, stop) * 1e3
+
+
+def offset_mv(data, vdd):
+    """Gmc input DC minus vmid, one LO period around 20 ns after fast falls."""
+    fall = measure.crossing(data["time"], data["v(xrx.fast)"], vdd / 2, ENABLE, falling=True)
+    centre = fall + 20e-9
+    period = 1.0 / LO
+    offsets = []
+    for name in GMC_INPUTS:
+        difference = data[name] - data["v(xrx.vmid)"]
+        offsets.append(measure.mean_over(data["time"], difference, centre - period / 2, centre + period / 2))
+    return worst_offset_mv(offsets), (fall - ENABLE) * 1e9
+
+
+def load(name, vectors):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return measure.read_wrdata(os.path.join(folder, name), vectors)
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def bench_main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    data = load("main.dat", ["v(rf)", "v(src)", "v(vdd)", "i(vdd)", "v(xrx.fast)", "v(xrx.vmid)"]
+                + OUTPUTS + PIPELINE + GMC_INPUTS)
+    start, stop = window()
+    gain_i, gain_q = path_gains_db(data, OUTPUTS, WANTED)
+    bb_i, bb_q = path_gains_db(data, PIPELINE, WANTED)
+    in_phase, quadrature = differential(data, OUTPUTS)
+    offset, fast_ns = offset_mv(data, vdd)
+    show("gain_db", worst_gain_db(gain_i, gain_q))
+    show("gain_i_db", gain_i)
+    show("gain_q_db", gain_q)
+    show("gain_bb_db", worst_gain_db(bb_i, bb_q))
+    show("sideband_db", measure.sideband_db(data["time"], in_phase, quadrature, IF, start, stop))
+    show("settle_ns", measure.settle_ns(data["time"], in_phase, quadrature, IF, ENABLE))
+    show("power_mw", power_mw(data))
+    show("offset_mv", offset)
+    show("fast_ns", fast_ns)
+
+
+def bench_pd():
+    data = load("pd.dat", ["v(vdd)", "i(vdd)"])
+    start, stop = WINDOW
+    current = measure.mean_over(data["time"], -data["i(vdd)"], start, stop)
+    show("idd_ua", abs(current) * 1e6)
+    show("idd_signed_ua", current * 1e6)
+
+
+def bench_blocker():
+    vectors = ["v(rf)", "v(src)"] + OUTPUTS
+    alone = load("alone.dat", vectors)
+    blocked = load("blocked.dat", vectors)
+    alone_i, alone_q = path_gains_db(alone, OUTPUTS, WANTED)
+    blocked_i, blocked_q = path_gains_db(blocked, OUTPUTS, WANTED)
+    show("gain_change_db", worst_change_db(blocked_i - alone_i, blocked_q - alone_q))
+    show("gain_alone_db", worst_gain_db(alone_i, alone_q))
+    show("gain_blocked_db", worst_gain_db(blocked_i, blocked_q))
+
+
+def bench_trim():
+    # The deck prints the code it ran
+    vectors = ["v(rf)", "v(src)"] + OUTPUTS + PIPELINE
+    upper = load("upper.dat", vectors)
+    lower = load("lower.dat", vectors)
+    voltage, current = pin_tone(upper, WANTED)
+    signed, absolute = balance_db(complex_gain(upper, PIPELINE, WANTED, IF), complex_gain(lower, PIPELINE, IMAGE, -IF))
+    wanted = complex_gain(upper, OUTPUTS, WANTED, IF)
+    image = complex_gain(lower, OUTPUTS, IMAGE, IF)
+    show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
+    show("balance_db", absolute)
+    show("balance_signed_db", signed)
+    show("irr_db", measure.db20(wanted / image))
+
+
+BENCHES = {"main": bench_main, "pd": bench_pd, "blocker": bench_blocker, "trim": bench_trim}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m atrium.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    print(f"figures: reading the {argv[0]} waveforms", file=sys.stderr)
+    try:
+        BENCHES[argv[0]]()
+    except MeasurementError as error:
+        print(f"figures: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

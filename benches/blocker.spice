@@ -1,0 +1,24 @@
+blocker: wanted gain alone and under a -25 dBm tone at 370 MHz
+.include spice/pipeline.spice
+.include spice/atrium_rx.spice
+.param prf_dbm=-50 ftone=410e6 pblk_dbm=-25 fblk=370e6 blk_on=0 code=8 en_at=10n
+.include benches/receiver.spice
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+
+* Wanted tone alone
+tran 20p 410n 0 20p
+wrdata alone.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+
+* Wanted tone with the blocker
+alterparam blk_on=1
+reset
+tran 20p 410n 0 20p
+wrdata blocked.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+.endc
+.end

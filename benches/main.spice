@@ -1,0 +1,16 @@
+main: receiver with the wanted tone at LO + 10 MHz
+.include spice/pipeline.spice
+.include spice/atrium_rx.spice
+.param prf_dbm=-50 ftone=410e6 pblk_dbm=-25 fblk=370e6 blk_on=0 code=8 en_at=10n
+.include benches/receiver.spice
+.option klu
+
+.control
+set num_threads=1
+save v(rf) v(src) v(vdd) i(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(xrx.fast) v(xrx.vmid) v(xrx.xgmc.g_ip) v(xrx.xgmc.g_in) v(xrx.xgmc.g_qp) v(xrx.xgmc.g_qn)
+tran 20p 410n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata main.dat v(rf) v(src) v(vdd) i(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(xrx.fast) v(xrx.vmid) v(xrx.xgmc.g_ip) v(xrx.xgmc.g_in) v(xrx.xgmc.g_qp) v(xrx.xgmc.g_qn)
+.endc
+.end

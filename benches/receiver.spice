@@ -1,0 +1,37 @@
+* Receiver test fixture
+
+* Parameters set by each deck
+* prf_dbm, ftone: wanted tone, available power and frequency
+* pblk_dbm, fblk, blk_on: blocker
+* code: trim code; en_at: enable time (a time past the run keeps en low)
+
+* 50 ohm source with levels in available power
+.param arf={2*sqrt(2*50*pwr(10, prf_dbm/10)/1000)}
+.param ablk={2*sqrt(2*50*pwr(10, pblk_dbm/10)/1000)}
+Vrf src_a 0 sin(0 {arf} {ftone})
+Vblk src src_a sin(0 {blk_on*ablk} {fblk})
+Rsrc src rf 50
+Xbalun rf vin_p vin_n vout_p vout_n 0 balun
+
+* 800 MHz clock behind 50 ohm, running from t = 0
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 525p 1250p)
+Rclk clk_src clk 50
+
+* Enable after 10 ns of clock
+Ven en 0 pwl(0 0 {en_at} 0 {en_at + 100p} {vdd})
+
+* Static trim code
+Vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
+
+* Supply and macro
+Vdd vdd 0 {vdd}
+Xrx vin_p vin_n vout_p vout_n clk en trim3 trim2 trim1 trim0 out_ip out_in out_qp out_qn ready vdd 0 atrium_rx
+
+* Output pads
+Cload_ip out_ip 0 1p
+Cload_in out_in 0 1p
+Cload_qp out_qp 0 1p
+Cload_qn out_qn 0 1p

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of atrium-pipe was reviewed before design by reviewers who had only the specification and the plan, and again later from the plan and the specification alone. Each finding below was shown with a failing case. The table gives the fix taken in this design and the test or run that covers it. A run named here is a bench of ``signoff/atrium.toml`` unless it says otherwise, and a finding whose cover is not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - DR1
+     - Q+ sampled a quarter period after I+ makes I + jQ rotate towards -10 MHz for the wanted tone, so the complex pole at +10 MHz rejects it by about 14 dB. Real DFTs of I and Q alone cannot see this.
+     - serious
+     - Q+ is the node sampled by LO4 and the Q pipeline runs on LO2 and LO4 (``spice/npath.spice``, ``spice/pipeline.spice``).
+     - main prints ``sideband_db`` at every corner. ``tests/test_measure.py`` checks that a swapped Q flips its sign.
+   * - DR2
+     - Eqs. 9 and 10 of the reference take one end of the centre-tapped secondary as input, which carries 0.445 of the pin voltage. The front end then gives 8.6 dB from the pin, and the first budget totalled 28.6 dB.
+     - serious
+     - Every gain is referred to the RF pin. The gain split between the pipeline and the Gm-C stage is set from the charge-sharing recursion at 10 MHz (DR13).
+     - main prints ``gain_db`` and ``gain_bb_db``. The gain row runs at every corner.
+   * - DR3
+     - Capacitance at a pipeline output enters C0 + 4 C_eq multiplied by about 14.5. A 100 fF C_m or a large coupling capacitor drops the baseband pole to 3 to 9 MHz.
+     - serious
+     - C_m stays near 20 fF, and each pipeline output carries at most 30 fF, counted with the coupling capacitor, its bottom plate, the clamp and the wiring.
+     - main (``gain_bb_db``) with the real gmc attached, at every corner.
+   * - DR4
+     - S11 at 10 MHz offset is x/sqrt(4 + x^2) with x = 20 MHz / f_BB, so a 15 MHz baseband pole gives -5 dB, which trim cannot recover.
+     - serious
+     - f_BB is held at 35 MHz or more at ss with high capacitance.
+     - trim prints ``s11_db`` at every corner.
+   * - DR5
+     - About 40 whole-circuit transients per CI run at 5 CPU-minutes each take 25 to 45 minutes on 8 cores.
+     - serious
+     - KLU, a 20 ps step limit and saving only the vectors a figure uses. One main run is timed with ``make cputime``.
+     - The CPU time of one main run at tt is given in the README.
+   * - DR6
+     - While fast holds the gmc plate at vmid, the pipeline plate follows vmid up, because its only DC path is the 25% switch chain. After fast falls the gmc inputs sit 0.1 to 0.5 V low, and when en falls the pipeline nodes are kicked negative.
+     - serious
+     - While fast is high, and in power-down, the pipeline outputs are clamped to vss as well as the gmc inputs to vmid, and both clamps release together.
+     - main prints ``offset_mv`` at every corner. startup restarts after a 20 ns en-low pulse.
+   * - DR7
+     - A complex-pole input impedance loads -10 MHz more than +10 MHz and skews the image balance read at the same node by about 2 dB.
+     - serious
+     - The gmc input is a plain capacitive load, equal at both sidebands. The blocker is met by the transconductor's linear range.
+     - trim prints ``balance_db`` with the gmc attached. blocker runs at every corner.
+   * - DR8
+     - A Tian probe in the I/Q cross-coupling sees a resonator, and 45 degrees of margin there would force sigma above 3.8 MHz.
+     - moderate
+     - The stability row covers the bias regulator and the common-mode loops. The complex pole is placed by sigma.
+     - stab.
+   * - DR9
+     - A 7-bit counter at 400 MHz misses setup by 0.05 ns at ss_n40C_1v60.
+     - moderate
+     - rx_seq runs at 200 MHz from a second divide-by-two, with a 6-bit counter and set/clear flops for fast and ready.
+     - seq_flow, not built yet (listed in ``signoff/pending``).
+   * - DR10
+     - numpy's argmin returns a NaN's index, a dropped capture reads 0/0, clipped readings tie at 0 dB and swapped I and Q invert the objective.
+     - moderate
+     - Readings are validated before scoring and any invalid one fails the part.
+     - Trim procedure tests, not built yet (listed in ``signoff/pending``).

@@ -1,0 +1,32 @@
+* atrium-pipe receiver macro
+.subckt atrium_rx vin_p vin_n vout_p vout_n clk en trim3 trim2 trim1 trim0
++ out_ip out_in out_qp out_qn ready vdd vss
+
+* LO and wake sequence
+Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd vss lo_gen
+Xseq clk_seq en fast ready vdd vss rx_seq
+
+* Balun-LNA, trim and pipeline
+Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn vss npath
+Xtrim vin_p vin_n trim3 trim2 trim1 trim0 vss trim_bank
+Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn vss pipeline
+
+* Complex Gm-C stage and its bias
+Xbias en vreg vmid vdd vss gmc_bias
+Xgmc pb_ip pb_in pb_qp pb_qn out_ip out_in out_qp out_qn vreg vmid fast vdd vss gmc
+
+* Macro-level routing estimates
+Cw_lo1 lo1 vss 15f $ LO trunk from lo_gen across npath and pipeline, about 300 um of met2
+Cw_lo2 lo2 vss 15f $ same trunk
+Cw_lo3 lo3 vss 15f $ same trunk
+Cw_lo4 lo4 vss 15f $ same trunk
+Cw_clk_seq clk_seq vss 5f $ lo_gen to rx_seq, about 100 um
+Cw_fast fast vss 8f $ rx_seq to the gmc clamps, about 150 um
+Cw_ready ready vss 5f $ rx_seq to the macro pin
+Cw_vmid vmid vss 5f $ gmc_bias to the gmc bias resistors
+Cw_en en vss 5f $ macro pin to lo_gen, rx_seq and gmc_bias
+Cw_vin_p vin_p vss 10f $ macro pin to C0 and the trim bank
+Cw_vin_n vin_n vss 10f $ same, mirrored
+Cw_vout_p vout_p vss 20f $ macro pin to the N-path switches and pipeline plates
+Cw_vout_n vout_n vss 20f $ same, mirrored
+.ends

@@ -1,0 +1,94 @@
+"""Tests of the bench figures on synthetic waveforms."""
+
+import math
+
+import numpy as np
+import pytest
+
+from atrium import figures
+from atrium.measure import MeasurementError
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+def receiver_waves(gain_i, gain_q, tone_hz, pin_mv=1.0, rotate=1.0, stop=410e-9, step=50e-12):
+    """Waveforms of an ideal receiver: pin tone, I and Q outputs with the given gains."""
+    time = np.arange(0, stop + step / 2, step)
+    pin = pin_mv * 1e-3 * np.cos(2 * math.pi * tone_hz * time)
+    phase = 2 * math.pi * 10e6 * time
+    amplitude_i = pin_mv * 1e-3 * 10 ** (gain_i / 20)
+    amplitude_q = pin_mv * 1e-3 * 10 ** (gain_q / 20)
+    columns = {"time": time, "v(rf)": pin, "v(src)": 2 * pin}
+    outputs = [0.9 + amplitude_i * np.cos(phase) / 2, 0.9 - amplitude_i * np.cos(phase) / 2,
+               0.9 + rotate * amplitude_q * np.sin(phase) / 2, 0.9 - rotate * amplitude_q * np.sin(phase) / 2]
+    for name, wave in zip(figures.OUTPUTS, outputs):
+        columns[name] = wave
+    for name, wave in zip(figures.PIPELINE, outputs):
+        columns[name] = (wave - 0.9) / 10
+    return columns
+
+
+@pytest.mark.parametrize("gain_i, gain_q", [(31.0, 34.0), (34.0, 31.0)])
+def test_worst_gain_either_order(gain_i, gain_q, tmp_path, monkeypatch, capsys):
+    columns = receiver_waves(gain_i, gain_q, 410e6)
+    write(tmp_path / "alone.dat", columns)
+    write(tmp_path / "blocked.dat", receiver_waves(gain_i - 0.5, gain_q - 2.0, 410e6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["blocker"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_alone_db"]) == pytest.approx(31.0, abs=0.02)
+    assert float(printed["gain_change_db"]) == pytest.approx(-2.0 if gain_q < gain_i else -2.0, abs=0.02)
+
+
+def test_worst_helpers_both_orders():
+    assert figures.worst_gain_db(30.0, 33.0) == figures.worst_gain_db(33.0, 30.0) == 30.0
+    assert figures.worst_change_db(-0.2, -1.5) == figures.worst_change_db(-1.5, -0.2) == -1.5
+    assert figures.worst_offset_mv([0.004, -0.009]) == pytest.approx(9.0)
+    assert figures.worst_offset_mv([-0.009, 0.004]) == pytest.approx(9.0)
+    with pytest.raises(MeasurementError):
+        figures.worst_offset_mv([])
+
+
+def test_balance_is_absolute_both_signs():
+    signed, absolute = figures.balance_db(10 ** (21 / 20), 10 ** (24 / 20))
+    assert signed == pytest.approx(-3.0) and absolute == pytest.approx(3.0)
+    signed, absolute = figures.balance_db(10 ** (24 / 20), 10 ** (21 / 20))
+    assert signed == pytest.approx(3.0) and absolute == pytest.approx(3.0)
+
+
+def test_trim_figures(tmp_path, monkeypatch, capsys):
+    upper = receiver_waves(30.0, 30.0, 410e6)
+    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0)
+    write(tmp_path / "upper.dat", upper)
+    write(tmp_path / "lower.dat", lower)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["trim"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["balance_signed_db"]) == pytest.approx(2.0, abs=0.02)
+    assert float(printed["balance_db"]) == pytest.approx(2.0, abs=0.02)
+    # v(src) = 2 v(rf) behind 50 ohm is a matched port
+    assert float(printed["s11_db"]) < -60
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["pd"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_truncated_waveform_fails(tmp_path, monkeypatch):
+    columns = receiver_waves(31.0, 31.0, 410e6, stop=300e-9)
+    write(tmp_path / "alone.dat", columns)
+    write(tmp_path / "blocked.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["blocker"]) == 1
+
+
+def test_unknown_bench_is_refused():
+    assert figures.main(["nobench"]) == 2
