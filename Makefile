@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic main bench test clean
+.PHONY: all venv logic main bench cputime test clean
 
 all: venv logic main
 
@@ -34,6 +34,10 @@ main: venv logic
 
 bench: venv logic
 	signoff sim signoff/atrium.toml $(BENCH) --corner $(CORNER)
+
+# CPU time of one whole-circuit run
+cputime: venv logic
+	/usr/bin/time -f "main at tt: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner tt
 
 # Python tests, then every signoff configuration
 test: venv logic
