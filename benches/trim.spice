@@ -13,13 +13,13 @@ set wr_vecnames
 save v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn)
 
 * Tone at LO + 10 MHz
-tran 20p 410n 0 20p
+tran 20p 410n 0 100p
 wrdata upper.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn)
 
 * Tone at LO - 10 MHz
 alterparam ftone=390e6
 reset
-tran 20p 410n 0 20p
+tran 20p 410n 0 100p
 wrdata lower.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn)
 echo "code = $&code"
 .endc
