@@ -62,3 +62,18 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - moderate
      - Readings are validated before scoring and any invalid one fails the part.
      - Trim procedure tests, not built yet (listed in ``signoff/pending``).
+   * - DR11
+     - The production tester reads the pipeline outputs for trim through the chip's analog test bus. A 1 pF bus on a 30 fF output behind the last 8 fF stage drops the reading at 10 MHz by well over 10 dB and loads the network being trimmed, while no testbench includes the bus.
+     - serious
+     - A test buffer on each pipeline output (a PMOS follower suits the 0 V level), with macro ports and a test enable, its input counted in the 30 fF, and the trim testbench run through it into the bus load. Not built yet.
+     - Listed in ``signoff/pending`` as ``test_buffer``.
+   * - DR12
+     - Image balance and the model's error_db were signed, against rows with only a maximum. A code that leaves 21 dB at +10 MHz and 24 dB at -10 MHz gives -3 dB and passes.
+     - serious
+     - ``balance_db`` is the magnitude of the difference, taken for each run before any worst is chosen, and ``balance_signed_db`` is printed beside it. ``error_db`` of the model testbench will be the magnitude of model minus transistor gain.
+     - ``tests/test_figures.py`` checks both signs. The model testbench is not built yet.
+   * - DR13
+     - Charge sharing between equal capacitors is slow against a 10 MHz IF with a 400 MHz LO: the slowest mode of five equal stages keeps 0.904 of its value per LO cycle (6.4 MHz), so five stages give about 12 dB at 10 MHz instead of 17.6 dB, and a 30 fF load takes it to about 8.5 dB.
+     - serious
+     - C_m tapers from 59 fF to 8 fF along the pipeline, so each later stage follows its predecessor within a few LO cycles, and the Gm-C stage carries about 18 dB. C0 rose to 2.5 pF to keep S11 below -10 dB at the balanced code.
+     - main prints ``gain_bb_db`` at every corner, held by the project's own row ``pipeline_gain``.
