@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, why, and the fix. Figures come from the block testbench or receiver run named in the entry, on the schematic.
+Each entry gives what failed, why, and the fix. Every figure is from the schematic. Where an entry names no run, the figure comes from a block testbench run while the block was designed, which is not kept in the project.
 
 ## Gm-C stage and bias
 
@@ -17,3 +17,12 @@ Each entry gives what failed, why, and the fix. Figures come from the block test
 ## Receiver
 
 - **Whole-circuit run too slow.** The first main run at tt took 7.3 CPU-minutes, against 3 in the plan. Most of the time is device evaluation of the 353 transistors of rx_seq and the 235 of lo_gen at every Newton step. A truncation tolerance of 20 brings it to 4.7 CPU-minutes with gain_db within 0.1 dB; device bypass was faster still but moved gain_db by 1 dB and was dropped. The run is still over the 3-minute plan.
+- **S11 missed at the ss corners at code 8.** The signoff run on commit cff209a gave -6.2 dB at ss_hot and -6.3 dB at ss_cold, against -10 dB. The high MIM corner moves the passband centre below the LO, and the trim testbench runs code 8 at every corner because the trim search is not built yet. The search over the 16 codes on the model comes with the model; the row stays in `signoff/pending` until then.
+
+## Passive front end
+
+- **No passband near the LO.** With no input capacitance Z_in at 410 MHz was 1.8 + j13.8 ohm (S11 -0.6 dB), because the N-path adds no net capacitance at the LO and the 5 nH coils need about 64.6 pF per coil end to resonate. The trim bank now holds a fixed 27.4 pF between the coil ends (54.8 pF to vss per end) beside its four bits.
+- **Low gain with equal 20 fF stages.** The pipeline outputs reached only 19.1 dB, and stage 1 added 1.8 dB over the N-path baseband, because charge sharing between equal capacitors is too slow for a 10 MHz IF. The capacitors now taper from 59 fF to 8 fF.
+- **Balanced code far from the S11 centre.** With C0 = 1 pF and a 150 fF first stage, S11 at 410 MHz was -8.6 dB at the code that balances the image, because balance is almost flat in code and the uneven input tank offset it by about 1 dB. C0 = 2.5 pF and a 59 fF first stage give -12 dB at that code on the front-end testbench.
+- **Fast pipeline switches lost gain.** 2.5 um switches (0.3 kohm) cost 0.4 to 0.5 dB at the pipeline outputs, because they track the moving RF plate and keep its value at the end of the window instead of its average. The switches are now 1 um wide (0.8 kohm).
+- **Echo of a parameter voided a run.** Echoing a .param with `$&` inside .control voided the ngspice run under signoff. The trim testbench now reads the code through `.csparam`.
