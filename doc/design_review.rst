@@ -36,7 +36,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - About 40 whole-circuit transients per CI run at 5 CPU-minutes each take 25 to 45 minutes on 8 cores.
      - serious
      - KLU, a 20 ps step limit and saving only the vectors a figure uses. One main run is timed with ``make cputime``.
-     - The CPU time of one main run at tt is given in the README.
+     - ``make cputime``: 293 s of CPU for one main run at tt on commit cff209a, over the 3-minute target. The README keeps the figure.
    * - DR6
      - While fast holds the gmc plate at vmid, the pipeline plate follows vmid up, because its only DC path is the 25% switch chain. After fast falls the gmc inputs sit 0.1 to 0.5 V low, and when en falls the pipeline nodes are kicked negative.
      - serious

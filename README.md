@@ -31,7 +31,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | at least 45 deg | 58.4 | 65.0 | 62.1 | 64.5 | met |
 | Bias start-up, worse of two starts (startup.bias_ns) | at most 100 ns | 45.8 | 52.0 | 53.6 | 47.4 | met |
 
-Run: `signoff run signoff/atrium.toml` on commit cff209a, schematic, with the trim code at 8 at every corner. The CPU time of one main run at tt is given under Usage.
+Run: `signoff run signoff/atrium.toml` on commit cff209a, schematic, with the trim code at 8 at every corner. 
 
 ## Usage
 
@@ -43,6 +43,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang) and 
 | `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make bench BENCH=trim CORNER=ss_cold` | Runs one testbench at one corner while you design |
 | `make cputime` | Times one main run at tt |
+
+One main run at tt took 293 s of user CPU (4.9 minutes of one core) in `make cputime` on commit cff209a, against the 3 minutes that the CI budget allows for each whole-circuit run. About half of the devices are the 353 transistors of rx_seq, and device evaluation dominates the run. A whole `signoff run` took 29 minutes of wall time on 8 cores.
 
 ## Macro
 

@@ -16,7 +16,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Receiver
 
-- **Whole-circuit run too slow.** The first main run at tt took 7.3 CPU-minutes, against 3 in the plan. Most of the time is device evaluation of the 353 transistors of rx_seq and the 235 of lo_gen at every Newton step. A truncation tolerance of 20 brings it to 4.7 CPU-minutes with gain_db within 0.1 dB; device bypass was faster still but moved gain_db by 1 dB and was dropped. The run is still over the 3-minute plan.
+- **Whole-circuit run too slow.** The first main run at tt took 7.3 CPU-minutes, against 3 in the plan. Most of the time is device evaluation of the 353 transistors of rx_seq and the 235 of lo_gen at every Newton step. A truncation tolerance of 20 brings it to 4.7 CPU-minutes with gain_db within 0.1 dB; device bypass was faster still but moved gain_db by 1 dB and was dropped. With the final blocks, `make cputime` on commit cff209a measured 293 s, still over the 3-minute plan.
 - **S11 missed at the ss corners at code 8.** The signoff run on commit cff209a gave -6.2 dB at ss_hot and -6.3 dB at ss_cold, against -10 dB. The high MIM corner moves the passband centre below the LO, and the trim testbench runs code 8 at every corner because the trim search is not built yet. The search over the 16 codes on the model comes with the model; the row stays in `signoff/pending` until then.
 
 ## Passive front end
