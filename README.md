@@ -31,7 +31,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | at least 45 deg | 58.4 | 65.0 | 62.1 | 64.5 | met |
 | Bias start-up, worse of two starts (startup.bias_ns) | at most 100 ns | 45.8 | 52.0 | 53.6 | 47.4 | met |
 
-Run: `signoff run signoff/atrium.toml` on commit cff209a, schematic, with the trim code at 8 at every corner. 
+Run: `signoff run signoff/atrium.toml` on commit cff209a, schematic, with the trim code at 8 at every corner.
 
 ## Usage
 
