@@ -19,6 +19,10 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Whole-circuit run too slow.** The first main run at tt took 7.3 CPU-minutes, against 3 in the plan. Most of the time is device evaluation of the 353 transistors of rx_seq and the 235 of lo_gen at every Newton step. A truncation tolerance of 20 brings it to 4.7 CPU-minutes with gain_db within 0.1 dB; device bypass was faster still but moved gain_db by 1 dB and was dropped. With the final blocks, `make cputime` on commit cff209a measured 293 s, still over the 3-minute plan.
 - **S11 missed at the ss corners at code 8.** The signoff run on commit cff209a gave -6.2 dB at ss_hot and -6.3 dB at ss_cold, against -10 dB. The high MIM corner moves the passband centre below the LO, and the trim testbench runs code 8 at every corner because the trim search is not built yet. The search over the 16 codes on the model comes with the model; the row stays in `signoff/pending` until then.
 
+## LO generator
+
+- **Short first LO pulse after a restart.** When en falls and rises again, every LO output goes low within 0.4 ns, but the first lo1 pulse of the new start is a runt: 352 ps at tt, 169 ps at ss_cold and 201 ps at ss_hot against about 580 ps in steady state, on the enable-cycling block testbench `benches/blocks/locycle.spice` run with `signoff sim` on the committed lo_gen. The divider's reset does not yet hold the phase latches until the first clean clock edge. It is harmless to the receiver, which settles over hundreds of nanoseconds, but it breaks the rule that the reset gives a clean first cycle, so it stays in `signoff/pending` as `lo_gen_restart`.
+
 ## Passive front end
 
 - **No passband near the LO.** With no input capacitance Z_in at 410 MHz was 1.8 + j13.8 ohm (S11 -0.6 dB), because the N-path adds no net capacitance at the LO and the 5 nH coils need about 64.6 pF per coil end to resonate. The trim bank now holds a fixed 27.4 pF between the coil ends (54.8 pF to vss per end) beside its four bits.
