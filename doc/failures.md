@@ -21,7 +21,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## LO generator
 
-- **Short first LO pulse after a restart.** When en falls and rises again, every LO output goes low within 0.4 ns, but the first lo1 pulse of the new start is a runt: 352 ps at tt, 169 ps at ss_cold and 201 ps at ss_hot against about 580 ps in steady state, on the enable-cycling block testbench `benches/blocks/locycle.spice` run with `signoff sim` on the committed lo_gen. The divider's reset does not yet hold the phase latches until the first clean clock edge. It is harmless to the receiver, which settles over hundreds of nanoseconds, but it breaks the rule that the reset gives a clean first cycle, so it stays in `signoff/pending` as `lo_gen_restart`.
+- **Short first LO pulse after a restart.** When en falls and rises again, every LO output goes low within 0.4 ns, but the first lo1 pulse of the new start is a runt: 352 ps at tt, 169 ps at ss_cold and 201 ps at ss_hot against about 580 ps in steady state, on the enable-cycling block testbench `benches/blocks/locycle.spice` (`make bench BENCH=locycle CORNER=ss_cold`) on the committed lo_gen. The divider's reset does not yet hold the phase latches until the first clean clock edge. It is harmless to the receiver, which settles over hundreds of nanoseconds, but it breaks the rule that the reset gives a clean first cycle, so it stays in `signoff/pending` as `lo_gen_restart`.
 
 ## Passive front end
 
