@@ -23,6 +23,13 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 - **Short first LO pulse after a restart.** When en falls and rises again, every LO output goes low within 0.4 ns, but the first lo1 pulse of the new start is a runt: 352 ps at tt, 169 ps at ss_cold and 201 ps at ss_hot against about 580 ps in steady state, on the enable-cycling block testbench `benches/blocks/locycle.spice` (`make bench BENCH=locycle CORNER=ss_cold`) on the committed lo_gen. The divider's reset does not yet hold the phase latches until the first clean clock edge. It is harmless to the receiver, which settles over hundreds of nanoseconds, but it breaks the rule that the reset gives a clean first cycle, so it stays in `signoff/pending` as `lo_gen_restart`.
 
+- **NOR cross-couple gave a drifting gap.** A NOR cross-couple with a stacked PMOS pull-up gave a 90 ps non-overlap gap that grew 2.5 times from ff_hot to ss_cold. A NAND cross-couple with inverting phase drivers replaced it.
+- **Wide first pulse.** Holding the clock split off until start left the first lo1 708 ps wide, because p1 started on the clock edge instead of waiting for p2 to end. The phases now run from en, and the LO NAND3 gates are enabled instead.
+- **Divider latches hung mid-rail.** Minimum-size divider latches could not drive the LO gate inputs at ss_cold. The holding gates are now 1 um wide.
+- **Input trip point moved with the corner.** A standard L = 0.15 input NAND moved its trip point from -10 to -88 mV across the corners, which pulled the phase widths up to 31 ps apart. The input gate is now an LVT NAND with L = 0.35.
+- **Power-down leakage at ff_hot.** PMOS off-current at L = 0.15 is about 40 nA/um at ff_hot, so lo_gen alone drew about 3.9 uA in power-down, and the receiver 4.07 uA in pd at ff_hot against the 5 uA limit. A revision with L = 0.16 on the large PMOS drivers cut lo_gen to 1.5 uA on its block testbench, as did a fix for the restart runt above (start-up latches clocked from p1 and p2 rather than gated with x1 and x2). That revision has not yet been run in the receiver, so the committed lo_gen still has both faults.
+- **Testbench slips.** `vector(4)` in ngspice holds 0 to 3, not zeros, which corrupted averaged widths, and `{vdd}` cannot be used inside .control, so the block testbenches read the supply from a measure.
+
 ## Passive front end
 
 - **No passband near the LO.** With no input capacitance Z_in at 410 MHz was 1.8 + j13.8 ohm (S11 -0.6 dB), because the N-path adds no net capacitance at the LO and the 5 nH coils need about 64.6 pF per coil end to resonate. The trim bank now holds a fixed 27.4 pF between the coil ends (54.8 pF to vss per end) beside its four bits.
