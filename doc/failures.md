@@ -27,7 +27,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Wide first pulse.** Holding the clock split off until start left the first lo1 708 ps wide, because p1 started on the clock edge instead of waiting for p2 to end. The phases now run from en, and the LO NAND3 gates are enabled instead.
 - **Divider latches hung mid-rail.** Minimum-size divider latches could not drive the LO gate inputs at ss_cold. The holding gates are now 1 um wide.
 - **Input trip point moved with the corner.** A standard L = 0.15 input NAND moved its trip point from -10 to -88 mV across the corners, which pulled the phase widths up to 31 ps apart. The input gate is now an LVT NAND with L = 0.35.
-- **Power-down leakage at ff_hot.** PMOS off-current at L = 0.15 is about 40 nA/um at ff_hot, so lo_gen alone drew about 3.9 uA in power-down, and the receiver 4.07 uA in pd at ff_hot against the 5 uA limit. A revision with L = 0.16 on the large PMOS drivers cut lo_gen to 1.5 uA on its block testbench, as did a fix for the restart runt above (start-up latches clocked from p1 and p2 rather than gated with x1 and x2). That revision has not yet been run in the receiver, so the committed lo_gen still has both faults.
+- **Power-down leakage at ff_hot.** PMOS off-current at L = 0.15 is about 40 nA/um at ff_hot, so lo_gen alone drew about 3.9 uA in power-down, and the receiver 4.07 uA in pd at ff_hot against the 5 uA limit. A revision with L = 0.16 on the large PMOS drivers cut lo_gen to 1.5 uA on its block testbench. The same revision fixes the restart runt above by clocking the start-up latches from p1 and p2 rather than gating them with x1 and x2. It has not yet been run in the receiver, so the committed lo_gen still has both faults.
 - **Testbench slips.** `vector(4)` in ngspice holds 0 to 3, not zeros, which corrupted averaged widths, and `{vdd}` cannot be used inside .control, so the block testbenches read the supply from a measure.
 
 ## Passive front end
