@@ -19,14 +19,26 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Wake sequencer as kit standard cells
-logic: build/rtl/rx_seq.spice
+# Wake sequencer as kit standard cells, as SPICE and compiled for co-simulation
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-build/rtl/rx_seq.spice: rtl/rx_seq.sv scripts/synth.tcl scripts/netlist_spice.py | venv
+logic: build/rtl/rx_seq_cells.spice build/rtl/rx_seq.vvp
+
+build/rtl/rx_seq.v build/rtl/rx_seq.json &: rtl/rx_seq.sv scripts/synth.tcl
 	@echo "make: synthesising rx_seq"
 	mkdir -p build/rtl
 	OUT=build/rtl TMPDIR=/tmp yosys -q -c scripts/synth.tcl -l build/rtl/synth.log
-	$(PY) scripts/netlist_spice.py build/rtl/rx_seq.json $@
+
+build/rtl/rx_seq_cells.spice: build/rtl/rx_seq.json scripts/netlist_spice.py | venv
+	$(PY) scripts/netlist_spice.py build/rtl/rx_seq.json $@ --name rx_seq_cells
+
+# The gate netlist runs on the kit's functional cell models, whose level-sensitive resets hold
+# fast and ready from time zero, as the transistors do. d_cosim needs a timescale.
+build/rtl/rx_seq.vvp: build/rtl/rx_seq.v
+	@echo "make: compiling rx_seq for co-simulation"
+	printf '`timescale 1ps/1ps\n' | cat - build/rtl/rx_seq.v > build/rtl/rx_seq_timed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I $(KIT_VERILOG) -o $@ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/rtl/rx_seq_timed.v
 
 # Whole receiver at one corner
 main: venv logic

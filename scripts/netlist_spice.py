@@ -34,12 +34,12 @@ def net_names(module):
     return names
 
 
-def write_subckt(design, top, ports, out):
+def write_subckt(design, top, name, ports, out):
     module = design["modules"][top]
     names = net_names(module)
     port_names = list(module["ports"])
     lines = [f"* {top} gate netlist, written by scripts/netlist_spice.py from the Yosys netlist; do not edit",
-             f".subckt {top} {' '.join(port_names)} vdd vss"]
+             f".subckt {name} {' '.join(port_names)} vdd vss"]
     for number, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in ports:
@@ -67,6 +67,7 @@ def main():
     parser.add_argument("json")
     parser.add_argument("spice")
     parser.add_argument("--top", default="rx_seq")
+    parser.add_argument("--name", help="subcircuit name, the top module's by default")
     args = parser.parse_args()
 
     # Read the kit's port orders and the design
@@ -77,7 +78,7 @@ def main():
 
     # Write one subcircuit with the supplies as ports
     with open(args.spice, "w") as out:
-        count = write_subckt(design, args.top, ports, out)
+        count = write_subckt(design, args.top, args.name or args.top, ports, out)
     print(f"netlist_spice: {count} cells of {args.top} written to {args.spice}")
 
 

@@ -6,20 +6,28 @@
 * the same rule with LO4.
 
 * filter A, C0 from vin_p, switched to vout_n
-XCa1 bb_ip vin_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, narrows the N-path band so S11 is even at the balanced code
-XCa2 na2 vin_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
-XCa3 na3 vin_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
-XCa4 bb_qp vin_p sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
+XCa1a bb_ip vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ C0 is two units of 1.25 pF, 2.5 pF narrows the N-path band so S11 is even at the balanced code
+XCa1b bb_ip vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
+XCa2a na2 vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCa2b na2 vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
+XCa3a na3 vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCa3b na3 vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
+XCa4a bb_qp vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCa4b bb_qp vin_p sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
 XMa1 bb_ip lo1 vout_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 76 ohm at tt, 107 ohm at ss_hot
 XMa2 na2 lo2 vout_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as XMa1
 XMa3 na3 lo3 vout_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as XMa1
 XMa4 bb_qp lo4 vout_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as XMa1
 
 * filter B, C0 from vin_n, switched to vout_p
-XCb1 bb_in vin_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
-XCb2 nb2 vin_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
-XCb3 nb3 vin_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
-XCb4 bb_qn vin_n sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF, as XCa1
+XCb1a bb_in vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCb1b bb_in vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
+XCb2a nb2 vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCb2b nb2 vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
+XCb3a nb3 vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCb3b nb3 vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
+XCb4a bb_qn vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ as XCa1a
+XCb4b bb_qn vin_n sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ second unit of the same C0
 XMb1 bb_in lo1 vout_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as XMa1
 XMb2 nb2 lo2 vout_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as XMa1
 XMb3 nb3 lo3 vout_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as XMa1
@@ -37,28 +45,12 @@ XCda3 da3 vout_n sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 59 fF, equal to the fi
 XCdb2 db2 vout_p sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 59 fF, equal to the first stage
 XCdb3 db3 vout_p sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 59 fF, equal to the first stage
 
-* MIM bottom plates, 12.4 aF/um2 and 41 aF/um of metal3 over substrate
-Cbp_vin_p vin_p vss 85.6f
-Cbp_vin_n vin_n vss 85.6f
-Cbp_vout_n vout_n vss 2.6f
-Cbp_vout_p vout_p vss 2.6f
-
-* wire loads
-Cw_vin_p vin_p vss 20f
-Cw_vin_n vin_n vss 20f
-Cw_vout_p vout_p vss 20f
-Cw_vout_n vout_n vss 20f
-Cw_lo1 lo1 vss 10f
-Cw_lo2 lo2 vss 10f
-Cw_lo3 lo3 vss 10f
-Cw_lo4 lo4 vss 10f
-Cw_bb_ip bb_ip vss 3f
-Cw_bb_in bb_in vss 3f
-Cw_bb_qp bb_qp vss 3f
-Cw_bb_qn bb_qn vss 3f
-Cw_na2 na2 vss 3f
-Cw_na3 na3 vss 3f
-Cw_nb2 nb2 vss 3f
-Cw_nb3 nb3 vss 3f
+* dummy columns at the ends of the array
+XCdummy_left_a vss vss sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ same as a C0 unit
+XCdummy_left_b vss vss sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ same as a C0 unit
+XCdummy_right_a vss vss sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ same as a C0 unit
+XCdummy_right_b vss vss sky130_fd_pr__cap_mim_m3_1 w=24.84 l=24.84 $ same as a C0 unit
+XMdummy_left vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ same as a switch
+XMdummy_right vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ same as a switch
 
 .ends npath

@@ -9,19 +9,15 @@ XMqn prev_qn lo_q next_qn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 * stacking capacitors, bottom plate on the RF node
 * I and Q are separate units so that they mismatch independently.
-XCip next_ip rf_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=1 mf=1 $ C_m 59 fF, the largest of the taper
-XCqp next_qp rf_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=1 mf=1 $ as XCip
-XCin next_in rf_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=1 mf=1 $ as XCip
-XCqn next_qn rf_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 m=1 mf=1 $ as XCip
+XCip next_ip rf_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ C_m 59 fF, the largest of the taper
+XCqp next_qp rf_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ as XCip
+XCin next_in rf_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ as XCip
+XCqn next_qn rf_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ as XCip
 
-* MIM bottom plates, 12.4 aF/um2 and 41 aF/um of metal3 over substrate
-Cbp_rf_a rf_a vss 2.6f
-Cbp_rf_b rf_b vss 2.6f
-
-* wire loads
-Cw_next_ip next_ip vss 1f
-Cw_next_in next_in vss 1f
-Cw_next_qp next_qp vss 1f
-Cw_next_qn next_qn vss 1f
+* dummies at the ends of the row
+XMdummy_left vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as a switch
+XMdummy_right vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as a switch
+XCdummy_left vss vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ same as C_m
+XCdummy_right vss vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ same as C_m
 
 .ends pipe_first

@@ -1,0 +1,24 @@
+* Wake sequencer, gate netlist co-simulated behind kit cells
+.subckt rx_seq clk en fast ready vdd vss
+
+* receive clk_seq and en through kit cells
+Xclk_in clk vss vss vdd vdd clk_cell sky130_fd_sc_hd__clkbuf_1 $ a real clock pin loads lo_gen's clk_seq driver
+Xen_in en vss vss vdd vdd en_cell sky130_fd_sc_hd__buf_1 $ a real input pin on en
+
+* run the gate netlist in Icarus
+* ngspice lowercases the file name and runs in signoff's run folder, six levels below the
+* project's root, so the compiled RTL is named by a lowercase path relative to that folder.
+* The bridges switch at half the supply, as the cells' inputs do. Every XSPICE delay is 1 ps instead of
+* the default 1 ns, so the outputs move within a cell delay of the clock edge, as in the cell netlist.
+Aclk_bridge [clk_cell en_cell] [clk_digital en_digital] seq_adc
+Asequencer [clk_digital en_digital] [fast_digital ready_digital] seq_rtl
+Aout_bridge [fast_digital ready_digital] [fast_cell ready_cell] seq_dac
+.model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model seq_rtl d_cosim(simulation="ivlng" delay=1e-12 sim_args=["../../../../../../build/rtl/rx_seq.vvp"])
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
+
+* drive fast and ready from kit cells
+Xfast_out fast_cell vss vss vdd vdd fast sky130_fd_sc_hd__buf_1 $ drive of the flop output it replaces
+Xready_out ready_cell vss vss vdd vdd ready sky130_fd_sc_hd__buf_1 $ drive of the flop output it replaces
+
+.ends rx_seq
