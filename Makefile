@@ -6,9 +6,9 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic main bench cputime test clean
+.PHONY: all venv logic layout main bench cputime test clean
 
-all: venv logic main
+all: venv logic layout main
 
 # Python environment for the measurements and tests
 venv: $(VENV)/.installed
@@ -40,6 +40,20 @@ build/rtl/rx_seq.vvp: build/rtl/rx_seq.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I $(KIT_VERILOG) -o $@ \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/rtl/rx_seq_timed.v
 
+# Drawn core, written as GDS by Magic with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/.drawn
+
+build/layout/.drawn: layout/core.tcl
+	@echo "make: drawing the core"
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	grep "^core:" build/layout/magic.log
+	for cell in pipe_first npath; do test -s build/layout/$$cell.gds || exit 1; done
+	touch $@
+
 # Whole receiver at one corner
 main: venv logic
 	signoff sim signoff/atrium.toml main --corner $(CORNER)
@@ -52,7 +66,7 @@ cputime: venv logic
 	/usr/bin/time -f "main at tt: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner tt
 
 # Python tests, then every signoff configuration
-test: venv logic
+test: venv logic layout
 	$(PY) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \

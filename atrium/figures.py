@@ -23,6 +23,7 @@ SOURCE_OHMS = 50.0
 
 OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 PIPELINE = ["v(xrx.pb_ip)", "v(xrx.pb_in)", "v(xrx.pb_qp)", "v(xrx.pb_qn)"]
+FIRST_STAGE = ["v(xpipe.s1_ip)", "v(xpipe.s1_in)", "v(xpipe.s1_qp)", "v(xpipe.s1_qn)"]
 GMC_INPUTS = ["v(xrx.xgmc.g_ip)", "v(xrx.xgmc.g_in)", "v(xrx.xgmc.g_qp)", "v(xrx.xgmc.g_qn)"]
 
 
@@ -166,7 +167,18 @@ def bench_trim():
     show("irr_db", measure.db20(wanted / image))
 
 
-BENCHES = {"main": bench_main, "pd": bench_pd, "blocker": bench_blocker, "trim": bench_trim}
+def bench_core():
+    vectors = ["v(rf)", "v(src)"] + FIRST_STAGE
+    upper = load("upper.dat", vectors)
+    lower = load("lower.dat", vectors)
+    voltage, current = pin_tone(upper, WANTED)
+    signed, absolute = balance_db(complex_gain(upper, FIRST_STAGE, WANTED, IF), complex_gain(lower, FIRST_STAGE, IMAGE, -IF))
+    show("balance_db", absolute)
+    show("balance_signed_db", signed)
+    show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
+
+
+BENCHES = {"main": bench_main, "pd": bench_pd, "blocker": bench_blocker, "trim": bench_trim, "core": bench_core}
 
 
 def main(argv=None):

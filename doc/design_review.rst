@@ -30,8 +30,8 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR4
      - S11 at 10 MHz offset is x/sqrt(4 + x^2) with x = 20 MHz / f_BB, so a 15 MHz baseband pole gives -5 dB, which trim cannot recover.
      - serious
-     - f_BB is held at 35 MHz or more at ss with high capacitance.
-     - trim prints ``s11_db`` at every corner.
+     - C0 is 2.5 pF, so eq. 12 puts f_BB near 20 MHz rather than 35 MHz. With the tapered pipeline the match still meets S11 at the code that centres it, so S11 is measured directly instead of bounding f_BB, and the trim bank is centred on the match (DR14).
+     - trim prints ``s11_db`` at every corner, and ``make trimsweep`` records S11 against code at every locked and crossed corner.
    * - DR5
      - About 40 whole-circuit transients per CI run at 5 CPU-minutes each take 25 to 45 minutes on 8 cores.
      - serious

@@ -2,8 +2,13 @@
 .subckt rx_seq clk en fast ready vdd vss
 
 * receive clk_seq and en through kit cells
-Xclk_in clk vss vss vdd vdd clk_cell sky130_fd_sc_hd__clkbuf_1 $ a real clock pin loads lo_gen's clk_seq driver
+* The pin loads make up the Liberty capacitance of the eight flops' pins in the cell netlist
+* (14.3 fF on clk, 28.6 fF on en). Without them the I and Q gains moved 0.3 dB apart, because
+* the load on clk_seq sets the balance of lo_gen's two dividers.
+Xclk_in clk vss vss vdd vdd clk_cell sky130_fd_sc_hd__clkbuf_1 $ a real clock pin on lo_gen's clk_seq driver
 Xen_in en vss vss vdd vdd en_cell sky130_fd_sc_hd__buf_1 $ a real input pin on en
+Cpin_clk clk vss 12.2f $ eight CLK pins less the clkbuf_1 input
+Cpin_en en vss 26.5f $ seven RESET_B and one SET_B pin less the buf_1 input
 
 * run the gate netlist in Icarus
 * ngspice lowercases the file name and runs in signoff's run folder, six levels below the

@@ -92,3 +92,26 @@ def test_truncated_waveform_fails(tmp_path, monkeypatch):
 
 def test_unknown_bench_is_refused():
     assert figures.main(["nobench"]) == 2
+
+
+@pytest.mark.parametrize("upper_db, lower_db", [(12.0, 13.5), (13.5, 12.0)])
+def test_core_balance_both_orders(upper_db, lower_db, tmp_path, monkeypatch, capsys):
+    for name, gain, tone, rotate in (("upper.dat", upper_db, 410e6, 1.0), ("lower.dat", lower_db, 390e6, -1.0)):
+        columns = receiver_waves(gain, gain, tone, rotate=rotate)
+        for stage, output in zip(figures.FIRST_STAGE, figures.OUTPUTS):
+            columns[stage] = columns.pop(output)
+        write(tmp_path / name, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["core"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["balance_signed_db"]) == pytest.approx(upper_db - lower_db, abs=0.02)
+    assert float(printed["balance_db"]) == pytest.approx(1.5, abs=0.02)
+
+
+def test_core_missing_lower_run_fails(tmp_path, monkeypatch):
+    columns = receiver_waves(12.0, 12.0, 410e6)
+    for stage, output in zip(figures.FIRST_STAGE, figures.OUTPUTS):
+        columns[stage] = columns.pop(output)
+    write(tmp_path / "upper.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["core"]) == 1

@@ -22,7 +22,7 @@ Cl_ready_cells ready_cells 0 5f
 .control
 set num_threads=1
 save v(fast_cosim) v(fast_cells) v(ready_cosim) v(ready_cells) v(vdd)
-tran 10p 500n
+tran 20p 500n 0 100p
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = vsup/2
 
