@@ -101,6 +101,11 @@ def offset_mv(data, vdd):
     return worst_offset_mv(offsets), (fall - ENABLE) * 1e9
 
 
+def ready_ns(data, vdd):
+    """Enable to the rise of ready through vdd/2, in ns."""
+    return (measure.crossing(data["time"], data["v(ready)"], vdd / 2, ENABLE, falling=False) - ENABLE) * 1e9
+
+
 def load(name, vectors):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     return measure.read_wrdata(os.path.join(folder, name), vectors)
@@ -114,19 +119,23 @@ def show(name, value):
 
 def bench_main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    data = load("main.dat", ["v(rf)", "v(src)", "v(vdd)", "i(vdd)", "v(xrx.fast)", "v(xrx.vmid)"]
+    data = load("main.dat", ["v(rf)", "v(src)", "v(vdd)", "i(vdd)", "v(xrx.fast)", "v(xrx.vmid)", "v(ready)"]
                 + OUTPUTS + PIPELINE + GMC_INPUTS)
     start, stop = window()
     gain_i, gain_q = path_gains_db(data, OUTPUTS, WANTED)
     bb_i, bb_q = path_gains_db(data, PIPELINE, WANTED)
     in_phase, quadrature = differential(data, OUTPUTS)
     offset, fast_ns = offset_mv(data, vdd)
+    settle = measure.settle_ns(data["time"], in_phase, quadrature, IF, ENABLE)
+    ready = ready_ns(data, vdd)
     show("gain_db", worst_gain_db(gain_i, gain_q))
     show("gain_i_db", gain_i)
     show("gain_q_db", gain_q)
     show("gain_bb_db", worst_gain_db(bb_i, bb_q))
     show("sideband_db", measure.sideband_db(data["time"], in_phase, quadrature, IF, start, stop))
-    show("settle_ns", measure.settle_ns(data["time"], in_phase, quadrature, IF, ENABLE))
+    show("settle_ns", settle)
+    show("ready_ns", ready)
+    show("ready_margin_ns", ready - settle)
     show("power_mw", power_mw(data))
     show("offset_mv", offset)
     show("fast_ns", fast_ns)

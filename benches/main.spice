@@ -7,10 +7,10 @@ main: receiver with the wanted tone at LO + 10 MHz
 
 .control
 set num_threads=1
-save v(rf) v(src) v(vdd) i(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(xrx.fast) v(xrx.vmid) v(xrx.xgmc.g_ip) v(xrx.xgmc.g_in) v(xrx.xgmc.g_qp) v(xrx.xgmc.g_qn)
+save v(rf) v(src) v(vdd) i(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(xrx.fast) v(xrx.vmid) v(xrx.xgmc.g_ip) v(xrx.xgmc.g_in) v(xrx.xgmc.g_qp) v(xrx.xgmc.g_qn) v(ready) v(xrx.vreg)
 tran 20p 410n 0 100p
 set wr_singlescale
 set wr_vecnames
-wrdata main.dat v(rf) v(src) v(vdd) i(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(xrx.fast) v(xrx.vmid) v(xrx.xgmc.g_ip) v(xrx.xgmc.g_in) v(xrx.xgmc.g_qp) v(xrx.xgmc.g_qn)
+wrdata main.dat v(rf) v(src) v(vdd) i(vdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(xrx.fast) v(xrx.vmid) v(xrx.xgmc.g_ip) v(xrx.xgmc.g_in) v(xrx.xgmc.g_qp) v(xrx.xgmc.g_qn) v(ready) v(xrx.vreg)
 .endc
 .end

@@ -11,6 +11,15 @@ Cl_in out_in 0 1p
 Cl_qp out_qp 0 1p
 Cl_qn out_qn 0 1p
 
+* hold each gmc gate at vmid for the operating point
+* In operation the tie switches set the gates at start-up and the Gohm pseudo-resistors keep them there.
+* In a DC solution gmin would set them instead, far from vmid at the cold corners, so the bench adds 1 Gohm,
+* which is negligible beside the gate capacitance where the loops cross unity gain.
+Rhold_ip xg.g_ip vmid 1g
+Rhold_in xg.g_in vmid 1g
+Rhold_qp xg.g_qp vmid 1g
+Rhold_qn xg.g_qn vmid 1g
+
 * copies of the break resistors, read at this corner
 XRcopy_sense copy_sense 0 0 sky130_fd_pr__res_high_po w=0.35 l=5.5
 Icopy_sense 0 copy_sense 1u

@@ -7,7 +7,7 @@ module rx_seq (
     output logic ready
 );
 
-    localparam logic [5:0] FastCycles  = 6'd16;
+    localparam logic [5:0] FastCycles  = 6'd10;
     localparam logic [5:0] ReadyCycles = 6'd36;
 
     logic [5:0] count;
@@ -20,7 +20,7 @@ module rx_seq (
             count <= count + 6'd1;
     end
 
-    // Release the input clamps once, on the 16th edge
+    // Release the input clamps once, on the 10th edge
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             fast <= 1'b1;

@@ -15,10 +15,17 @@ Cbp_pb_ip pb_ip vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
 Cbp_pb_in pb_in vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
 Cbp_pb_qp pb_qp vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
 Cbp_pb_qn pb_qn vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
-XRbias_ip g_ip vmid vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.6 Mohm: high-pass corner near 2.7 MHz for 10 fF of parasitic at the gate
-XRbias_in g_in vmid vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.6 Mohm: high-pass corner near 2.7 MHz for 10 fF of parasitic at the gate
-XRbias_qp g_qp vmid vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.6 Mohm: high-pass corner near 2.7 MHz for 10 fF of parasitic at the gate
-XRbias_qn g_qn vmid vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.6 Mohm: high-pass corner near 2.7 MHz for 10 fF of parasitic at the gate
+* bias each gate through back-to-back PMOS diodes
+* The pair has a few Gohm at tt, so its noise current at the gate is small. Its wells sit on vmid, so no
+* well junction leaks into the gate, and the tie switches set the gate at start-up because the pair is far too slow to.
+XMbias_ip_a bias_ip bias_ip vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ diode at zero bias, 27 Gohm for the pair at tt and 70 Mohm at ff_hot
+XMbias_ip_b bias_ip bias_ip g_ip vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ second diode, back to back, so the pair is symmetric in the gate swing
+XMbias_in_a bias_in bias_in vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ diode at zero bias, 27 Gohm for the pair at tt and 70 Mohm at ff_hot
+XMbias_in_b bias_in bias_in g_in vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ second diode, back to back, so the pair is symmetric in the gate swing
+XMbias_qp_a bias_qp bias_qp vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ diode at zero bias, 27 Gohm for the pair at tt and 70 Mohm at ff_hot
+XMbias_qp_b bias_qp bias_qp g_qp vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ second diode, back to back, so the pair is symmetric in the gate swing
+XMbias_qn_a bias_qn bias_qn vmid vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ diode at zero bias, 27 Gohm for the pair at tt and 70 Mohm at ff_hot
+XMbias_qn_b bias_qn bias_qn g_qn vmid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ second diode, back to back, so the pair is symmetric in the gate swing
 Cw_g_ip g_ip vss 2f $ estimated wiring, gate net
 Cw_g_in g_in vss 2f $ estimated wiring, gate net
 Cw_g_qp g_qp vss 2f $ estimated wiring, gate net

@@ -64,4 +64,22 @@ XMmirror_out gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 * L=1 keeps the off current at ff_hot under 0.1 uA. Its gate capacitance is the dominant pole of the loop.
 XMheader vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 $ 270 uA at 1.1 V gate drive and 150 mV drop at ss_cold
 
+* add the wiring
+Cw_en_b en_b vss 1f $ estimated wiring, start-up and off switches
+Cw_bias_n bias_n vss 3f $ estimated wiring, reference gate to the tail, sinks and start-up sense
+Cw_bias_p bias_p vss 3f $ estimated wiring, reference gate to the target source
+Cw_ref_src ref_src vss 0.5f $ estimated wiring, local
+Cw_kick kick vss 1f $ estimated wiring, local
+Cw_target target vss 2f $ estimated wiring, target source to Rstep and the follower
+Cw_low low vss 1f $ estimated wiring, local
+Cw_low_mid low_mid vss 1f $ estimated wiring, local
+Cw_sense sense vss 2f $ estimated wiring, divider to the follower
+Cw_target_ls target_ls vss 1f $ estimated wiring, local
+Cw_sense_ls sense_ls vss 1f $ estimated wiring, local
+Cw_tail tail vss 1f $ estimated wiring, local
+Cw_mirror mirror vss 1f $ estimated wiring, local
+Cw_gate gate vss 3f $ estimated wiring, amplifier output along the header gate
+Cw_vreg vreg vss 10f $ estimated wiring, header to the replica and the gmc, about 200 um
+Cw_vmid vmid vss 1f $ estimated wiring, replica to Cmid
+
 .ends gmc_bias

@@ -1,6 +1,7 @@
 """Tests of the bench figures on synthetic waveforms."""
 
 import math
+import sys
 
 import numpy as np
 import pytest
@@ -92,3 +93,55 @@ def test_truncated_waveform_fails(tmp_path, monkeypatch):
 
 def test_unknown_bench_is_refused():
     assert figures.main(["nobench"]) == 2
+
+
+def main_waves(ready_at, vdd=1.8, step=50e-12):
+    """Main testbench waveforms: a settled receiver, fast falling at 60 ns and ready rising at ready_at."""
+    columns = receiver_waves(40.0, 40.0, 410e6, step=step)
+    time = columns["time"]
+    columns["v(vdd)"] = np.full_like(time, vdd)
+    columns["i(vdd)"] = np.full_like(time, -1e-3)
+    columns["v(xrx.fast)"] = np.interp(time, [0, 60e-9, 60.1e-9, 1], [vdd, vdd, 0, 0])
+    columns["v(xrx.vmid)"] = np.full_like(time, 0.7)
+    for name in figures.GMC_INPUTS:
+        columns[name] = np.full_like(time, 0.705)
+    columns["v(ready)"] = np.interp(time, [0, ready_at, ready_at + 0.1e-9, 1], [0, 0, vdd, vdd])
+    return columns
+
+
+def run_main(columns, tmp_path, monkeypatch, capsys):
+    print("test: writing main waveforms and reading their figures", file=sys.stderr)
+    write(tmp_path / "main.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status = figures.main(["main"])
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
+    return status, printed, output.err
+
+
+@pytest.mark.parametrize("ready_at, ready, margin", [(190e-9, 180.05, 130.05), (45e-9, 35.05, -14.95)])
+def test_ready_after_and_before_settling(ready_at, ready, margin, tmp_path, monkeypatch, capsys):
+    status, printed, _ = run_main(main_waves(ready_at), tmp_path, monkeypatch, capsys)
+    assert status == 0
+    # A tone present from t = 0 settles at the first envelope window, 50 ns after enable
+    assert float(printed["settle_ns"]) == pytest.approx(50.0, abs=0.01)
+    assert float(printed["ready_ns"]) == pytest.approx(ready, abs=0.01)
+    assert float(printed["ready_margin_ns"]) == pytest.approx(margin, abs=0.01)
+    assert float(printed["offset_mv"]) == pytest.approx(5.0, abs=0.01)
+
+
+def test_main_without_ready_fails(tmp_path, monkeypatch, capsys):
+    columns = main_waves(190e-9)
+    del columns["v(ready)"]
+    status, printed, error = run_main(columns, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "v(ready)" in error and not printed
+
+
+def test_ready_that_never_rises_fails(tmp_path, monkeypatch, capsys):
+    columns = main_waves(190e-9)
+    columns["v(ready)"] = np.zeros_like(columns["time"])
+    status, printed, error = run_main(columns, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "rising crossing" in error and "ready_margin_ns" not in printed
