@@ -28,6 +28,14 @@ Cl_ref_qn ref_qn 0 1p
 XRpoly xg_ref.g_ip vmid_ref 0 sky130_fd_pr__res_high_po w=0.35 l=600
 Iprobe 0 xg_ref.g_ip dc 0 ac 0
 
+* gate holders, open for the leakage check and 1 Gohm for the load measurement
+* The load is read with the gates at vmid, where the tie switches leave them in operation.
+* A DC solution alone puts them where gmin and leakage balance, far off at the cold corners.
+Rhold_ip xg.g_ip vmid 1e15
+Rhold_in xg.g_in vmid 1e15
+Rhold_qp xg.g_qp vmid 1e15
+Rhold_qn xg.g_qn vmid 1e15
+
 * copy of the poly resistor, read at this corner
 XRcopy copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=600
 Icopy 0 copy 0.1u
@@ -52,15 +60,24 @@ let offset_qn = abs(v(xg.g_qn) - v(vmid))
 let gate_offset_mv = 1e3*max(max(offset_ip, offset_in), max(offset_qp, offset_qn))
 let r_poly = v(copy)/0.1u
 
-* read the pipeline-output load and the share that reaches the gate
+* find the high-pass corner of the coupling capacitor and the pseudo-resistors
+ac dec 10 1 10e6
+let top = length(frequency) - 1
+let share = mag(v(xg.g_ip))/mag(v(xg.g_ip)[top])
+meas ac hp_hz when share=0.7071 rise=1
+
+* read the pipeline-output load and the share that reaches the gate, gates held at vmid
+alter rhold_ip = 1g
+alter rhold_in = 1g
+alter rhold_qp = 1g
+alter rhold_qn = 1g
 ac lin 1 10e6 10e6
 let pb_load_ff = 1e15*imag(-i(vpb_ip))/(2*pi*10e6)
 let gate_share = mag(v(xg.g_ip))
-
-* find the high-pass corner of the coupling capacitor and the pseudo-resistors
-ac dec 10 1 10e6
-let share = mag(v(xg.g_ip))/ac1.gate_share
-meas ac hp_hz when share=0.7071 rise=1
+alter rhold_ip = 1e15
+alter rhold_in = 1e15
+alter rhold_qp = 1e15
+alter rhold_qn = 1e15
 
 * read the reference gate impedance
 alter @vpb_ip[acmag] = 0
@@ -91,9 +108,9 @@ let r_poly_mohm = op1.r_poly/1e6
 echo "op_converged = $&op1.op_converged"
 echo "vmid_v = $&op1.vmid_v"
 echo "gate_offset_mv = $&op1.gate_offset_mv"
-echo "pb_load_ff = $&ac1.pb_load_ff"
-echo "gate_share = $&ac1.gate_share"
-echo "high_pass_hz = $&ac2.hp_hz"
+echo "pb_load_ff = $&ac2.pb_load_ff"
+echo "gate_share = $&ac2.gate_share"
+echo "high_pass_hz = $&ac1.hp_hz"
 echo "noise_mhz = $&frequency_mhz"
 echo "poly_mohm = $&r_poly_mohm"
 echo "poly_noise_nv = $&poly_nv"
