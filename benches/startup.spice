@@ -2,9 +2,9 @@
 Vdd vdd 0 {vdd}
 
 * drive en and fast as the sequencer does
-* en rises at 10 ns and drops for 20 ns at 200 ns. fast is high while en is low and for 80 ns after each rise.
+* en rises at 10 ns and drops for 20 ns at 200 ns. fast is high while en is low and for 50 ns after each rise.
 Ven en 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
-Vfast fast 0 pwl(0 {vdd} 90n {vdd} 90.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
+Vfast fast 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 200n 0 200.1n {vdd} 270n {vdd} 270.1n 0)
 Vpb pb 0 0
 
 Xb en vreg vmid vdd 0 gmc_bias
