@@ -6,11 +6,11 @@ XMfast_b_p fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 a
 XMfast_b_n fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ logic inverter, L=0.35 keeps its leakage low at ff_hot
 
 * couple and bias the four inputs
-* The bottom plate sits on pb, where it counts against the 30 fF pb load.
-XCcouple_ip g_ip pb_ip sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: about 0.47 of pb reaches the gate with pb loaded by under 30 fF
-XCcouple_in g_in pb_in sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: about 0.47 of pb reaches the gate with pb loaded by under 30 fF
-XCcouple_qp g_qp pb_qp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: about 0.47 of pb reaches the gate with pb loaded by under 30 fF
-XCcouple_qn g_qn pb_qn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: about 0.47 of pb reaches the gate with pb loaded by under 30 fF
+* The bottom plate sits on pb, where it counts in the 28 fF that the gmc may load pb with.
+XCcouple_ip g_ip pb_ip sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: 0.48 to 0.60 of pb reaches the gate with pb loaded by 24 to 26 fF
+XCcouple_in g_in pb_in sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: 0.48 to 0.60 of pb reaches the gate with pb loaded by 24 to 26 fF
+XCcouple_qp g_qp pb_qp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: 0.48 to 0.60 of pb reaches the gate with pb loaded by 24 to 26 fF
+XCcouple_qn g_qn pb_qn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 42 fF: 0.48 to 0.60 of pb reaches the gate with pb loaded by 24 to 26 fF
 Cbp_pb_ip pb_ip vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
 Cbp_pb_in pb_in vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
 Cbp_pb_qp pb_qp vss 1.1f $ M3 bottom plate, 4.9 um square, to substrate
