@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic layout main bench cputime test clean
+.PHONY: all venv logic layout main bench cputime crossed test clean
 
 all: venv logic layout main
 
@@ -61,9 +61,14 @@ main: venv logic
 bench: venv logic
 	signoff sim signoff/atrium.toml $(BENCH) --corner $(CORNER)
 
-# CPU time of one whole-circuit run
-cputime: venv logic
-	/usr/bin/time -f "main at tt: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner tt
+# CPU time of one whole-circuit run, at tt and at the slowest corner
+cputime: venv logic layout
+	/usr/bin/time -f "main at tt: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner tt -j 1 --out build/signoff/cputime_tt
+	/usr/bin/time -f "main at ss_cold: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner ss_cold -j 1 --out build/signoff/cputime_ss_cold
+
+# Block testbenches at the crossed corners, outside CI
+crossed: venv logic
+	$(PY) scripts/crossed.py
 
 # Python tests, then every signoff configuration
 test: venv logic layout

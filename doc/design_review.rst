@@ -35,8 +35,8 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR5
      - About 40 whole-circuit transients per CI run at 5 CPU-minutes each take 25 to 45 minutes on 8 cores.
      - serious
-     - KLU, a 20 ps step limit and saving only the vectors a figure uses. One main run is timed with ``make cputime``.
-     - ``make cputime``: 293 s of CPU for one main run at tt on commit cff209a, over the 3-minute target. The README keeps the figure.
+     - KLU, a truncation tolerance of 20 and saving only the vectors a figure uses. The sequencer is co-simulated as its gate netlist (DR16).
+     - ``make cputime`` at tt and ss_cold. The README keeps the figures.
    * - DR6
      - While fast holds the gmc plate at vmid, the pipeline plate follows vmid up, because its only DC path is the 25% switch chain. After fast falls the gmc inputs sit 0.1 to 0.5 V low, and when en falls the pipeline nodes are kicked negative.
      - serious
@@ -77,3 +77,33 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - serious
      - C_m tapers from 59 fF to 8 fF along the pipeline, so each later stage follows its predecessor within a few LO cycles, and the Gm-C stage carries about 18 dB. C0 rose to 2.5 pF to keep S11 below -10 dB at the balanced code.
      - main prints ``gain_bb_db`` at every corner, held by the project's own row ``pipeline_gain``.
+   * - DR14
+     - The trim bank was centred on the image balance, which moves about 0.01 dB per LSB, rather than on the match. At code 8 S11 was -23.1 dB at ff_hot, -11.3 dB at tt and -6.3 dB at ss, and the best-match code lay near 1 at tt and below 0 at the high capacitance corner.
+     - serious
+     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure that maximises the summed reading under a balance constraint comes with the model.
+     - ``make trimsweep`` writes ``doc/trim_sweep.md``, the 16 codes at every locked and crossed corner and in five mismatch samples. trim prints ``s11_db`` at every corner.
+   * - DR15
+     - Each 0.6 Mohm poly gate bias resistor of the gmc gives about 26 nV/rtHz at its gate at 10 MHz, an NF above 20 dB from the four alone.
+     - serious
+     - Each gate is biased from vmid through two back-to-back diode-connected LVT PMOS (27 Gohm at tt, 70 Mohm at ff_hot). The tie switches still set the gates while fast is high.
+     - ``benches/blocks/gmc_input.spice`` (run by ``signoff sim benches/corners.toml gmc_input``): the bias noise at 10 MHz falls by 55.9 dB at tt against the resistor, whose own noise reads within 0.5% of 4kT/R, and a .op with fast low at ff_hot puts every gate within 0.21 mV of vmid. main prints ``offset_mv`` at every corner.
+   * - DR16
+     - One main run took 4.9 CPU-minutes, and CI 25 minutes, before the drawn core and the faults were added.
+     - serious
+     - The whole-circuit benches run rx_seq's gate netlist in Icarus through d_cosim, on the kit's functional cell models, behind kit cells on clk_seq, en, fast and ready. ngspice drops the truncation tolerance to 1 when an XSPICE device is present, so ``set xtrtol=20`` keeps it at 20. The cell netlist runs beside the co-simulation in ``seqcycle``.
+     - ``make cputime`` at tt and ss_cold. The rows ``sequencer_timing`` and ``sequencer_reset`` hold the co-simulation to the cell netlist within one clk_seq period, from two starts of en.
+   * - DR17
+     - ready rose 180 ns after en while settle_ns was 199 ns at ss_cold, so the output was still more than 1 dB off for about 19 ns after ready.
+     - moderate
+     - rx_seq releases fast after 10 clk_seq cycles (about 48 ns), once the bias is up, so the gmc envelope settles by 165 ns at the worst corner. ready stays at 36 cycles.
+     - main prints ``ready_ns`` and ``ready_margin_ns``, held at 0 or more by the project's own row ``ready_margin``.
+   * - DR18
+     - The pipeline-output load was 28.9 fF at tt and 30.8 fF at cap high before any test buffer, and the power-down margin was 0.93 uA at ff_hot.
+     - moderate
+     - The pseudo-resistor gate bias removed the poly resistor's own capacitance, so the gmc load is 24.5 fF at tt and 25.7 fF at ss_hot. The test buffer's input counts in the rest.
+     - ``gain_bb_db`` at every corner with the buffers attached, and pd at ff_hot.
+   * - DR19
+     - The kit's cap_mim_m3_1 mismatch term is sized by a multiplicity parameter, so a capacitor written as copies with ``m`` mismatches as one unit and its copies move together.
+     - moderate
+     - Every MIM unit is its own instance, with no ``m``, ``mult`` or ``mf``. Note that the continuous models that signoff loads read ``mult`` while the kit's libs.ref model reads ``mf``, so separate instances are the form that is right for both.
+     - image_balance_mismatch and image_rejection in five mismatch samples, and the trim sweep's samples.
