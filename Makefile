@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic main bench cputime test clean
+.PHONY: all venv logic main bench cputime trimsweep test clean
 
 all: venv logic main
 
@@ -38,6 +38,10 @@ bench: venv logic
 # CPU time of one whole-circuit run
 cputime: venv logic
 	/usr/bin/time -f "main at tt: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner tt
+
+# Front end code sweep at every corner and in the mismatch samples, outside CI
+trimsweep: venv logic
+	$(PY) scripts/trimsweep.py
 
 # Python tests, then every signoff configuration
 test: venv logic
