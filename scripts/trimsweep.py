@@ -165,6 +165,7 @@ def main():
     parser.add_argument("--table", default="doc/trim_sweep.md")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="signoff runs at once")
     parser.add_argument("--only", help="corners, with commas between them, and 'samples'")
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from earlier runs")
     options = parser.parse_args()
 
     # list the runs, locked and crossed corners first
@@ -183,6 +184,10 @@ def main():
     everything = corner_names() + ["samples"]
     finished = load_finished(out, everything, commit)
     table = pathlib.Path(options.table)
+    if options.table_only:
+        write_table(table, everything, finished, commit)
+        say(f"{len(finished)} of {len(everything)} runs found, table in {table}")
+        return 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         jobs = []
         for label in order:
