@@ -148,7 +148,7 @@ def write_table(path, order, finished, commit):
             lines.append(f"| {label} | | | | | not run |")
             continue
         for result in finished[label]:
-            name = result["where"].replace("_", " ")
+            name = result["where"].replace("_sample_", " sample ")
             figures = result["figures"]
             cells = []
             for key, style in (("best_code", "{:.0f}"), ("s11_best_db", "{:.1f}"),
