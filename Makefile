@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic layout main bench cputime crossed test clean
+.PHONY: all venv logic layout main bench cputime crossed trimsweep test clean
 
 all: venv logic layout main
 
@@ -69,6 +69,10 @@ cputime: venv logic layout
 # Block testbenches at the crossed corners, outside CI
 crossed: venv logic
 	$(PY) scripts/crossed.py
+
+# Front end code sweep at every corner and in the mismatch samples, outside CI
+trimsweep: venv logic
+	$(PY) scripts/trimsweep.py
 
 # Python tests, then every signoff configuration
 test: venv logic layout
