@@ -4,6 +4,11 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Gm-C stage and bias
 
+- **Gate bias noise.** The four 0.6 Mohm poly gate resistors gave about 26 nV/rtHz at each gate at 10 MHz, an NF above 20 dB from them alone. Back-to-back diode-connected LVT PMOS pairs now bias the gates (27 Gohm at tt, 70 Mohm at ff_hot), and the bias noise at 10 MHz is 55.9 dB lower at tt on `benches/blocks/gmc_input.spice`. At ff_hot the pair falls to 70 Mohm, so the drop is only 20.6 dB there.
+- **Pseudo-resistor gates float in an operating point.** In a DC solution ngspice's gmin set the gates rather than the pseudo-resistors (up to 1e14 ohm at ss_cold), so the gates sat 523 mV from vmid at ss_cold and the common-mode loops of stab never crossed unity gain. stab now holds each gate at vmid through 1 Gohm for its operating point, and the leakage check of gmc_input runs without the holders and with the transient fallback turned off, so a failed operating point stops the run.
+- **Settling at 199 ns at ss_cold.** The gmc's own decay dominated (tau about 42 ns after the clamps release, the pipeline adding about 7 ns), and the bias was up by 50 to 53 ns. rx_seq now releases fast after 10 clk_seq cycles instead of 16. Releasing after 12 and 11 cycles gave 174 and 169 ns at ss_cold, and 10 cycles gives 165 ns.
+- **Start-up at fs is near 90 ns.** At the crossed corner fs the regulator overshoots vreg by 16% and settles with a tau of about 40 ns, so startup reads 89.2 ns against the 100 ns limit and the 80 ns target. Doubling the error amplifier's tail gave 93.2 ns at fs and cut the margin at sf to 45.9 degrees, and doubling its mirror gave 82.6 ns and 49.1 degrees, so neither was kept. A main run at fs (schematic, gmc of this revision) still gave 43.4 dB of gain and settled in 155.5 ns.
+
 - **Centre frequency followed the poly resistor.** A replica set by the constant-gm reference moved the complex pole by -20% and +14% over the corners, because gm followed the resistor corner. vreg is now set by a PTAT step above a low-density replica inverter, raised 4% by a divider, so the pole depends on resistor ratios.
 - **Common-mode latch.** With L = 2 common-mode inverters the I outputs went to 0.91 V and the Q outputs to 0.32 V at tt, because the cross-coupled inverters close a positive common-mode loop between I and Q. The common-mode inverters now have 2 gm above the cross-coupling gm.
 - **Miller effect on the input.** The load on each pipeline output was 32.5 fF at +10 MHz and 29.1 fF at -10 MHz, which skews the image balance read at that node. PMOS neutralisers from the opposite output now cancel the gate-drain charge, and the two sidebands differ by 0.2 fF at tt.
@@ -15,6 +20,12 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Testbench slips.** An alterparam placed after reset ran the previous tone, which looked like an oscillation in the blocker run; alterparam now comes before reset. Deck parameters named ln and sgn clash with ngspice functions and were renamed.
 
 ## Receiver
+
+- **Whole-circuit run at 4.9 CPU-minutes.** About half of the devices were the 353 transistors of rx_seq. The benches now co-simulate rx_seq's gate netlist in Icarus behind kit cells (`spice/rx_seq.spice`), which cut one main run at tt from 274 to about 180 s of user CPU, both measured with the schematic core on a loaded machine.
+- **Co-simulated RTL missed its reset.** Run as behavioural RTL, rx_seq never saw en fall, because en is low from time zero and lo_gen holds clk_seq low in power-down, so fast stayed low through the whole main run. The co-simulation now runs the synthesised gate netlist on the kit's functional cell models, whose resets are level-sensitive like the transistors', and `seqcycle` checks fast before the first start.
+- **ngspice slowed down with XSPICE.** ngspice drops the truncation tolerance to 1 when any XSPICE device is present, and the first co-simulated main run took 516 s. `set xtrtol=20` keeps the tolerance at 20.
+- **I/Q gains moved 0.3 dB apart with the co-simulation.** The kit buffer that received clk_seq loaded lo_gen's clk_seq driver with 2 fF instead of the 14.3 fF of the eight flop clock pins, which moved the balance of lo_gen's two dividers. Pin-load capacitors now make up the Liberty capacitance of the flops' pins, and gain_i and gain_q came back within 0.01 dB.
+- **Extracted C0 carries an extra 114 fF.** The extracted npath holds about 114 fF between each C0's top and bottom plates besides the 2.5 pF device, consistent with Magic counting the metal4 top plate over the metal3 bottom plate through the capm layer. It was not investigated further, and every receiver row runs with it.
 
 - **Whole-circuit run too slow.** The first main run at tt took 7.3 CPU-minutes, against 3 in the plan. Most of the time is device evaluation of the 353 transistors of rx_seq and the 235 of lo_gen at every Newton step. A truncation tolerance of 20 brings it to 4.7 CPU-minutes with gain_db within 0.1 dB; device bypass was faster still but moved gain_db by 1 dB and was dropped. With the final blocks, `make cputime` on commit cff209a measured 293 s, still over the 3-minute plan.
 - **S11 missed at the ss corners at code 8.** The signoff run on commit cff209a gave -6.2 dB at ss_hot and -6.3 dB at ss_cold, against -10 dB. The high MIM corner moves the passband centre below the LO, and the trim testbench runs code 8 at every corner because the trim search is not built yet. The search over the 16 codes on the model comes with the model; the row stays in `signoff/pending` until then.
@@ -31,6 +42,11 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Testbench slips.** `vector(4)` in ngspice holds 0 to 3, not zeros, which corrupted averaged widths, and `{vdd}` cannot be used inside .control, so the block testbenches read the supply from a measure.
 
 ## Passive front end
+
+- **Trim bank centred on balance, not on the match.** The fixed centring capacitance put the best-match code near 1 at tt and below 0 at the high capacitance corner, so S11 at code 8 was -6.3 dB at ss. The bank now holds 12 fixed units across the coil ends and binary bits of 1, 2, 4 and 8 units of 1.81 pF on each end, and `make trimsweep` finds the best code at 7 at tt and between 3 and 12 at every corner swept (`doc/trim_sweep.md`).
+- **First re-centred unit too small.** With a 1.77 pF unit code 8 was best at tt but ff_hot needed code 13, on the edge of the range, because the low capacitance corner scales the whole 64.6 pF, C0 included, and moves the best code by about 4.7 codes. The 1.81 pF unit, the largest that the kit's generator draws as one 30 um square, moves tt to code 7 and leaves about one code of margin at both capacitance corners.
+- **Front-end testbench read 6 dB low.** A real tone's integral holds half its amplitude. It was caught against the receiver's gain_bb_db and fixed in the deck.
+- **C0 too large for the generator.** A 35.2 um C0 exceeds the 30 um limit of the kit's MIM generator, so each C0 is two 24.84 um units.
 
 - **No passband near the LO.** With no input capacitance Z_in at 410 MHz was 1.8 + j13.8 ohm (S11 -0.6 dB), because the N-path adds no net capacitance at the LO and the 5 nH coils need about 64.6 pF per coil end to resonate. The trim bank now holds a fixed 27.4 pF between the coil ends (54.8 pF to vss per end) beside its four bits.
 - **Low gain with equal 20 fF stages.** The pipeline outputs reached only 19.1 dB, and stage 1 added 1.8 dB over the N-path baseband, because charge sharing between equal capacitors is too slow for a 10 MHz IF. The capacitors now taper from 59 fF to 8 fF.
