@@ -24,6 +24,7 @@ SOURCE_OHMS = 50.0
 OUTPUTS = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 PIPELINE = ["v(xrx.pb_ip)", "v(xrx.pb_in)", "v(xrx.pb_qp)", "v(xrx.pb_qn)"]
 GMC_INPUTS = ["v(xrx.xgmc.g_ip)", "v(xrx.xgmc.g_in)", "v(xrx.xgmc.g_qp)", "v(xrx.xgmc.g_qn)"]
+TEST_BUS = ["v(tb_ip)", "v(tb_in)", "v(tb_qp)", "v(tb_qn)"]
 
 
 def window():
@@ -82,6 +83,11 @@ def balance_db(gain_upper, gain_lower):
     """Signed and absolute image balance in dB."""
     signed = measure.db20(gain_upper / gain_lower)
     return signed, abs(signed)
+
+
+def balance_change_db(signed_through, signed_direct):
+    """Magnitude of the change in signed balance between two readings of the same tones."""
+    return abs(signed_through - signed_direct)
 
 
 def power_mw(data):
@@ -153,16 +159,20 @@ def bench_blocker():
 
 def bench_trim():
     # The deck prints the code it ran
-    vectors = ["v(rf)", "v(src)"] + OUTPUTS + PIPELINE
+    vectors = ["v(rf)", "v(src)"] + OUTPUTS + PIPELINE + TEST_BUS
     upper = load("upper.dat", vectors)
     lower = load("lower.dat", vectors)
     voltage, current = pin_tone(upper, WANTED)
     signed, absolute = balance_db(complex_gain(upper, PIPELINE, WANTED, IF), complex_gain(lower, PIPELINE, IMAGE, -IF))
+    signed_bus, absolute_bus = balance_db(complex_gain(upper, TEST_BUS, WANTED, IF),
+                                          complex_gain(lower, TEST_BUS, IMAGE, -IF))
     wanted = complex_gain(upper, OUTPUTS, WANTED, IF)
     image = complex_gain(lower, OUTPUTS, IMAGE, IF)
     show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
     show("balance_db", absolute)
     show("balance_signed_db", signed)
+    show("balance_tb_db", absolute_bus)
+    show("balance_tb_diff_db", balance_change_db(signed_bus, signed))
     show("irr_db", measure.db20(wanted / image))
 
 

@@ -4,6 +4,7 @@
 * prf_dbm, ftone: wanted tone, available power and frequency
 * pblk_dbm, fblk, blk_on: blocker
 * code: trim code; en_at: enable time (a time past the run keeps en low)
+* test_on: 1 enables the test buffers (default 0)
 
 * 50 ohm source with levels in available power
 .param arf={2*sqrt(2*50*pwr(10, prf_dbm/10)/1000)}
@@ -26,12 +27,23 @@ Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
 
+* Test enable, low unless a deck sets test_on
+.param test_on=0
+Vtest test_en 0 {vdd*test_on}
+
 * Supply and macro
 Vdd vdd 0 {vdd}
-Xrx vin_p vin_n vout_p vout_n clk en trim3 trim2 trim1 trim0 out_ip out_in out_qp out_qn ready vdd 0 atrium_rx
+Xrx vin_p vin_n vout_p vout_n clk en trim3 trim2 trim1 trim0 out_ip out_in out_qp out_qn ready
++ test_en tb_ip tb_in tb_qp tb_qn vdd 0 atrium_rx
 
 * Output pads
 Cload_ip out_ip 0 1p
 Cload_in out_in 0 1p
 Cload_qp out_qp 0 1p
 Cload_qn out_qn 0 1p
+
+* Analog test bus, 1 pF on each line
+Cbus_ip tb_ip 0 1p
+Cbus_in tb_in 0 1p
+Cbus_qp tb_qp 0 1p
+Cbus_qn tb_qn 0 1p

@@ -17,7 +17,7 @@ def write(path, columns):
         np.savetxt(handle, rows)
 
 
-def receiver_waves(gain_i, gain_q, tone_hz, pin_mv=1.0, rotate=1.0, stop=410e-9, step=50e-12):
+def receiver_waves(gain_i, gain_q, tone_hz, pin_mv=1.0, rotate=1.0, stop=410e-9, step=50e-12, bus_gain=0.8):
     """Waveforms of an ideal receiver: pin tone, I and Q outputs with the given gains."""
     time = np.arange(0, stop + step / 2, step)
     pin = pin_mv * 1e-3 * np.cos(2 * math.pi * tone_hz * time)
@@ -31,6 +31,8 @@ def receiver_waves(gain_i, gain_q, tone_hz, pin_mv=1.0, rotate=1.0, stop=410e-9,
         columns[name] = wave
     for name, wave in zip(figures.PIPELINE, outputs):
         columns[name] = (wave - 0.9) / 10
+    for name, wave in zip(figures.TEST_BUS, outputs):
+        columns[name] = 1.0 + bus_gain * (wave - 0.9) / 10
     return columns
 
 
@@ -74,6 +76,55 @@ def test_trim_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["balance_db"]) == pytest.approx(2.0, abs=0.02)
     # v(src) = 2 v(rf) behind 50 ohm is a matched port
     assert float(printed["s11_db"]) < -60
+
+
+def run_trim(tmp_path, monkeypatch, capsys, upper, lower):
+    write(tmp_path / "upper.dat", upper)
+    write(tmp_path / "lower.dat", lower)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = figures.main(["trim"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return status, printed
+
+
+def test_balance_through_test_bus(tmp_path, monkeypatch, capsys):
+    # buffer gain 0.8 at the upper tone and 0.7 at the lower adds 20 log10(0.8/0.7) = 1.16 dB
+    upper = receiver_waves(30.0, 30.0, 410e6, bus_gain=0.8)
+    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0, bus_gain=0.7)
+    status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
+    assert status == 0
+    assert float(printed["balance_db"]) == pytest.approx(2.0, abs=0.02)
+    assert float(printed["balance_tb_db"]) == pytest.approx(2.0 + 20 * math.log10(0.8 / 0.7), abs=0.02)
+    assert float(printed["balance_tb_diff_db"]) == pytest.approx(20 * math.log10(0.8 / 0.7), abs=0.02)
+
+
+def test_equal_buffers_leave_balance(tmp_path, monkeypatch, capsys):
+    upper = receiver_waves(30.0, 30.0, 410e6, bus_gain=0.8)
+    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0, bus_gain=0.8)
+    status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
+    assert status == 0
+    assert float(printed["balance_tb_db"]) == pytest.approx(float(printed["balance_db"]), abs=1e-3)
+    assert float(printed["balance_tb_diff_db"]) < 1e-3
+
+
+@pytest.mark.parametrize("bus_upper, bus_lower", [(0.8, 0.7), (0.7, 0.8)])
+def test_balance_change_either_order(bus_upper, bus_lower, tmp_path, monkeypatch, capsys):
+    upper = receiver_waves(30.0, 30.0, 410e6, bus_gain=bus_upper)
+    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0, bus_gain=bus_lower)
+    status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
+    assert status == 0
+    assert float(printed["balance_tb_diff_db"]) == pytest.approx(20 * math.log10(0.8 / 0.7), abs=0.02)
+    assert figures.balance_change_db(1.5, 0.3) == figures.balance_change_db(0.3, 1.5) == pytest.approx(1.2)
+    assert figures.balance_change_db(-0.4, 0.3) == pytest.approx(0.7)
+
+
+def test_missing_test_bus_fails(tmp_path, monkeypatch, capsys):
+    upper = receiver_waves(30.0, 30.0, 410e6)
+    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0)
+    del lower["v(tb_qn)"]
+    status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
+    assert status == 1
+    assert "balance_tb_db" not in printed
 
 
 def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
