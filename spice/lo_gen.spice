@@ -30,10 +30,9 @@ XX2_nb X2_x b vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 ad=1.9575 as=1.9575 
 XX2_pa x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ pull-up ends the phase
 XX2_pb x2 b vdd vdd sky130_fd_pr__pfet_01v8 w=3.898 l=0.15 ad=1.1304 as=1.1304 pd=8.376 ps=8.376 nf=1 $ pull-up ends the phase
 XP1_n p1 x1 vss vss sky130_fd_pr__nfet_01v8 w=6.218 l=0.15 ad=1.8032 as=1.8032 pd=13.016 ps=13.016 nf=1 $ phase line driver
-XP1_p p1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=17.721 l=0.16 ad=5.1391 as=5.1391 pd=36.022 ps=36.022 nf=1 $ phase line driver, L=0.16 leaks a seventh of L=0.15 at ff_hot with the same edges
+XP1_p p1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=17.721 l=0.16 ad=5.1391 as=5.1391 pd=36.022 ps=36.022 nf=1 $ phase line driver, L=0.16 leaks a seventh of L=0.15 at ff_hot, its larger gate keeps the load on x
 XP2_n p2 x2 vss vss sky130_fd_pr__nfet_01v8 w=6.218 l=0.15 ad=1.8032 as=1.8032 pd=13.016 ps=13.016 nf=1 $ phase line driver
-XP2_p p2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=17.721 l=0.16 ad=5.1391 as=5.1391 pd=36.022 ps=36.022 nf=1 $ phase line driver, L=0.16 leaks a seventh of L=0.15 at ff_hot with the same edges
-
+XP2_p p2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=17.721 l=0.16 ad=5.1391 as=5.1391 pd=36.022 ps=36.022 nf=1 $ phase line driver, L=0.16 leaks a seventh of L=0.15 at ff_hot, its larger gate keeps the load on x
 
 * enable the LO lines on clean edges
 * Each latch can set only while its phase is high, so the start moves one stage every half period.

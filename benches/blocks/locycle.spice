@@ -115,7 +115,6 @@ foreach node lo1 lo2 lo3 lo4
   end
   let index = index + 1
 end
-echo "width_ps = $&width_ps"
 let width_min_ps = wmin*1e12
 let width_max_ps = wmax*1e12
 echo "width_min_ps = $&width_min_ps"
@@ -158,6 +157,7 @@ let restart_ns = (tr - ten)*1e9
 let restart_width_ps = (tf - tr)*1e12
 echo "restart_ns = $&restart_ns"
 echo "restart_width_ps = $&restart_width_ps"
+echo "width_ps = $&width_ps"
 
 * first pulse of every phase after every start
 * A pulse that leaves vdd/10 but never reaches vdd/2 counts as zero width.
