@@ -51,12 +51,14 @@ echo "gain_db = $&gain_db"
 echo "gain_spread_db = $&gain_spread_db"
 echo "cin_on_ff = $&cin_on_ff"
 ac dec 20 1e6 1e9
-meas ac f3db when vdb(tb_ip)=$&gain_db-3 fall=1
+let gain_3db = gain_db - 3
+let f3db = -1
+meas ac f3db when vdb(tb_ip)=$&gain_3db fall=1
 let bandwidth_mhz = f3db/1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
 
 * normal operation, test_en low
-alter vtest dc=0
+alter vtest = 0
 op
 let idd_off_na = -i(vdd)*1e9
 echo "idd_off_na = $&idd_off_na"
@@ -65,8 +67,8 @@ let cin_off_ff = -imag(i(vip))/(2*pi*10e6)*1e15
 echo "cin_off_ff = $&cin_off_ff"
 
 * power-down with test_en left high
-alter vtest dc=$&vsup
-alter ven dc=0
+alter vtest = $&vsup
+alter ven = 0
 op
 let idd_pd_na = -i(vdd)*1e9
 echo "idd_pd_na = $&idd_pd_na"
