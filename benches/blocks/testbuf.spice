@@ -18,6 +18,7 @@ set num_threads=1
 * test mode
 op
 let vsup = v(vdd)
+set supply = "$&vsup"
 let idd_test_ua = -i(vdd)*1e6
 let tb_dc_v = v(tb_ip)
 let headroom_v = vsup - tb_dc_v
@@ -67,7 +68,7 @@ let cin_off_ff = -imag(i(vip))/(2*pi*10e6)*1e15
 echo "cin_off_ff = $&cin_off_ff"
 
 * power-down with test_en left high
-alter vtest = $&vsup
+alter vtest = $supply
 alter ven = 0
 op
 let idd_pd_na = -i(vdd)*1e9
