@@ -51,10 +51,11 @@ let cin_on_ff = cmax
 echo "gain_db = $&gain_db"
 echo "gain_spread_db = $&gain_spread_db"
 echo "cin_on_ff = $&cin_on_ff"
-ac dec 20 1e6 1e9
 let gain_3db = gain_db - 3
+set level = "$&gain_3db"
+ac dec 20 1e6 1e9
 let f3db = -1
-meas ac f3db when vdb(tb_ip)=$&gain_3db fall=1
+meas ac f3db when vdb(tb_ip)=$level fall=1
 let bandwidth_mhz = f3db/1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
 
