@@ -67,8 +67,9 @@ cputime: venv logic layout
 	/usr/bin/time -f "main at ss_cold: %U s user, %S s system" signoff sim signoff/atrium.toml main --corner ss_cold -j 1 --out build/signoff/cputime_ss_cold
 
 # Block testbenches at the crossed corners, outside CI
-crossed: venv logic
+crossed: venv logic layout
 	$(PY) scripts/crossed.py
+	$(PY) scripts/trimsweep.py --only ss_cold_rclow,ff_hot_lowv_rchigh,sf,fs,ff_cold_highv
 
 # Front end code sweep at every corner and in the mismatch samples, outside CI
 trimsweep: venv logic

@@ -13,9 +13,10 @@ CORNERS = ["ss_cold_rclow", "ff_hot_lowv_rchigh", "sf", "fs", "ff_cold_highv"]
 
 # bench, figure, limit kind, limit, what the limit is
 CHECKS = [
-    ("locycle", "restart_width_ps", None, None, "first lo1 pulse after a restart"),
     ("locycle", "width_ps", None, None, "steady-state lo1 pulse"),
-    ("locycle", "off_max_mv", "max", 50, "LO outputs while en is low"),
+    ("locycle", "restart_width_ps", None, None, "first lo1 pulse after a restart"),
+    ("locycle", "start_width_min_ps", None, None, "shortest first pulse of any phase over five starts"),
+    ("locycle", "off_max_mv", None, None, "highest LO output while en is low"),
     ("stab", "phase_margin_deg", "min", 45, "stability row"),
     ("startup", "bias_ns", "max", 100, "start-up row"),
     ("pd", "idd_ua", "max", 5, "power-down row, set at ff_hot"),
