@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic layout main bench cputime crossed trimsweep test clean
+.PHONY: all venv logic layout picture main bench cputime crossed trimsweep test clean
 
 all: venv logic layout main
 
@@ -53,6 +53,10 @@ build/layout/.drawn: layout/core.tcl
 	grep "^core:" build/layout/magic.log
 	for cell in pipe_first npath; do test -s build/layout/$$cell.gds || exit 1; done
 	touch $@
+
+# Layout picture for the documents, committed with this generator
+picture: layout
+	klayout -zz -r scripts/layout_png.py -rd out=doc/core_layout.png
 
 # Whole receiver at one corner
 main: venv logic

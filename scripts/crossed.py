@@ -35,24 +35,33 @@ def commit_name():
     return name + (" with uncommitted changes" if dirty else "")
 
 
+def read_figures(folder, bench, corner):
+    """Last value of every `name = number` line that the deck and its post script printed."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / "spec" / bench / corner / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                continue
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return figures
+
+
 def run(bench, corner, out):
-    """One signoff sim call; its figures, or the reason there are none."""
+    """One signoff sim call; its figures, or None when it failed."""
     folder = out / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     say(f"{bench} at {corner}: start")
     result = subprocess.run(command, capture_output=True, text=True)
     (out / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
-    line = next((text for text in result.stdout.splitlines() if text.startswith(f"{bench} {corner}:")), None)
-    if result.returncode != 0 or line is None:
-        say(f"{bench} at {corner}: failed")
-        return bench, corner, None
-    figures = {}
-    for item in line.split(":", 1)[1].split(","):
-        match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)
-        if match:
-            figures[match[1]] = float(match[2])
-    say(f"{bench} at {corner}: done")
-    return bench, corner, figures
+    say(f"{bench} at {corner}: {'done' if result.returncode == 0 else 'failed'}")
+    return bench, corner
 
 
 def verdict(kind, limit, value):
@@ -67,6 +76,7 @@ def main():
     parser.add_argument("--out", default="build/signoff/crossed")
     parser.add_argument("--table", default="doc/crossed_corners.md")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from earlier runs")
     options = parser.parse_args()
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -75,12 +85,17 @@ def main():
     say(f"{len(benches) * len(CORNERS)} runs on commit {commit}, {options.jobs} at once")
 
     # run every bench at every crossed corner
+    if not options.table_only:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            jobs = [pool.submit(run, bench, corner, out) for bench in benches for corner in CORNERS]
+            for job in concurrent.futures.as_completed(jobs):
+                job.result()
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        jobs = [pool.submit(run, bench, corner, out) for bench in benches for corner in CORNERS]
-        for job in concurrent.futures.as_completed(jobs):
-            bench, corner, figures = job.result()
-            results[bench, corner] = figures
+    for bench in benches:
+        for corner in CORNERS:
+            log = out / f"{bench}_{corner}.log"
+            failed = not log.exists() or f"{bench} {corner}:" not in log.read_text(errors="replace")
+            results[bench, corner] = None if failed else read_figures(out / f"{bench}_{corner}", bench, corner)
 
     # write the table, failures included
     lines = ["# Crossed corners", "",
