@@ -51,7 +51,7 @@ build/layout/.drawn: layout/core.tcl
 	mkdir -p build/layout
 	cd build/layout && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
 	grep "^core:" build/layout/magic.log
-	for cell in pipe_first npath; do test -s build/layout/$$cell.gds || exit 1; done
+	for cell in pipe_first npath trim_bank; do test -s build/layout/$$cell.gds || exit 1; done
 	touch $@
 
 # Layout picture for the documents, committed with this generator

@@ -220,9 +220,140 @@ proc npath {} {
     save npath
 }
 
+# Input trim bank
+# Each half is eleven columns of two 1.81 pF units on one bottom plate: bit 3, bit 2, bit 1, bit 0 and
+# the fixed units, outermost first, with the vin_n half placed as the mirror image of the vin_p half.
+# Each bit's switch is a row of 10 um fingers under its own columns.
+proc trim_bank {} {
+    cellname create trim_bank
+    load trim_bank
+    set unit_box {-15.905 -15.175}
+    set finger_box {-0.79 -5.63}
+    set pitch 32.5
+    set rows {0.0 31.5}
+    set y_via -16.9
+    set y_fet -28.0
+    set buses {trim0 -36.0 trim1 -37.0 trim2 -38.0 trim3 -39.0 vss -40.0}
+    set groups {
+        {3 {0 1 2 3} 48}
+        {2 {4 5} 24}
+        {1 {6} 12}
+        {0 {7} 6}
+        {fixed {8 9 10} 0}
+    }
+
+    foreach side {-1 1} {
+        if {$side < 0} { set plate vin_p; set letter p; set other vin_n } else { set plate vin_n; set letter n; set other vin_p }
+        set xs {}
+        for {set c 0} {$c < 11} {incr c} { lappend xs [expr {$side * (17.0 + $pitch * (10 - $c))}] }
+
+        foreach group $groups {
+            lassign $group bit columns fingers
+            set slots [expr {$bit eq "0" ? 1 : 2}]
+
+            # units, plates joined
+            set placed {}
+            foreach c $columns {
+                set x [lindex $xs $c]
+                for {set r 0} {$r < $slots} {incr r} {
+                    set y [lindex $rows $r]
+                    device sky130::sky130_fd_pr__cap_mim_m3_1 c_${letter}_${c}_$r $x $y $unit_box w 29.95 l 29.95 bconnect 0
+                    lappend placed [list $x $y]
+                }
+                if {$slots == 2} {
+                    rect metal3 [expr {$x - 15.905}] 15.0 [expr {$x + 15.905}] 16.5
+                    rect metal4 [expr {$x - 5.0}] 14.0 [expr {$x + 5.0}] 17.5
+                }
+            }
+            # The generator's bottom-plate contact runs up the right edge of every unit, so
+            # columns are joined at the switch drains, never across that edge on metal4.
+            if {$bit eq "fixed"} {
+                foreach c $columns {
+                    set x [lindex $xs $c]
+                    if {$side < 0} {
+                        rect metal4 [expr {$x - 0.3}] -19.3 [expr {$x + 0.3}] -14.0
+                    } else {
+                        rect metal4 [expr {$x - 0.3}] 45.5 [expr {$x + 0.3}] 50.3
+                    }
+                }
+                continue
+            }
+
+            # top plates down to the switch drains
+            foreach c $columns {
+                set x [lindex $xs $c]
+                rect metal4 [expr {$x - 0.3}] [expr {$y_via - 0.3}] [expr {$x + 0.3}] -14.0
+                stack14 $x $y_via
+                rect metal2 [expr {$x - 0.3}] [expr {$y_fet + 4.4}] [expr {$x + 0.3}] $y_via
+            }
+            set x0 [lindex $xs [lindex $columns 0]]
+
+            # fingers under the bit's own columns
+            set start [expr {$x0 + $side * 14.0}]
+            set first {}
+            for {set f 0} {$f < $fingers} {incr f} {
+                set xd [expr {$start - $side * 2.4 * $f}]
+                device sky130::sky130_fd_pr__nfet_01v8 m_${letter}${bit}_$f $xd $y_fet $finger_box w 10 l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1
+                via12 [expr {$xd + 0.3}] [expr {$y_fet + 4.6}]
+                via12 [expr {$xd - 0.3}] [expr {$y_fet - 4.3}]
+                if {$f == 0} {
+                    # tie the substrate to vss at the first finger
+                    rect viali [expr {$xd - 0.875}] [expr {$y_fet - 3.585}] [expr {$xd - 0.705}] [expr {$y_fet - 3.415}]
+                    via12 [expr {$xd - 0.79}] [expr {$y_fet - 3.5}]
+                    rect metal2 [expr {$xd - 0.99}] [expr {$y_fet - 4.3}] [expr {$xd - 0.59}] [expr {$y_fet - 3.5}]
+                }
+                rect metal1 [expr {$xd - 0.145}] [expr {[dict get $buses trim$bit] - 0.2}] [expr {$xd + 0.145}] [expr {$y_fet - 5.0}]
+                via12 [expr {$xd + 0.15}] [dict get $buses trim$bit]
+                lappend first $xd
+            }
+            set ends [list [lindex $first 0] [lindex $first end]]
+            foreach c $columns { lappend ends [lindex $xs $c] }
+            set low [expr {min([tcl::mathfunc::min {*}$ends], [lindex $first 0], [lindex $first end]) - 2.0}]
+            set high [expr {[tcl::mathfunc::max {*}$ends] + 0.6}]
+            rect metal2 $low [expr {$y_fet + 4.4}] $high [expr {$y_fet + 4.8}]
+            rect metal2 $low [expr {$y_fet - 4.5}] $high [expr {$y_fet - 4.1}]
+
+            # sources to the vss bus
+            set xv [expr {$low + 0.3}]
+            via12 $xv [expr {$y_fet - 4.3}]
+            rect metal1 [expr {$xv - 0.15}] [expr {[dict get $buses vss] - 0.2}] [expr {$xv + 0.15}] [expr {$y_fet - 4.3}]
+            via12 $xv [dict get $buses vss]
+        }
+
+        # join the bottom plates of the half
+        for {set c 0} {$c < 10} {incr c} {
+            set xa [lindex $xs $c]
+            set xb [lindex $xs [expr {$c + 1}]]
+            if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+            set top [expr {$c == 6 || $c == 7 ? 15.175 : 46.675}]
+            rect metal3 [expr {$xa + 15.8}] -15.175 [expr {$xb - 15.8}] $top
+        }
+        set xi [lindex $xs 10]
+        pin $plate metal3 [expr {$xi - 5.0}] 25.0 [expr {$xi + 5.0}] 29.0
+    }
+
+    # fixed units across the coil ends
+    # The vin_p half's fixed tops go to the vin_n plate below the array, the vin_n half's to the vin_p plate above it.
+    set outer [expr {17.0 + $pitch * 2 + 0.3}]
+    rect metal4 [expr {-$outer}] -19.3 17.3 -18.7
+    rect metal3 16.7 -19.3 17.3 -15.0
+    square via3 17.0 -19.0 0.17
+    rect metal4 -17.3 49.7 $outer 50.3
+    rect metal3 -17.3 46.5 -16.7 50.3
+    square via3 -17.0 50.0 0.17
+
+    # buses
+    set width [expr {17.0 + $pitch * 10 + 16.0}]
+    foreach {name y} $buses {
+        pin $name metal2 [expr {-$width}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    }
+
+    save trim_bank
+}
+
 # Build every drawn leaf
 cd $out
-foreach cell {pipe_first npath} {
+foreach cell {pipe_first npath trim_bank} {
     $cell
     load $cell
     gds write $cell.gds

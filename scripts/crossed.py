@@ -55,11 +55,11 @@ def read_figures(folder, bench, corner):
 
 def run(bench, corner, out):
     """One signoff sim call; its figures, or None when it failed."""
-    folder = out / f"{bench}_{corner}"
+    folder = out / f"crossed_{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     say(f"{bench} at {corner}: start")
     result = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    (out / f"crossed_{bench}_{corner}.log").write_text(result.stdout + result.stderr)
     say(f"{bench} at {corner}: {'done' if result.returncode == 0 else 'failed'}")
     return bench, corner
 
@@ -73,10 +73,13 @@ def verdict(kind, limit, value):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/signoff/crossed")
+    # The co-simulated sequencer finds its compiled netlist six folders above each run, so the
+    # run folders stay directly under build/signoff.
+    parser.add_argument("--out", default="build/signoff")
     parser.add_argument("--table", default="doc/crossed_corners.md")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from earlier runs")
+    parser.add_argument("--benches", help="run only these testbenches, with commas between them")
     options = parser.parse_args()
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -87,15 +90,16 @@ def main():
     # run every bench at every crossed corner
     if not options.table_only:
         with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            jobs = [pool.submit(run, bench, corner, out) for bench in benches for corner in CORNERS]
+            chosen = options.benches.split(",") if options.benches else benches
+            jobs = [pool.submit(run, bench, corner, out) for bench in chosen for corner in CORNERS]
             for job in concurrent.futures.as_completed(jobs):
                 job.result()
     results = {}
     for bench in benches:
         for corner in CORNERS:
-            log = out / f"{bench}_{corner}.log"
+            log = out / f"crossed_{bench}_{corner}.log"
             failed = not log.exists() or f"{bench} {corner}:" not in log.read_text(errors="replace")
-            results[bench, corner] = None if failed else read_figures(out / f"{bench}_{corner}", bench, corner)
+            results[bench, corner] = None if failed else read_figures(out / f"crossed_{bench}_{corner}", bench, corner)
 
     # write the table, failures included
     lines = ["# Crossed corners", "",

@@ -25,7 +25,7 @@ view.set_config("text-visible", "false")
 layout = pya.Layout()
 top = layout.create_cell("core")
 offset = 0
-for name in ("npath", "pipe_first"):
+for name in ("trim_bank", "npath", "pipe_first"):
     source = pya.Layout()
     source.read(os.path.join("build", "layout", f"{name}.gds"))
     cell = layout.create_cell(name)

@@ -64,12 +64,4 @@ XMn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 XMn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=24 $ as XMp2
 XMn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=48 $ as XMp3
 
-* MIM bottom plates, 12.4 aF/um2 and 41 aF/um of metal3 over substrate, 21 units a side
-Cbp_vin_p vin_p vss 342f
-Cbp_vin_n vin_n vss 342f
-
-* wire loads
-Cw_vin_p vin_p vss 30f
-Cw_vin_n vin_n vss 30f
-
 .ends trim_bank
