@@ -65,8 +65,8 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR11
      - The production tester reads the pipeline outputs for trim through the chip's analog test bus. A 1 pF bus on a 30 fF output behind the last 8 fF stage drops the reading at 10 MHz by well over 10 dB and loads the network being trimmed, while no testbench includes the bus.
      - serious
-     - A test buffer on each pipeline output (a PMOS follower suits the 0 V level), with macro ports and a test enable, its input counted in the 30 fF, and the trim testbench run through it into the bus load. Not built yet.
-     - Listed in ``signoff/pending`` as ``test_buffer``.
+     - A PMOS source follower on each pipeline output (``spice/test_buf.spice``), on while test_en and en are high, with macro ports tb_ip, tb_in, tb_qp and tb_qn. Its input adds 1.3 to 1.4 fF to the pipeline output at every corner, and it carries the 10 MHz IF into 1 pF at -2.0 to -2.6 dB, equal for the four paths.
+     - trim runs with the buffers on and each tb port loaded by 1 pF, and prints ``balance_tb_db`` and ``balance_tb_diff_db`` beside ``balance_db``. ``benches/blocks/testbuf.spice`` measures input capacitance, gain and off current at every locked and crossed corner.
    * - DR12
      - Image balance and the model's error_db were signed, against rows with only a maximum. A code that leaves 21 dB at +10 MHz and 24 dB at -10 MHz gives -3 dB and passes.
      - serious
@@ -100,7 +100,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR18
      - The pipeline-output load was 28.9 fF at tt and 30.8 fF at cap high before any test buffer, and the power-down margin was 0.93 uA at ff_hot.
      - moderate
-     - The pseudo-resistor gate bias removed the poly resistor's own capacitance, so the gmc load is 24.5 fF at tt and 25.7 fF at ss_hot. The test buffer's input counts in the rest.
+     - The pseudo-resistor gate bias removed the poly resistor's own capacitance, so the gmc load is 24.5 fF at tt and 25.7 fF at ss_hot, and the test buffer adds at most 1.4 fF. The buffers' off paths use L = 0.5 um, and lo_gen's large PMOS drivers L = 0.16 um, which cut lo_gen's power-down current at ff_hot from 3.99 to 0.84 uA on its block testbench.
      - ``gain_bb_db`` at every corner with the buffers attached, and pd at ff_hot.
    * - DR19
      - The kit's cap_mim_m3_1 mismatch term is sized by a multiplicity parameter, so a capacitor written as copies with ``m`` mismatches as one unit and its copies move together.

@@ -32,14 +32,31 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## LO generator
 
-- **Short first LO pulse after a restart.** When en falls and rises again, every LO output goes low within 0.4 ns, but the first lo1 pulse of the new start is a runt: 352 ps at tt, 169 ps at ss_cold and 201 ps at ss_hot against about 580 ps in steady state, on the enable-cycling block testbench `benches/blocks/locycle.spice` (`make bench BENCH=locycle CORNER=ss_cold`) on the committed lo_gen. The divider's reset does not yet hold the phase latches until the first clean clock edge. It is harmless to the receiver, which settles over hundreds of nanoseconds, but it breaks the rule that the reset gives a clean first cycle, so it stays in `signoff/pending` as `lo_gen_restart`.
+- **Short first LO pulse after a restart.** When en fell and rose again, the first lo1 pulse was a runt: 352 ps at tt, 169 ps at ss_cold and 201 ps at ss_hot against about 580 ps in steady state, on `benches/blocks/locycle.spice`. The start-up latches were gated by x1 and x2, which are both high in every gap, so several stages set in one half period and en1 rose about 150 ps into a p1 pulse. Each latch now sets only while its own phase is high, so en1 rises inside a whole p2 pulse and en2 inside the next p1 pulse. The first pulse after a restart now equals the steady width within 1 ps at every locked and crossed corner, over five starts at different clock phases.
+- **Phases shifted when the start-up load moved.** Moving the start-up gates from x1 and x2 to p1 and p2 widened the phases by 3 to 7 ps and closed the gaps by 4 to 5 ps. The longer L = 0.16 p1 and p2 drivers now present the load that the start-up gates used to.
+- **L = 0.16 drivers at the old width.** The phases narrowed by 5 to 14 ps and the gaps opened by 4 to 15 ps, by corner. The line drivers were widened from 7.6 to 8.2 um.
+- **en1 late in its p2 pulse.** At ss_cold en1 rose 466 ps into a 555 ps p2 pulse. A wider NAND stack and output PMOS bring it to 360 ps.
+- **Later stop after en falls.** en1 now falls about 115 ps after en, and a pulse that has started runs to the end of p1, so every LO output is low 489 ps after en falls at tt instead of 137 ps. No row covers it, and a stronger pull-up in the LO gates would cut that pulse into a runt.
 
 - **NOR cross-couple gave a drifting gap.** A NOR cross-couple with a stacked PMOS pull-up gave a 90 ps non-overlap gap that grew 2.5 times from ff_hot to ss_cold. A NAND cross-couple with inverting phase drivers replaced it.
 - **Wide first pulse.** Holding the clock split off until start left the first lo1 708 ps wide, because p1 started on the clock edge instead of waiting for p2 to end. The phases now run from en, and the LO NAND3 gates are enabled instead.
 - **Divider latches hung mid-rail.** Minimum-size divider latches could not drive the LO gate inputs at ss_cold. The holding gates are now 1 um wide.
 - **Input trip point moved with the corner.** A standard L = 0.15 input NAND moved its trip point from -10 to -88 mV across the corners, which pulled the phase widths up to 31 ps apart. The input gate is now an LVT NAND with L = 0.35.
-- **Power-down leakage at ff_hot.** PMOS off-current at L = 0.15 is about 40 nA/um at ff_hot, so lo_gen alone drew about 3.9 uA in power-down, and the receiver 4.07 uA in pd at ff_hot against the 5 uA limit. A revision with L = 0.16 on the large PMOS drivers cut lo_gen to 1.5 uA on its block testbench. The same revision fixes the restart runt above by clocking the start-up latches from p1 and p2 rather than gating them with x1 and x2. It has not yet been run in the receiver, so the committed lo_gen still has both faults.
+- **Power-down leakage at ff_hot.** PMOS off-current at L = 0.15 is about 40 nA/um at ff_hot, so lo_gen alone drew 3.99 uA in power-down, and the receiver 4.07 uA in pd at ff_hot against the 5 uA limit. L = 0.16 on the large PMOS drivers and L = 0.18 on the keepers and clk_seq drivers cut lo_gen to 0.84 uA on locycle at ff_hot.
 - **Testbench slips.** `vector(4)` in ngspice holds 0 to 3, not zeros, which corrupted averaged widths, and `{vdd}` cannot be used inside .control, so the block testbenches read the supply from a measure.
+
+## Test buffers
+
+- **Follower well tied to its source.** With the n-well on the source, the off output floated to about 0.8 V and the input capacitance was 2.4 to 3.6 fF, over the 2 fF allowance. A pull-down alone still gave 2.3 fF, because the well then sat at 0 V. The wells are now at vdd and an L = 0.5 um pull-down holds each output at vss when off, for 1.3 to 1.4 fF.
+- **Balance moves when the buffers are on.** With the buffers on, balance_db at tt read 0.38 dB against 0.28 dB with them off (trim at tt, schematic), while the reading through the buffers differs from the pipeline outputs by under 0.002 dB. The cause is not settled. The buffers start with en, and each charges its 1 pF bus line at that moment. The trim testbench keeps them on, as the tester does.
+- **Testbench slips.** A value set with `let` is lost when a later analysis starts a new plot, so the test buffer testbench carries the supply and the 3 dB level in shell variables. A trim run at a corner also runs the five mismatch samples unless `--samples 0` is given.
+
+## Drawn core
+
+- **Generator size limit.** The kit's MIM generator draws at most 30 um a side, so C0 became two units and the trim bank 1.81 pF units.
+- **Device placement off by the ring.** The generator places a device by its fixed bounding box, not its p-well, so every nfet of the first pipe_first draft sat 0.265 um off and LVS found opens and shorts. The placement offsets now come from the generated cells' bounding boxes.
+- **MIM spacing to other metal3.** A via stack's metal3 under a top-plate connection sat 0.45 um from the bottom plate, against 1.34 um from the capacitor and 1.2 um between bottom plates. The stacks now sit 1.6 um or more away.
+- **Bottom-plate contact shorted the trim bits.** The generator runs a metal4 bottom-plate contact up the right edge of every unit, and metal4 bridges between the top plates of neighbouring columns crossed it, which shorted vin_p to vin_n. Each column now reaches its switches through its own via stack, and the column pitch grew from 31.5 to 32.5 um to clear that contact.
 
 ## Passive front end
 
