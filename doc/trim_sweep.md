@@ -11,7 +11,11 @@ Each run sweeps all 16 codes of the schematic front end in `benches/blocks/front
 | ff_hot | 12 | -32.5 | 0.33 | -12.6 | met |
 | ss_cold_rclow | 12 | -23.7 | 0.42 | -12.1 | met |
 | ff_hot_lowv_rchigh | 3 | -22.7 | 0.25 | -10.1 | met |
-| sf | | | | | not run |
-| fs | | | | | not run |
-| ff_cold_highv | | | | | not run |
-| samples | | | | | not run |
+| sf | 7 | -30.7 | 0.28 | -23.3 | met |
+| fs | 7 | -31.0 | 0.26 | -23.4 | met |
+| ff_cold_highv |  |  |  |  | failed: 32 figures missing, first best_code |
+| tt sample 1 | 7 | -31.4 | 0.25 | -23.9 | met |
+| tt sample 2 | 7 | -35.2 | 0.29 | -23.6 | met |
+| tt sample 3 | 7 | -27.4 | 0.39 | -22.8 | met |
+| tt sample 4 | 7 | -32.8 | 0.38 | -23.4 | met |
+| tt sample 5 | 7 | -35.7 | 0.41 | -24.3 | met |
