@@ -79,13 +79,18 @@ crossed: venv logic layout
 trimsweep: venv logic
 	$(PY) scripts/trimsweep.py
 
-# Python tests, then every signoff configuration
+# Python tests, then every signoff configuration side by side
 test: venv logic layout
 	$(PY) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "make: signoff run $$config, log in build/logs/$$name.log"; \
+		signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build
