@@ -22,7 +22,7 @@ $(VENV)/.installed: requirements.txt
 # Wake sequencer as kit standard cells, as SPICE and compiled for co-simulation
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-logic: build/rtl/rx_seq_cells.spice build/rtl/rx_seq.vvp
+logic: build/rtl/rx_seq_cells.spice build/rtl/rx_seq.vvp build/rtl/atrium_rx_cells.spice
 
 build/rtl/rx_seq.v build/rtl/rx_seq.json &: rtl/rx_seq.sv scripts/synth.tcl
 	@echo "make: synthesising rx_seq"
@@ -39,6 +39,14 @@ build/rtl/rx_seq.vvp: build/rtl/rx_seq.v
 	printf '`timescale 1ps/1ps\n' | cat - build/rtl/rx_seq.v > build/rtl/rx_seq_timed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I $(KIT_VERILOG) -o $@ \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/rtl/rx_seq_timed.v
+
+# The macro with the sequencer as kit transistors, for testbenches that run two analyses,
+# because d_cosim cannot start its co-simulation a second time in one ngspice run
+build/rtl/atrium_rx_cells.spice: spice/atrium_rx.spice
+	mkdir -p build/rtl
+	sed -e '1s/.*/* atrium-pipe receiver macro, sequencer as transistors, written by make from spice\/atrium_rx.spice/' \
+		-e 's/ rx_seq$$/ rx_seq_cells/' spice/atrium_rx.spice > $@
+	grep -q " rx_seq_cells$$" $@
 
 # Drawn core, written as GDS by Magic with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

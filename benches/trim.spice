@@ -1,6 +1,8 @@
 trim: S11, image balance and IRR at the trim code, balance through the test buffers
 .include spice/pipeline.spice
-.include spice/atrium_rx.spice
+* d_cosim cannot restart its co-simulation for a second analysis, so this testbench
+* runs the macro with the sequencer as kit transistors
+.include build/rtl/atrium_rx_cells.spice
 .param prf_dbm=-50 ftone=410e6 pblk_dbm=-25 fblk=370e6 blk_on=0 code=8 en_at=10n
 .csparam code={code}
 .include benches/receiver.spice
