@@ -71,7 +71,14 @@ rx_seq is synthesised by `scripts/synth.tcl` to sky130_fd_sc_hd cells. The whole
 
 `layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, and `make layout` writes their GDS into `build/layout`. npath places its ten columns (a dummy, A1, A4, A2, A3, B3, B2, B4, B1 and a dummy) so that the I and Q centroids coincide and the vin_p half mirrors the vin_n half, each C0 being two 1.25 pF units in its column. pipe_first places a dummy, I+, Q+, Q-, I- and a dummy in one row. trim_bank places the vin_n half as the mirror image of the vin_p half about the centre line, each half being eleven columns of 1.81 pF units on one bottom plate (bit 3, bit 2, bit 1, bit 0 and the fixed units, outermost first), with each bit's switch fingers under its own columns. All three pass DRC (KLayout and Magic), match their schematics in LVS, and are extracted with capacitance only in `signoff/core.toml`, and every receiver row of `signoff/atrium.toml` runs with the three extracted layouts. The drawn leaves carry no estimated wire loads.
 
-@@AREA@@
+| Drawn leaf | Area (signoff, layout) |
+|---|---|
+| trim_bank | 64,798 um2 (716 x 90.5 um) |
+| npath | 20,843 um2 (282 x 74 um) |
+| pipe_first | 742 um2 (49 x 15 um) |
+| Core | 86,383 um2 |
+
+The extraction of npath carries about 114 fF between each C0's plates besides the 2.5 pF device, which looks like Magic counting the metal4 top plate over the metal3 bottom plate through the capacitor layer. It has not been checked against another extractor, and every receiver row runs with it.
 
 ![Drawn core: trim_bank, npath and pipe_first, left to right](doc/core_layout.png)
 
