@@ -69,7 +69,7 @@ rx_seq is synthesised by `scripts/synth.tcl` to sky130_fd_sc_hd cells. The whole
 
 ## Layout
 
-`layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, and `make layout` writes their GDS into `build/layout`. npath places its ten columns (a dummy, A1, A4, A2, A3, B3, B2, B4, B1 and a dummy) so that the I and Q centroids coincide and the vin_p half mirrors the vin_n half, each C0 being two 1.25 pF units in its column. pipe_first places a dummy, I+, Q+, Q-, I- and a dummy in one row. trim_bank places the vin_n half as the mirror image of the vin_p half about the centre line, each half being eleven columns of 1.81 pF units on one bottom plate (bit 3, bit 2, bit 1, bit 0 and the fixed units, outermost first), with each bit's switch fingers under its own columns. All three pass DRC (KLayout and Magic), match their schematics in LVS, and are extracted with capacitance only in `signoff/core.toml`, and every receiver row of `signoff/atrium.toml` runs with the three extracted layouts. The drawn leaves carry no estimated wire loads.
+`layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, and `make layout` writes their GDS into `build/layout`. npath places its ten columns (a dummy, A1, A4, A2, A3, B3, B2, B4, B1 and a dummy) so that the I and Q centroids coincide and the vin_p half mirrors the vin_n half, each C0 being two 1.25 pF units in its column. pipe_first places a dummy, I+, Q+, Q-, I- and a dummy in one row. trim_bank places the vin_n half as the mirror image of the vin_p half about the centre line, each half being eleven columns of 1.81 pF units on one bottom plate (bit 3, bit 2, bit 1, bit 0 and the fixed units, outermost first), with each bit's switch fingers under its own columns. All three pass DRC (KLayout and Magic), match their schematics in LVS, and are extracted with capacitance only in `signoff/core.toml`, whose core testbench runs the three extracted layouts. The receiver rows of `signoff/atrium.toml` still run the drawn leaves as their schematics, which carry no estimated wire loads once drawn, because with the extracted layouts the receiver's output beat at ff_hot (`doc/failures.md`, listed in `signoff/pending`).
 
 | Drawn leaf | Area (signoff, layout) |
 |---|---|

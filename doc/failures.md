@@ -53,6 +53,9 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Drawn core
 
+- **Receiver beats at ff_hot with the extracted core.** With npath, pipe_first and trim_bank extracted in the receiver, main at ff_hot read settle_ns 291 ns against the 200 ns limit, ready_margin_ns -111.9 ns and gain_bb_db 21.6 dB, and trim at ff_hot read balance_db 1.06 dB and irr_db 12.1 dB, while tt, ss_cold and ss_hot met every row (CI run on commit 26bbca5). The output envelope beats at about 10 MHz. With only npath and pipe_first extracted, settle_ns was still 264 ns, and with all three as schematics 138 ns. The cause is not found yet. The first suspect is coupling between the four LO buses, which run 280 um side by side at 0.6 um spacing in the drawn npath. Until it is found the receiver rows run the drawn leaves as their schematics, and the extracted core is held by `signoff/core.toml` alone.
+- **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers extract as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations).
+
 - **Generator size limit.** The kit's MIM generator draws at most 30 um a side, so C0 became two units and the trim bank 1.81 pF units.
 - **Device placement off by the ring.** The generator places a device by its fixed bounding box, not its p-well, so every nfet of the first pipe_first draft sat 0.265 um off and LVS found opens and shorts. The placement offsets now come from the generated cells' bounding boxes.
 - **MIM spacing to other metal3.** A via stack's metal3 under a top-plate connection sat 0.45 um from the bottom plate, against 1.34 um from the capacitor and 1.2 um between bottom plates. The stacks now sit 1.6 um or more away.
