@@ -12,7 +12,31 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-@@RESULTS@@
+Every receiver figure below is from the schematic: transistors with junction areas, estimated wire loads on every block that is not drawn, and the drawn leaves (npath, trim_bank, pipe_first) as their schematics, which carry no wire loads. The core row comes from the extracted layout. Nothing comes from a model. Each figure was made by `make test` (`signoff run signoff/atrium.toml` and `signoff run signoff/core.toml`) in a fresh clone of commit 195431b, with the trim code at 8 at every corner. Rows that are not met, and parts not built, are in `signoff/pending`.
+
+| Figure | Specification | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | at least 30 dB | 43.2 | 45.8 | 44.5 | 40.2 |
+| Gain to the pipeline outputs (main.gain_bb_db) | at least 20 dB (own row) | 23.8 | 24.2 | 23.9 | 23.3 |
+| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | printed | 66.7 | 54.8 | 53.8 | 49.1 |
+| Settling after enable (main.settle_ns) | at most 200 ns | 153.0 | 167.0 | 165.5 | 138.0 |
+| ready after settling (main.ready_margin_ns) | at least 0 ns (own row) | 26.4 | 13.0 | 14.4 | 41.1 |
+| Power, LO running (main.power_mw) | at most 6 mW at tt | 1.94 | 1.48 | 1.56 | 2.57 |
+| Gm-C input offset 20 ns after fast falls (main.offset_mv) | printed | 11.5 | 6.7 | 5.3 | 15.3 |
+| Power-down current, clock running (pd.idd_ua) | at most 5 uA at ff_hot |  |  |  | 0.99 |
+| Gain change under the blocker (blocker.gain_change_db) | at least -1 dB | 0.06 | -0.28 | -0.24 | -0.05 |
+| S11 at 410 MHz, code 8 (trim.s11_db) | at most -10 dB | -26.4 | -10.6 | -10.4 | -12.1 |
+| Image balance, code 8 (trim.balance_db) | at most 1 dB | 0.37 | 0.26 | 0.33 | 0.18 |
+| Image balance through the test buffers (trim.balance_tb_db) | printed | 0.37 | 0.27 | 0.33 | 0.18 |
+| Image rejection, code 8 (trim.irr_db) | printed | 48.8 | 45.9 | 41.0 | 45.7 |
+| Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.3 |
+| Bias start-up, worse of two starts (startup.bias_ns) | at most 100 ns | 46.0 | 51.0 | 52.6 | 47.7 |
+| Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | at most 5 ns (own row) | 0.14 | 0.22 |  |  |
+| Image balance, 5 mismatch samples at tt (trim.balance_db) | at most 1 dB | 0.27 to 0.36 | | | |
+| Image rejection, 5 mismatch samples at tt (trim.irr_db) | at least 15 dB (stretch) | 27.0 to 40.6 | | | |
+| First-stage image balance of the extracted core, code 8 (core.balance_db) | at most 1 dB | 0.89 | 1.10 | 1.14 | 1.23 |
+
+S11, image balance and the core row run at code 8 until the trim search exists. The core row misses at ss_cold, ss_hot and ff_hot, where code 8 is off the match centre (best codes 3, 4 and 12 in `doc/trim_sweep.md`), and is listed in `signoff/pending`. With the extracted core in the receiver (the same `make test` on commit 26bbca5) every row above held at tt, ss_cold and ss_hot but for S11 at code 8 (-7.5 dB at both ss corners), and at ff_hot the output beat, with settle_ns at 291 ns, which is why the receiver runs the drawn leaves as schematics for now.
 
 ## Usage
 
@@ -28,7 +52,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make crossed` | Runs each block's shortest testbench at the five crossed corners and writes `doc/crossed_corners.md`, then the trim sweep at the same corners (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-@@CPU@@
+One main run took 174.3 s of user CPU at tt and 174.1 s at ss_cold (`make cputime` on commit 195431b, with the drawn leaves as schematics, while CI ran beside it), against the 3 minutes that the CI budget allows for each whole-circuit run. The co-simulated sequencer brought it down from 293 s. With the three extracted layouts in the receiver it took 310 s at tt and 421 s at ss_cold (commit 26bbca5), because the trim bank's 180 switch fingers extract as separate transistors. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `make test` took 1640 s (27 minutes) of wall time on 8 cores in `bash .ci/run` on a fresh clone of commit 195431b, with `make cputime` running beside it.
 
 ## Macro
 
@@ -86,7 +110,16 @@ The extraction of npath carries about 114 fF between each C0's plates besides th
 
 Gains are referred to the RF pin voltage at 10 MHz IF. Eq. 10 of the reference gives +17.6 dB for five stages at DC, but charge sharing between equal stages is slow against a 10 MHz IF with a 400 MHz LO: the slowest mode of five equal stages keeps 0.904 of its value each LO cycle, a 6.4 MHz pole whatever C_m is, and with 30 fF of load on a 20 fF last stage five stages give only about 8.5 dB. The pipeline capacitors therefore taper from 59 fF to 8 fF, so each later stage follows its predecessor within a few LO cycles, and the Gm-C stage carries the rest of the gain.
 
-@@BUDGET@@
+| Gain at 10 MHz IF, tt | Budget | Run (main at tt, commit 195431b, drawn leaves as schematics) |
+|---|---|---|
+| Pin to the pipeline outputs | 20 dB or more | 23.8 dB |
+| Gm-C stage at +10 MHz | about 18 dB | 19.4 dB (difference of the two figures) |
+| Pin to the I/Q outputs | 34 dB or more at every corner | 43.2 dB |
+
+| Power at tt | Budget | Run |
+|---|---|---|
+| Whole receiver, LO running | 6 mW | 1.94 mW (main at tt, commit 195431b), without the sequencer's flops |
+| Power-down current at ff_hot, clock running, test buffers off | 5 uA | 0.99 uA (pd at ff_hot, commit 195431b) |
 
 C0 is 2.5 pF, above the 1 pF of the first plan, because a larger C0 with the tapered pipeline keeps S11 below -10 dB at the code that centres the match. Eq. 12 then puts the baseband pole near 20 MHz rather than 35 MHz. The S11 that the 35 MHz bound stands for is measured directly by the trim testbench, and `doc/trim_sweep.md` records it against code at every corner.
 
