@@ -52,7 +52,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make crossed` | Runs each block's shortest testbench at the five crossed corners and writes `doc/crossed_corners.md`, then the trim sweep at the same corners (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-One main run took 174.3 s of user CPU at tt and 174.1 s at ss_cold (`make cputime` on commit 195431b, with the drawn leaves as schematics, while CI ran beside it), against the 3 minutes that the CI budget allows for each whole-circuit run. The co-simulated sequencer brought it down from 293 s. With the three extracted layouts in the receiver it took 310 s at tt and 421 s at ss_cold (commit 26bbca5), because the trim bank's 180 switch fingers extract as separate transistors. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `make test` took 1640 s (27 minutes) of wall time on 8 cores in `bash .ci/run` on a fresh clone of commit 195431b, with `make cputime` running beside it.
+One main run took 174.3 s of user CPU at tt and 174.1 s at ss_cold (the two `signoff sim` runs of `make cputime`, run side by side on commit 195431b with the drawn leaves as schematics, while CI ran beside them), against the 3 minutes that the CI budget allows for each whole-circuit run. The co-simulated sequencer brought it down from 293 s. With the three extracted layouts in the receiver it took 310 s at tt and 421 s at ss_cold (commit 26bbca5), because the trim bank's 180 switch fingers extract as separate transistors. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `make test` took 1640 s (27 minutes) of wall time on 8 cores in `bash .ci/run` on a fresh clone of commit 195431b, with those two runs beside it.
 
 ## Macro
 
