@@ -24,6 +24,8 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Whole-circuit run at 4.9 CPU-minutes.** About half of the devices were the 353 transistors of rx_seq. The benches now co-simulate rx_seq's gate netlist in Icarus behind kit cells (`spice/rx_seq.spice`), which cut one main run at tt from 274 to about 180 s of user CPU, both measured with the schematic core on a loaded machine.
 - **Co-simulated RTL missed its reset.** Run as behavioural RTL, rx_seq never saw en fall, because en is low from time zero and lo_gen holds clk_seq low in power-down, so fast stayed low through the whole main run. The co-simulation now runs the synthesised gate netlist on the kit's functional cell models, whose resets are level-sensitive like the transistors', and `seqcycle` checks fast before the first start.
 - **ngspice slowed down with XSPICE.** ngspice drops the truncation tolerance to 1 when any XSPICE device is present, and the first co-simulated main run took 516 s. `set xtrtol=20` keeps the tolerance at 20.
+- **Co-simulation cannot run a second analysis.** trim and blocker run two transients with `reset` between them. After the reset d_cosim reported mismatched input counts, and in the receiver the second transient hung or ran on with a dead sequencer. Those two testbenches now include `build/rtl/atrium_rx_cells.spice`, a copy of the macro that make writes with the sequencer as kit transistors.
+- **Co-simulation found no netlist from a deeper run folder.** The compiled netlist is named by a path six folders above each run, so runs put under `build/signoff/crossed/` failed to open it. `scripts/crossed.py` now writes its runs directly under `build/signoff`.
 - **I/Q gains moved 0.3 dB apart with the co-simulation.** The kit buffer that received clk_seq loaded lo_gen's clk_seq driver with 2 fF instead of the 14.3 fF of the eight flop clock pins, which moved the balance of lo_gen's two dividers. Pin-load capacitors now make up the Liberty capacitance of the flops' pins, and gain_i and gain_q came back within 0.01 dB.
 - **Extracted C0 carries an extra 114 fF.** The extracted npath holds about 114 fF between each C0's top and bottom plates besides the 2.5 pF device, consistent with Magic counting the metal4 top plate over the metal3 bottom plate through the capm layer. It was not investigated further, and every receiver row runs with it.
 
@@ -54,6 +56,8 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 ## Drawn core
 
 - **Receiver beats at ff_hot with the extracted core.** With npath, pipe_first and trim_bank extracted in the receiver, main at ff_hot read settle_ns 291 ns against the 200 ns limit, ready_margin_ns -111.9 ns and gain_bb_db 21.6 dB, and trim at ff_hot read balance_db 1.06 dB and irr_db 12.1 dB, while tt, ss_cold and ss_hot met every row (CI run on commit 26bbca5). The output envelope beats at about 10 MHz. With only npath and pipe_first extracted, settle_ns was still 264 ns, and with all three as schematics 138 ns. The cause is not found yet. The first suspect is coupling between the four LO buses, which run 280 um side by side at 0.6 um spacing in the drawn npath. Until it is found the receiver rows run the drawn leaves as their schematics, and the extracted core is held by `signoff/core.toml` alone.
+- **Core balance over 1 dB at code 8.** The extracted core's first-stage balance is 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot at code 8 (CI on commit 195431b), where the match-centring code is 7, 3, 4 and 12. The first stage sees the passband's offset more than the pipeline outputs do. It waits for the trim search, which picks the code per part, and stays in `signoff/pending`.
+- **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
 - **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers extract as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations).
 
 - **Generator size limit.** The kit's MIM generator draws at most 30 um a side, so C0 became two units and the trim bank 1.81 pF units.
