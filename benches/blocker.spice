@@ -14,13 +14,13 @@ set wr_vecnames
 save v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 
 * Wanted tone alone
-tran 20p 410n 0 100p
+tran 20p 410n 0 150p
 wrdata alone.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 
 * Wanted tone with the blocker
 alterparam blk_on=1
 reset
-tran 20p 410n 0 100p
+tran 20p 410n 0 150p
 wrdata blocked.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc
 .end

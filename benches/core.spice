@@ -61,13 +61,13 @@ set wr_vecnames
 save v(rf) v(src) v(xpipe.s1_ip) v(xpipe.s1_in) v(xpipe.s1_qp) v(xpipe.s1_qn)
 
 * tone at LO + 10 MHz
-tran 20p 410n 0 100p
+tran 20p 410n 0 150p
 wrdata upper.dat v(rf) v(src) v(xpipe.s1_ip) v(xpipe.s1_in) v(xpipe.s1_qp) v(xpipe.s1_qn)
 
 * tone at LO - 10 MHz
 alterparam ftone=390e6
 reset
-tran 20p 410n 0 100p
+tran 20p 410n 0 150p
 wrdata lower.dat v(rf) v(src) v(xpipe.s1_ip) v(xpipe.s1_in) v(xpipe.s1_qp) v(xpipe.s1_qn)
 echo "code = $&code"
 .endc

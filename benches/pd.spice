@@ -8,7 +8,7 @@ pd: power-down current with the clock running
 .control
 set num_threads=1
 save v(vdd) i(vdd)
-tran 20p 400n 0 100p
+tran 20p 400n 0 150p
 set wr_singlescale
 set wr_vecnames
 wrdata pd.dat v(vdd) i(vdd)

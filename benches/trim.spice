@@ -16,13 +16,13 @@ set wr_vecnames
 save v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(tb_ip) v(tb_in) v(tb_qp) v(tb_qn)
 
 * Tone at LO + 10 MHz
-tran 20p 410n 0 100p
+tran 20p 410n 0 150p
 wrdata upper.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(tb_ip) v(tb_in) v(tb_qp) v(tb_qn)
 
 * Tone at LO - 10 MHz
 alterparam ftone=390e6
 reset
-tran 20p 410n 0 100p
+tran 20p 410n 0 150p
 wrdata lower.dat v(rf) v(src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xrx.pb_ip) v(xrx.pb_in) v(xrx.pb_qp) v(xrx.pb_qn) v(tb_ip) v(tb_in) v(tb_qp) v(tb_qn)
 echo "code = $&code"
 .endc

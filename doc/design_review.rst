@@ -80,7 +80,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR14
      - The trim bank was centred on the image balance, which moves about 0.01 dB per LSB, rather than on the match. At code 8 S11 was -23.1 dB at ff_hot, -11.3 dB at tt and -6.3 dB at ss, and the best-match code lay near 1 at tt and below 0 at the high capacitance corner.
      - serious
-     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure that maximises the summed reading under a balance constraint comes with the model.
+     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure that maximises the summed reading under a balance constraint comes with the model. On the extracted core the best codes are 6 at tt, 2 at the ss corners and 10 at ff_hot, because the extraction adds about 4.5% to every MIM unit (``doc/failures.md``).
      - ``make trimsweep`` writes ``doc/trim_sweep.md``, the 16 codes at every locked and crossed corner and in five mismatch samples. trim prints ``s11_db`` at every corner.
    * - DR15
      - Each 0.6 Mohm poly gate bias resistor of the gmc gives about 26 nV/rtHz at its gate at 10 MHz, an NF above 20 dB from the four alone.
@@ -90,7 +90,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR16
      - One main run took 4.9 CPU-minutes, and CI 25 minutes, before the drawn core and the faults were added.
      - serious
-     - The whole-circuit benches run rx_seq's gate netlist in Icarus through d_cosim, on the kit's functional cell models, behind kit cells on clk_seq, en, fast and ready. ngspice drops the truncation tolerance to 1 when an XSPICE device is present, so ``set xtrtol=20`` keeps it at 20. The cell netlist runs beside the co-simulation in ``seqcycle``.
+     - The whole-circuit benches run rx_seq's gate netlist in Icarus through d_cosim, on the kit's functional cell models, behind kit cells on clk_seq, en, fast and ready. ngspice drops the truncation tolerance to 1 when an XSPICE device is present, so ``set xtrtol=20`` keeps it at 20. The cell netlist runs beside the co-simulation in ``seqcycle``. The trim bank's switches are 30 um fingers, so its extracted layout holds 60 transistors instead of 180, and the whole-circuit decks run with a 1e-13 C charge tolerance and a 150 ps step cap, whose figures lie within 0.17 dB and 1.5 ns of runs at reltol=1e-4, trtol=1 and a 50 ps cap at tt and ss_cold (``signoff/atrium.toml``).
      - ``make cputime`` at tt and ss_cold. The rows ``sequencer_timing`` and ``sequencer_reset`` hold the co-simulation to the cell netlist within one clk_seq period, from two starts of en.
    * - DR17
      - ready rose 180 ns after en while settle_ns was 199 ns at ss_cold, so the output was still more than 1 dB off for about 19 ns after ready.

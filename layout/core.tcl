@@ -133,7 +133,11 @@ proc npath {} {
     set y_via -1.4
     set y_fet -9.0
     set y_load -6.0
-    set buses {vout_n -16.0 vout_p -17.0 lo1 -18.0 lo2 -19.0 lo3 -20.0 lo4 -21.0 vss -22.0}
+    # A vss shield runs between the RF buses and the LO buses and between every two LO buses. Without
+    # it lo1 ran beside vout_p and coupled 17 fF into it, whose LO tone beat at the outputs at ff_hot.
+    set buses {vout_n -16.0 vout_p -17.0 vss -18.0 lo1 -19.0 vss2 -20.0 lo2 -21.0 vss3 -22.0 lo3 -23.0 vss4 -24.0 lo4 -25.0 vss5 -26.0}
+    set shields {-18.0 -20.0 -22.0 -24.0 -26.0}
+    set y_end -26.2
     set right [expr {$pitch * [llength $columns]}]
 
     for {set i 0} {$i < [llength $columns]} {incr i} {
@@ -156,24 +160,27 @@ proc npath {} {
 
         # guard ring to the vss bus
         rect viali [expr {$x + 0.705}] [expr {$y_fet - 0.085}] [expr {$x + 0.875}] [expr {$y_fet + 0.085}]
-        rect metal1 [expr {$x + 0.675}] -22.2 [expr {$x + 0.905}] [expr {$y_fet + 0.15}]
-        via12 [expr {$x + 0.79}] -22.0
+        rect metal1 [expr {$x + 0.675}] $y_end [expr {$x + 0.905}] [expr {$y_fet + 0.15}]
+        foreach y $shields { via12 [expr {$x + 0.79}] $y }
 
-        # source out to the left and down, gate down
+        # source out to the left and down to its RF bus, gate down to its LO bus
         rect metal1 [expr {$x - 0.75}] [expr {$y_fet - 4.8}] [expr {$x - 0.105}] [expr {$y_fet - 4.4}]
-        rect metal1 [expr {$x - 0.75}] -22.2 [expr {$x - 0.3}] [expr {$y_fet - 4.4}]
-        rect metal1 [expr {$x - 0.145}] -22.2 [expr {$x + 0.145}] [expr {$y_fet - 5.0}]
-
         if {$path eq "dummy"} {
-            # short the dummies to vss
+            # short the dummies to the first shield
+            rect metal1 [expr {$x - 0.75}] -18.2 [expr {$x - 0.3}] [expr {$y_fet - 4.4}]
+            rect metal1 [expr {$x - 0.145}] -18.2 [expr {$x + 0.145}] [expr {$y_fet - 5.0}]
             rect metal3 [expr {$x + 0.2}] [expr {$y_via - 0.3}] [expr {$x + 0.8}] 1.0
             rect metal1 [expr {$x + 0.675}] [expr {$y_fet + 0.15}] [expr {$x + 0.905}] [expr {$y_via + 0.3}]
-            via12 [expr {$x - 0.6}] -22.0
-            via12 [expr {$x + 0.15}] -22.0
+            via12 [expr {$x - 0.6}] -18.0
+            via12 [expr {$x + 0.15}] -18.0
             continue
         }
-        via12 [expr {$x - 0.6}] [dict get $buses $rf]
-        via12 [expr {$x + 0.15}] [dict get $buses $gate]
+        set y_rf [dict get $buses $rf]
+        set y_gate [dict get $buses $gate]
+        rect metal1 [expr {$x - 0.75}] [expr {$y_rf - 0.2}] [expr {$x - 0.3}] [expr {$y_fet - 4.4}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y_gate - 0.2}] [expr {$x + 0.145}] [expr {$y_fet - 5.0}]
+        via12 [expr {$x - 0.6}] $y_rf
+        via12 [expr {$x + 0.15}] $y_gate
         if {$path in {a1 a4 b4 b1}} {
             pin $node metal2 [expr {$x + 0.2}] [expr {$y_via - 0.3}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
         }
@@ -193,11 +200,12 @@ proc npath {} {
         foreach layer {metal2 metal3 metal4} { square $layer [expr {$xm - 5.2}] $y_load 0.3 }
         square via2 [expr {$xm - 5.2}] $y_load 0.15
         square via3 [expr {$xm - 5.2}] $y_load 0.17
-        rect metal1 [expr {$xs - 0.145}] -22.2 [expr {$xs + 0.145}] [expr {$y_load - 0.5}]
-        via12 $xs [dict get $buses $load_gate]
+        set y_load_gate [dict get $buses $load_gate]
+        rect metal1 [expr {$xs - 0.145}] [expr {$y_load_gate - 0.2}] [expr {$xs + 0.145}] [expr {$y_load - 0.5}]
+        via12 $xs $y_load_gate
         rect viali [expr {$xs - 0.875}] [expr {$y_load - 0.085}] [expr {$xs - 0.705}] [expr {$y_load + 0.085}]
-        rect metal1 [expr {$xs - 0.905}] -22.2 [expr {$xs - 0.675}] [expr {$y_load + 0.15}]
-        via12 [expr {$xs - 0.79}] -22.0
+        rect metal1 [expr {$xs - 0.905}] $y_end [expr {$xs - 0.675}] [expr {$y_load + 0.15}]
+        foreach y $shields { via12 [expr {$xs - 0.79}] $y }
         rect metal3 [expr {$xm - 0.3}] [expr {[dict get $buses $rf] - 0.3}] [expr {$xm + 0.3}] [expr {$y_load - 2.5}]
         square metal2 $xm [dict get $buses $rf] 0.3
         square via2 $xm [dict get $buses $rf] 0.15
@@ -214,6 +222,15 @@ proc npath {} {
 
     # buses
     foreach {name y} $buses {
+        if {[string match vss* $name]} {
+            # every shield is vss, joined through the guard-ring straps; the first carries the port
+            if {$name eq "vss"} {
+                pin vss metal2 1.0 [expr {$y - 0.2}] [expr {$right - 1.0}] [expr {$y + 0.2}]
+            } else {
+                rect metal2 1.0 [expr {$y - 0.2}] [expr {$right - 1.0}] [expr {$y + 0.2}]
+            }
+            continue
+        }
         pin $name metal2 1.0 [expr {$y - 0.2}] [expr {$right - 1.0}] [expr {$y + 0.2}]
     }
 
@@ -223,22 +240,26 @@ proc npath {} {
 # Input trim bank
 # Each half is eleven columns of two 1.81 pF units on one bottom plate: bit 3, bit 2, bit 1, bit 0 and
 # the fixed units, outermost first, with the vin_n half placed as the mirror image of the vin_p half.
-# Each bit's switch is a row of 10 um fingers under its own columns.
+# Each bit's switch is a row of 30 um fingers under its own columns.
 proc trim_bank {} {
     cellname create trim_bank
     load trim_bank
     set unit_box {-15.905 -15.175}
-    set finger_box {-0.79 -5.63}
+    # 30 um switch fingers: their gates are static, so the long poly costs nothing, and a third as
+    # many fingers cut the extracted receiver's device count
+    set finger_w 30
+    set h [expr {$finger_w / 2.0}]
+    set finger_box [list -0.79 [expr {-$h - 0.63}]]
     set pitch 32.5
     set rows {0.0 31.5}
     set y_via -16.9
-    set y_fet -28.0
-    set buses {trim0 -36.0 trim1 -37.0 trim2 -38.0 trim3 -39.0 vss -40.0}
+    set y_fet [expr {-22.37 - $h - 0.63}]
+    set buses {trim0 -56.0 trim1 -57.0 trim2 -58.0 trim3 -59.0 vss -60.0}
     set groups {
-        {3 {0 1 2 3} 48}
-        {2 {4 5} 24}
-        {1 {6} 12}
-        {0 {7} 6}
+        {3 {0 1 2 3} 16}
+        {2 {4 5} 8}
+        {1 {6} 4}
+        {0 {7} 2}
         {fixed {8 9 10} 0}
     }
 
@@ -284,7 +305,7 @@ proc trim_bank {} {
                 set x [lindex $xs $c]
                 rect metal4 [expr {$x - 0.3}] [expr {$y_via - 0.3}] [expr {$x + 0.3}] -14.0
                 stack14 $x $y_via
-                rect metal2 [expr {$x - 0.3}] [expr {$y_fet + 4.4}] [expr {$x + 0.3}] $y_via
+                rect metal2 [expr {$x - 0.3}] [expr {$y_fet + $h - 0.6}] [expr {$x + 0.3}] $y_via
             }
             set x0 [lindex $xs [lindex $columns 0]]
 
@@ -293,16 +314,17 @@ proc trim_bank {} {
             set first {}
             for {set f 0} {$f < $fingers} {incr f} {
                 set xd [expr {$start - $side * 2.4 * $f}]
-                device sky130::sky130_fd_pr__nfet_01v8 m_${letter}${bit}_$f $xd $y_fet $finger_box w 10 l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1
-                via12 [expr {$xd + 0.3}] [expr {$y_fet + 4.6}]
-                via12 [expr {$xd - 0.3}] [expr {$y_fet - 4.3}]
+                device sky130::sky130_fd_pr__nfet_01v8 m_${letter}${bit}_$f $xd $y_fet $finger_box w $finger_w l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1
+                via12 [expr {$xd + 0.3}] [expr {$y_fet + $h - 0.4}]
+                via12 [expr {$xd - 0.3}] [expr {$y_fet - $h + 0.7}]
                 if {$f == 0} {
                     # tie the substrate to vss at the first finger
-                    rect viali [expr {$xd - 0.875}] [expr {$y_fet - 3.585}] [expr {$xd - 0.705}] [expr {$y_fet - 3.415}]
-                    via12 [expr {$xd - 0.79}] [expr {$y_fet - 3.5}]
-                    rect metal2 [expr {$xd - 0.99}] [expr {$y_fet - 4.3}] [expr {$xd - 0.59}] [expr {$y_fet - 3.5}]
+                    set y_tie [expr {$y_fet - $h + 1.5}]
+                    rect viali [expr {$xd - 0.875}] [expr {$y_tie - 0.085}] [expr {$xd - 0.705}] [expr {$y_tie + 0.085}]
+                    via12 [expr {$xd - 0.79}] $y_tie
+                    rect metal2 [expr {$xd - 0.99}] [expr {$y_fet - $h + 0.7}] [expr {$xd - 0.59}] $y_tie
                 }
-                rect metal1 [expr {$xd - 0.145}] [expr {[dict get $buses trim$bit] - 0.2}] [expr {$xd + 0.145}] [expr {$y_fet - 5.0}]
+                rect metal1 [expr {$xd - 0.145}] [expr {[dict get $buses trim$bit] - 0.2}] [expr {$xd + 0.145}] [expr {$y_fet - $h}]
                 via12 [expr {$xd + 0.15}] [dict get $buses trim$bit]
                 lappend first $xd
             }
@@ -310,13 +332,13 @@ proc trim_bank {} {
             foreach c $columns { lappend ends [lindex $xs $c] }
             set low [expr {min([tcl::mathfunc::min {*}$ends], [lindex $first 0], [lindex $first end]) - 2.0}]
             set high [expr {[tcl::mathfunc::max {*}$ends] + 0.6}]
-            rect metal2 $low [expr {$y_fet + 4.4}] $high [expr {$y_fet + 4.8}]
-            rect metal2 $low [expr {$y_fet - 4.5}] $high [expr {$y_fet - 4.1}]
+            rect metal2 $low [expr {$y_fet + $h - 0.6}] $high [expr {$y_fet + $h - 0.2}]
+            rect metal2 $low [expr {$y_fet - $h + 0.5}] $high [expr {$y_fet - $h + 0.9}]
 
             # sources to the vss bus
             set xv [expr {$low + 0.3}]
-            via12 $xv [expr {$y_fet - 4.3}]
-            rect metal1 [expr {$xv - 0.15}] [expr {[dict get $buses vss] - 0.2}] [expr {$xv + 0.15}] [expr {$y_fet - 4.3}]
+            via12 $xv [expr {$y_fet - $h + 0.7}]
+            rect metal1 [expr {$xv - 0.15}] [expr {[dict get $buses vss] - 0.2}] [expr {$xv + 0.15}] [expr {$y_fet - $h + 0.7}]
             via12 $xv [dict get $buses vss]
         }
 

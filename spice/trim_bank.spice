@@ -38,10 +38,10 @@ XCp3_5 tp3 vin_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ bit 3, unit 5 of 8
 XCp3_6 tp3 vin_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ bit 3, unit 6 of 8
 XCp3_7 tp3 vin_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ bit 3, unit 7 of 8
 XCp3_8 tp3 vin_p sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ bit 3, unit 8 of 8
-XMp0 tp0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=6 $ 13 ohm against 214 ohm of the LSB, Q near 17
-XMp1 tp1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=12 $ scaled with the bit
-XMp2 tp2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=24 $ scaled with the bit
-XMp3 tp3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=48 $ scaled with the bit
+XMp0 tp0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=2 $ 60 um, 13 ohm against 214 ohm of the LSB, Q near 17; 30 um fingers since the gate is static
+XMp1 tp1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=4 $ scaled with the bit
+XMp2 tp2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=8 $ scaled with the bit
+XMp3 tp3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=16 $ scaled with the bit
 
 * vin_n bits, mirror of the vin_p half
 XCn0_1 tn0 vin_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ as XCp0_1
@@ -59,9 +59,9 @@ XCn3_5 tn3 vin_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ as XCp3_5
 XCn3_6 tn3 vin_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ as XCp3_6
 XCn3_7 tn3 vin_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ as XCp3_7
 XCn3_8 tn3 vin_n sky130_fd_pr__cap_mim_m3_1 w=29.95 l=29.95 $ as XCp3_8
-XMn0 tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=6 $ as XMp0
-XMn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=12 $ as XMp1
-XMn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=24 $ as XMp2
-XMn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 m=48 $ as XMp3
+XMn0 tn0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=2 $ as XMp0
+XMn1 tn1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=4 $ as XMp1
+XMn2 tn2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=8 $ as XMp2
+XMn3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=16 $ as XMp3
 
 .ends trim_bank

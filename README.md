@@ -93,16 +93,16 @@ rx_seq is synthesised by `scripts/synth.tcl` to sky130_fd_sc_hd cells. The whole
 
 ## Layout
 
-`layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, and `make layout` writes their GDS into `build/layout`. npath places its ten columns (a dummy, A1, A4, A2, A3, B3, B2, B4, B1 and a dummy) so that the I and Q centroids coincide and the vin_p half mirrors the vin_n half, each C0 being two 1.25 pF units in its column. pipe_first places a dummy, I+, Q+, Q-, I- and a dummy in one row. trim_bank places the vin_n half as the mirror image of the vin_p half about the centre line, each half being eleven columns of 1.81 pF units on one bottom plate (bit 3, bit 2, bit 1, bit 0 and the fixed units, outermost first), with each bit's switch fingers under its own columns. All three pass DRC (KLayout and Magic), match their schematics in LVS, and are extracted with capacitance only in `signoff/core.toml`, whose core testbench runs the three extracted layouts. The receiver rows of `signoff/atrium.toml` still run the drawn leaves as their schematics, which carry no estimated wire loads once drawn, because with the extracted layouts the receiver's output beat at ff_hot (`doc/failures.md`, listed in `signoff/pending`).
+`layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, and `make layout` writes their GDS into `build/layout`. npath places its ten columns (a dummy, A1, A4, A2, A3, B3, B2, B4, B1 and a dummy) so that the I and Q centroids coincide and the vin_p half mirrors the vin_n half, each C0 being two 1.25 pF units in its column. Its buses run below the switches in the order vout_n, vout_p, vss, lo1, vss, lo2, vss, lo3, vss, lo4, vss, so that a vss shield separates the RF buses from the LO buses and every two LO buses. pipe_first places a dummy, I+, Q+, Q-, I- and a dummy in one row. trim_bank places the vin_n half as the mirror image of the vin_p half about the centre line, each half being eleven columns of 1.81 pF units on one bottom plate (bit 3, bit 2, bit 1, bit 0 and the fixed units, outermost first), with each bit's 30 um switch fingers under its own columns. All three pass DRC (KLayout and Magic), match their schematics in LVS, and are extracted with capacitance only in `signoff/core.toml`, and every receiver row of `signoff/atrium.toml` runs the three extracted layouts.
 
 | Drawn leaf | Area (signoff, layout) |
 |---|---|
-| trim_bank | 64,798 um2 (716 x 90.5 um) |
-| npath | 20,843 um2 (282 x 74 um) |
+| trim_bank | 79,118 um2 (716 x 110.5 um) |
+| npath | 21,972 um2 (282 x 78 um) |
 | pipe_first | 742 um2 (49 x 15 um) |
-| Core | 86,383 um2 |
+| Core | 101,832 um2 |
 
-The extraction of npath carries about 114 fF between each C0's plates besides the 2.5 pF device, which looks like Magic counting the metal4 top plate over the metal3 bottom plate through the capacitor layer. It has not been checked against another extractor, and every receiver row runs with it.
+The extraction adds about 4.5% between the plates of every MIM unit (114 fF on each 2.5 pF C0, 81 fF on each 1.81 pF trim unit), which looks like Magic counting the metal4 over the capacitor's own top plate. It has not been checked against another extractor. Every receiver row runs with it, and it moves the code that centres the match down by one or two codes from the schematic's (`doc/failures.md`).
 
 ![Drawn core: trim_bank, npath and pipe_first, left to right](doc/core_layout.png)
 
