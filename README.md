@@ -12,31 +12,31 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-Every receiver figure below is from the schematic: transistors with junction areas, estimated wire loads on every block that is not drawn, and the drawn leaves (npath, trim_bank, pipe_first) as their schematics, which carry no wire loads. The core row comes from the extracted layout. Nothing comes from a model. Each figure was made by `make test` (`signoff run signoff/atrium.toml` and `signoff run signoff/core.toml`) in a fresh clone of commit 195431b, with the trim code at 8 at every corner. Rows that are not met, and parts not built, are in `signoff/pending`.
+Every receiver figure below is from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first (which carry no estimated wire loads). The core row runs the three extracted layouts alone. Nothing comes from a model. Each figure was made by `make test` (`signoff run signoff/atrium.toml` and `signoff run signoff/core.toml`) in `bash .ci/run` on a fresh clone of commit 3be0501, with the trim code at 8 at every corner. Rows that are not met, and parts not built, are in `signoff/pending`.
 
 | Figure | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | at least 30 dB | 43.2 | 45.8 | 44.5 | 40.2 |
-| Gain to the pipeline outputs (main.gain_bb_db) | at least 20 dB (own row) | 23.8 | 24.2 | 23.9 | 23.3 |
-| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | printed | 66.7 | 54.8 | 53.8 | 49.1 |
-| Settling after enable (main.settle_ns) | at most 200 ns | 153.0 | 167.0 | 165.5 | 138.0 |
-| ready after settling (main.ready_margin_ns) | at least 0 ns (own row) | 26.4 | 13.0 | 14.4 | 41.1 |
-| Power, LO running (main.power_mw) | at most 6 mW at tt | 1.94 | 1.48 | 1.56 | 2.57 |
-| Gm-C input offset 20 ns after fast falls (main.offset_mv) | printed | 11.5 | 6.7 | 5.3 | 15.3 |
-| Power-down current, clock running (pd.idd_ua) | at most 5 uA at ff_hot |  |  |  | 0.99 |
-| Gain change under the blocker (blocker.gain_change_db) | at least -1 dB | 0.06 | -0.28 | -0.24 | -0.05 |
-| S11 at 410 MHz, code 8 (trim.s11_db) | at most -10 dB | -26.4 | -10.6 | -10.4 | -12.1 |
-| Image balance, code 8 (trim.balance_db) | at most 1 dB | 0.37 | 0.26 | 0.33 | 0.18 |
-| Image balance through the test buffers (trim.balance_tb_db) | printed | 0.37 | 0.27 | 0.33 | 0.18 |
-| Image rejection, code 8 (trim.irr_db) | printed | 48.8 | 45.9 | 41.0 | 45.7 |
+| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | at least 30 dB | 43.3 | 46.0 | 44.5 | 40.5 |
+| Gain to the pipeline outputs (main.gain_bb_db) | at least 20 dB (own row) | 23.9 | 24.3 | 23.9 | 23.1 |
+| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | printed | 39.2 | 70.9 | 53.2 | 52.5 |
+| Settling after enable (main.settle_ns) | at most 200 ns | 150.0 | 168.0 | 165.0 | 142.0 |
+| ready after settling (main.ready_margin_ns) | at least 0 ns (own row) | 29.5 | 12.1 | 15.0 | 37.1 |
+| Power, LO running (main.power_mw) | at most 6 mW at tt | 2.23 | 1.67 | 1.77 | 3.00 |
+| Gm-C input offset 20 ns after fast falls (main.offset_mv) | printed | 11.7 | 6.3 | 4.7 | 10.0 |
+| Power-down current, clock running (pd.idd_ua) | at most 5 uA at ff_hot |  |  |  | 1.02 |
+| Gain change under the blocker (blocker.gain_change_db) | at least -1 dB | -0.01 | -0.52 | -0.18 | -0.12 |
+| S11 at 410 MHz, code 8 (trim.s11_db) | at most -10 dB | -14.2 | -7.4 (open) | -7.5 (open) | -24.6 |
+| Image balance, code 8 (trim.balance_db) | at most 1 dB | 0.22 | 0.27 | 0.36 | 0.03 |
+| Image balance through the test buffers (trim.balance_tb_db) | printed | 0.21 | 0.27 | 0.36 | 0.03 |
+| Image rejection, code 8 (trim.irr_db) | printed | 37.1 | 44.5 | 41.3 | 26.4 |
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.3 |
 | Bias start-up, worse of two starts (startup.bias_ns) | at most 100 ns | 46.0 | 51.0 | 52.6 | 47.7 |
-| Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | at most 5 ns (own row) | 0.14 | 0.22 |  |  |
-| Image balance, 5 mismatch samples at tt (trim.balance_db) | at most 1 dB | 0.27 to 0.36 | | | |
-| Image rejection, 5 mismatch samples at tt (trim.irr_db) | at least 15 dB (stretch) | 27.0 to 40.6 | | | |
-| First-stage image balance of the extracted core, code 8 (core.balance_db) | at most 1 dB | 0.89 | 1.10 | 1.14 | 1.23 |
+| Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | at most 5 ns (own row) | 0.08 | 0.21 |  |  |
+| Image balance, 5 mismatch samples at tt (trim.balance_db) | at most 1 dB | 0.20 to 0.23 | | | |
+| Image rejection, 5 mismatch samples at tt (trim.irr_db) | at least 15 dB (stretch) | 31.0 to 40.7 | | | |
+| First-stage image balance of the extracted core, code 8 (core.balance_db) | at most 1 dB | 0.78 | 1.14 (open) | 1.16 (open) | 1.21 (open) |
 
-S11, image balance and the core row run at code 8 until the trim search exists. The core row misses at ss_cold, ss_hot and ff_hot, where code 8 is off the match centre (best codes 3, 4 and 12 in `doc/trim_sweep.md`), and is listed in `signoff/pending`. With the extracted core in the receiver (the same `make test` on commit 26bbca5) every row above held at tt, ss_cold and ss_hot but for S11 at code 8 (-7.5 dB at both ss corners), and at ff_hot the output beat, with settle_ns at 291 ns, which is why the receiver runs the drawn leaves as schematics for now.
+S11, image balance and the core row run at code 8 until the trim search exists. The extraction adds about 4.5% to every MIM unit, so the code that centres the match on the extracted core is 6 at tt, 2 at the ss corners and 10 at ff_hot (the front-end testbench, one run at each corner), one or two codes below the schematic sweep's 7, 3, 4 and 12 in `doc/trim_sweep.md`. At code 8, S11 therefore misses at both ss corners and the core row at ss_cold, ss_hot and ff_hot; both rows are listed in `signoff/pending` until the trim search picks the code for each part. The balance figures move by up to about 0.12 dB with the simulator's step cap (0.22 dB at tt here against 0.34 dB with a 200 ps cap), and the core row by more (0.78 dB against 1.33 dB), so the worst of them carry that much numerical uncertainty.
 
 ## Usage
 
@@ -52,7 +52,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make crossed` | Runs each block's shortest testbench at the five crossed corners and writes `doc/crossed_corners.md`, then the trim sweep at the same corners (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-One main run took 174.3 s of user CPU at tt and 174.1 s at ss_cold (the two `signoff sim` runs of `make cputime`, run side by side on commit 195431b with the drawn leaves as schematics, while CI ran beside them), against the 3 minutes that the CI budget allows for each whole-circuit run. The co-simulated sequencer brought it down from 293 s. With the three extracted layouts in the receiver it took 310 s at tt and 421 s at ss_cold (commit 26bbca5), because the trim bank's 180 switch fingers extract as separate transistors. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `make test` took 1640 s (27 minutes) of wall time on 8 cores in `bash .ci/run` on a fresh clone of commit 195431b, with those two runs beside it.
+One main run took 161.9 s of user CPU at tt and 204.1 s at ss_cold with the three extracted layouts (the two `signoff sim` runs of `make cputime`, each run alone on an otherwise idle machine, on the circuits of commit 3be0501), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. The co-simulated sequencer, 30 um trim switch fingers (60 extracted transistors instead of 180), a 1e-13 C charge tolerance and a 150 ps step cap brought it there from 320 s; `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `bash .ci/run` took 1791 s (29.9 minutes) of wall time on 8 cores on a fresh clone of commit 3be0501, with nothing else running, which is at the edge of the 30-minute CI budget.
 
 ## Macro
 
@@ -62,7 +62,7 @@ One main run took 174.3 s of user CPU at tt and 174.1 s at ss_cold (the two `sig
 | vout_p, vout_n | analog | Tertiary coil ends: N-path switches and pipeline plates |
 | clk | input | 800 MHz clock, CMOS levels |
 | en | input | Enable, asynchronous; low is power-down |
-| trim3..trim0 | input | Trim bank code, static while en is high; the match is centred near code 7 at tt |
+| trim3..trim0 | input | Trim bank code, static while en is high; the match is centred near code 7 at tt on the schematic and near code 6 on the extracted core |
 | test_en | input | Turns the test buffers on while en is high |
 | out_ip, out_in, out_qp, out_qn | output | Differential I and Q, each loaded by 1 pF |
 | tb_ip, tb_in, tb_qp, tb_qn | output | Pipeline outputs buffered to the analog test bus (about 1 pF), held at vss unless test_en and en are high |
@@ -110,16 +110,16 @@ The extraction adds about 4.5% between the plates of every MIM unit (114 fF on e
 
 Gains are referred to the RF pin voltage at 10 MHz IF. Eq. 10 of the reference gives +17.6 dB for five stages at DC, but charge sharing between equal stages is slow against a 10 MHz IF with a 400 MHz LO: the slowest mode of five equal stages keeps 0.904 of its value each LO cycle, a 6.4 MHz pole whatever C_m is, and with 30 fF of load on a 20 fF last stage five stages give only about 8.5 dB. The pipeline capacitors therefore taper from 59 fF to 8 fF, so each later stage follows its predecessor within a few LO cycles, and the Gm-C stage carries the rest of the gain.
 
-| Gain at 10 MHz IF, tt | Budget | Run (main at tt, commit 195431b, drawn leaves as schematics) |
+| Gain at 10 MHz IF, tt | Budget | Run (main at tt, commit 3be0501, drawn core extracted) |
 |---|---|---|
-| Pin to the pipeline outputs | 20 dB or more | 23.8 dB |
-| Gm-C stage at +10 MHz | about 18 dB | 19.4 dB (difference of the two figures) |
-| Pin to the I/Q outputs | 34 dB or more at every corner | 43.2 dB |
+| Pin to the pipeline outputs | 20 dB or more | 23.9 dB |
+| Gm-C stage at +10 MHz | about 18 dB | 19.3 dB (difference of the two figures) |
+| Pin to the I/Q outputs | 34 dB or more at every corner | 43.3 dB |
 
 | Power at tt | Budget | Run |
 |---|---|---|
-| Whole receiver, LO running | 6 mW | 1.94 mW (main at tt, commit 195431b), without the sequencer's flops |
-| Power-down current at ff_hot, clock running, test buffers off | 5 uA | 0.99 uA (pd at ff_hot, commit 195431b) |
+| Whole receiver, LO running | 6 mW | 2.23 mW (main at tt, commit 3be0501, drawn core extracted), without the sequencer's flops |
+| Power-down current at ff_hot, clock running, test buffers off | 5 uA | 1.02 uA (pd at ff_hot, commit 3be0501, drawn core extracted) |
 
 C0 is 2.5 pF, above the 1 pF of the first plan, because a larger C0 with the tapered pipeline keeps S11 below -10 dB at the code that centres the match. Eq. 12 then puts the baseband pole near 20 MHz rather than 35 MHz. The S11 that the 35 MHz bound stands for is measured directly by the trim testbench, and `doc/trim_sweep.md` records it against code at every corner.
 

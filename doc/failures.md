@@ -56,11 +56,12 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 ## Drawn core
 
 - **Receiver beats at ff_hot with the extracted core.** With npath, pipe_first and trim_bank extracted in the receiver, main at ff_hot read settle_ns 291 ns against the 200 ns limit, ready_margin_ns -111.9 ns and gain_bb_db 21.6 dB, and trim at ff_hot read balance_db 1.06 dB and irr_db 12.1 dB, while tt, ss_cold and ss_hot met every row (CI run on commit 26bbca5). The output envelope beat at about 10 MHz. Cause: in the drawn npath the lo1 bus ran 0.6 um beside the vout_p bus for 280 um, 17.4 fF of coupling from one LO phase into one RF node, against under 1.7 fF from any other LO bus to either RF node. Main at ff_hot on the extracted npath alone (the other leaves as schematics, circuits of commit a00929f) read settle_ns 261 ns with the 16 fF couplings between neighbouring LO buses moved to ground, and 139.5 ns with the LO-to-RF couplings moved to ground instead, against 141 ns with every coupling moved to ground. Fix: vss shields now run between the RF buses and the LO buses and between every two LO buses of npath, which leaves at most 0.8 fF from any LO bus to either RF bus and 39 to 46 fF from each LO bus to vss. With the three extracted layouts in the receiver, main at ff_hot reads settle_ns 140 ns, ready_margin_ns 39.1 ns and gain_db 40.3 dB, and trim at ff_hot balance_db 0.15 dB and irr_db 33.0 dB (single runs while the fix was made, before the trim fingers were widened).
-- **Core balance over 1 dB at code 8.** The extracted core's first-stage balance is 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot at code 8 (CI on commit 195431b), where the match-centring code is 7, 3, 4 and 12. The first stage sees the passband's offset more than the pipeline outputs do. It waits for the trim search, which picks the code per part, and stays in `signoff/pending`.
+- **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap. It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
 - **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
 - **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers of 10 um extracted as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations). With the same extracted netlist but its fingers merged by hand into eight devices, main at tt took 233 s against 320 s, so the fingers cost about 90 s. The trim switches gate a static code, so their poly length costs nothing: they are now 30 um fingers, 60 in all, and the bank grew from 64,798 to 79,118 um2.
-- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench read -7.72 dB at ss_cold and -7.49 dB at ss_hot at code 8. The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance sits where metal4 covers the capacitor's own top plate and is likely an extraction artefact; S11 at code 8 is on the open list until the trim search picks the code for each part, and the best codes stay within 2 to 13 either way at the locked corners.
+- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance sits where metal4 covers the capacitor's own top plate and is likely an extraction artefact; S11 at code 8 is on the open list until the trim search picks the code for each part, and the best codes stay within 2 to 13 either way at the locked corners.
 - **Receiver run over 3 CPU-minutes with the extracted core.** With the 30 um trim fingers main at tt still took 216 s of user CPU (ngspice's own count, five runs side by side). About 6 Newton iterations per time point and a 100 ps step cap set the cost. A charge tolerance of 1e-13 C removed nearly every rejected time point, and a 150 ps step cap brings one run at tt to 162 s on an otherwise idle machine. A 200 ps cap gave 160 to 170 s at tt, but at ss_cold it needed more iterations per point (275 s against 201 s with a 100 ps cap) and read settle_ns 173 ns where a run at reltol=1e-4, trtol=1 and a 50 ps cap read 166.5 ns, so it was not kept. `signoff/atrium.toml` gives the accuracy of the kept tolerances against those tight runs.
+- **CI at the edge of its 30 minutes.** With the extracted core `bash .ci/run` took 1791 s on 8 cores (fresh clone of commit 3be0501). The blocker testbench's two transients with the sequencer as transistors were tried as one 760 ns co-simulated run with the blocker starting at 410 ns: it took 677 s of user CPU at ss_cold, not clearly less than the two runs (818 s of wall time in that CI, on a machine that both configurations shared; their CPU time alone was not measured), and read -0.46 dB against -0.52 dB, so it was not kept.
 
 - **Generator size limit.** The kit's MIM generator draws at most 30 um a side, so C0 became two units and the trim bank 1.81 pF units.
 - **Device placement off by the ring.** The generator places a device by its fixed bounding box, not its p-well, so every nfet of the first pipe_first draft sat 0.265 um off and LVS found opens and shorts. The placement offsets now come from the generated cells' bounding boxes.
