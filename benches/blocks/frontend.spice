@@ -1,6 +1,9 @@
 front end trim code sweep: S11 and image balance at every code
 .include spice/pipeline.spice
 .param prf_dbm=-50 code=0 en_at=1n fast_at=50n
+* only_code at 0 to 15 runs that code alone, so that a slow corner's codes can run side by side
+.param only_code=-1
+.csparam only_code={only_code}
 .option klu
 
 * two tones of equal available power behind 50 ohm
@@ -68,7 +71,11 @@ set s11_best = 1e9
 set balance_best = 0
 set s11_code8 = 0
 
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+if only_code >= 0
+  set codes = ( "$&only_code" )
+end
+foreach c $codes
   alterparam code = $c
   reset
   tran 20p 200n 0 100p
@@ -137,14 +144,19 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 
-* Print the summary only when every code measured, so that a gap voids the run.
-if $failed = 0
-  echo "best_code = $best_code"
-  echo "s11_best_db = $s11_best"
-  echo "balance_best_db = $balance_best"
-  echo "s11_code8_db = $s11_code8"
+* Print the summary only when every code measured, so that a gap voids the run. A run of one
+* code prints no summary: scripts/trimsweep.py forms it from the sixteen runs.
+if only_code >= 0
+  echo "frontend: one code, no summary"
 else
-  echo "frontend: summary withheld"
+  if $failed = 0
+    echo "best_code = $best_code"
+    echo "s11_best_db = $s11_best"
+    echo "balance_best_db = $balance_best"
+    echo "s11_code8_db = $s11_code8"
+  else
+    echo "frontend: summary withheld"
+  end
 end
 .endc
 .end
