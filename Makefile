@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic layout picture main bench cputime crossed trimsweep test clean
+.PHONY: all venv logic layout picture main bench cputime crossed trimsweep trimsweep-slow test clean
 
 all: venv logic layout main
 
@@ -84,8 +84,12 @@ crossed: venv logic layout
 	$(PY) scripts/trimsweep.py --only ss_cold_rclow,ff_hot_lowv_rchigh,sf,fs,ff_cold_highv
 
 # Front end code sweep at every corner and in the mismatch samples, outside CI
-trimsweep: venv logic
+trimsweep: venv logic layout
 	$(PY) scripts/trimsweep.py
+
+# The crossed corner whose operating point needs gmin stepping, each code a run of its own
+trimsweep-slow: venv logic layout
+	$(PY) scripts/trimsweep.py --only ff_cold_highv --split-codes 8 --table doc/trim_sweep_ff_cold_highv.md --out build/signoff/trimsweep_split
 
 # Python tests, then every signoff configuration side by side
 test: venv logic layout

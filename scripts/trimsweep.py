@@ -128,7 +128,14 @@ def run_split(label, folder, commit, cores, extra):
     if len(logs) != len(CODES):
         problem = problem or f"{len(logs)} run logs for {len(CODES)} codes"
     if status != 0:
-        problem = problem or f"signoff sim exited with {status}"
+        # A run of one code prints no summary, so signoff cannot judge the rows on the summary
+        # (trim_centre and its kin) and exits with 1. That alone is expected; any other row is not.
+        others = [line for line in folder.with_suffix(".log").read_text(errors="replace").splitlines()
+                  if line.startswith("row ") and not re.search(
+                      rf"not measured: {len(CODES)} of {len(CODES)} runs gave no value: .*no line '(" + "|".join(SUMMARY[:3])
+                      + r") = number' was printed", line)]
+        if status != 1 or others:
+            problem = problem or f"signoff sim exited with {status}" + (f": {others[0][:120]}" if others else "")
     result = {"where": label, "figures": figures, "problem": problem}
     summary = problem or f"best code {figures['best_code']:.0f}, S11 {figures['s11_best_db']:.1f} dB"
     say(f"{label}: {len(logs)} code runs done, {summary}")
