@@ -36,7 +36,7 @@ Every receiver figure below is from the schematic with the drawn core extracted:
 | Image rejection, 5 mismatch samples at tt (trim.irr_db) | at least 15 dB (stretch) | 31.0 to 40.7 | | | |
 | First-stage image balance of the extracted core, code 8 (core.balance_db) | at most 1 dB | 0.78 | 1.14 (open) | 1.16 (open) | 1.21 (open) |
 
-S11, image balance and the core row run at code 8 until the trim search exists. The extraction adds about 4.5% to every MIM unit, so the code that centres the match on the extracted core is 6 at tt, 2 at the ss corners and 10 at ff_hot (the front-end testbench, one run at each corner), one or two codes below the schematic sweep's 7, 3, 4 and 12 in `doc/trim_sweep.md`. At code 8, S11 therefore misses at both ss corners and the core row at ss_cold, ss_hot and ff_hot; both rows are listed in `signoff/pending` until the trim search picks the code for each part. The balance figures move by up to about 0.12 dB with the simulator's step cap (0.22 dB at tt here against 0.34 dB with a 200 ps cap), and the core row by more (0.78 dB against 1.33 dB), so the worst of them carry that much numerical uncertainty.
+S11, image balance and the core row run at code 8 until the trim search exists. The extraction adds about 4.5% to every MIM unit, so the code that centres the match on the extracted core is 6 at tt, 2 at the ss corners and 10 at ff_hot (the front-end testbench, one run at each corner), one or two codes below the schematic sweep's 7, 3, 4 and 12 in `doc/trim_sweep.md`; at the crossed corner ff_cold_highv it is 9 (`doc/trim_sweep_ff_cold_highv.md`, extracted front end). At code 8, S11 therefore misses at both ss corners and the core row at ss_cold, ss_hot and ff_hot; both rows are listed in `signoff/pending` until the trim search picks the code for each part. The balance figures move by up to about 0.12 dB with the simulator's step cap (0.22 dB at tt here against 0.34 dB with a 200 ps cap), and the core row by more (0.78 dB against 1.33 dB; a core run at tt with reltol=1e-4, trtol=1 and a 50 ps cap read 0.88 dB, and S11 -15.5 dB against -14.2 dB), so the worst of them carry that much numerical uncertainty.
 
 ## Usage
 

@@ -56,7 +56,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 ## Drawn core
 
 - **Receiver beats at ff_hot with the extracted core.** With npath, pipe_first and trim_bank extracted in the receiver, main at ff_hot read settle_ns 291 ns against the 200 ns limit, ready_margin_ns -111.9 ns and gain_bb_db 21.6 dB, and trim at ff_hot read balance_db 1.06 dB and irr_db 12.1 dB, while tt, ss_cold and ss_hot met every row (CI run on commit 26bbca5). The output envelope beat at about 10 MHz. Cause: in the drawn npath the lo1 bus ran 0.6 um beside the vout_p bus for 280 um, 17.4 fF of coupling from one LO phase into one RF node, against under 1.7 fF from any other LO bus to either RF node. Main at ff_hot on the extracted npath alone (the other leaves as schematics, circuits of commit a00929f) read settle_ns 261 ns with the 16 fF couplings between neighbouring LO buses moved to ground, and 139.5 ns with the LO-to-RF couplings moved to ground instead, against 141 ns with every coupling moved to ground. Fix: vss shields now run between the RF buses and the LO buses and between every two LO buses of npath, which leaves at most 0.8 fF from any LO bus to either RF bus and 39 to 46 fF from each LO bus to vss. With the three extracted layouts in the receiver, main at ff_hot reads settle_ns 140 ns, ready_margin_ns 39.1 ns and gain_db 40.3 dB, and trim at ff_hot balance_db 0.15 dB and irr_db 33.0 dB (single runs while the fix was made, before the trim fingers were widened).
-- **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap. It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
+- **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap, and 0.88 dB at reltol=1e-4, trtol=1 and a 50 ps cap (2351 s of CPU). It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
 - **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
 - **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers of 10 um extracted as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations). With the same extracted netlist but its fingers merged by hand into eight devices, main at tt took 233 s against 320 s, so the fingers cost about 90 s. The trim switches gate a static code, so their poly length costs nothing: they are now 30 um fingers, 60 in all, and the bank grew from 64,798 to 79,118 um2.
 - **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance sits where metal4 covers the capacitor's own top plate and is likely an extraction artefact; S11 at code 8 is on the open list until the trim search picks the code for each part, and the best codes stay within 2 to 13 either way at the locked corners.
@@ -70,6 +70,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Passive front end
 
+- **Trim sweep at ff_cold_highv did not finish.** At ff, 1.98 V and -20 C every code's operating point needed dynamic gmin stepping, and the sweep, whose sixteen codes run one after another in one ngspice run, took about 7 CPU-minutes a code; it was stopped after about 13 CPU-minutes (`make trimsweep`, circuits of 23c88f9). `frontend.spice` now takes `only_code`, and `make trimsweep-slow` runs the sixteen codes as separate runs side by side and forms the summary in `scripts/trimsweep.py`: on the front end with the three drawn leaves extracted the best code there is 9, with S11 -27.4 dB and balance 0.29 dB, and code 8 gives -20.5 dB (`doc/trim_sweep_ff_cold_highv.md`, commit 9aeea87).
 - **Trim bank centred on balance, not on the match.** The fixed centring capacitance put the best-match code near 1 at tt and below 0 at the high capacitance corner, so S11 at code 8 was -6.3 dB at ss. The bank now holds 12 fixed units across the coil ends and binary bits of 1, 2, 4 and 8 units of 1.81 pF on each end, and `make trimsweep` finds the best code at 7 at tt and between 3 and 12 at every corner swept (`doc/trim_sweep.md`).
 - **First re-centred unit too small.** With a 1.77 pF unit code 8 was best at tt but ff_hot needed code 13, on the edge of the range, because the low capacitance corner scales the whole 64.6 pF, C0 included, and moves the best code by about 4.7 codes. The 1.81 pF unit, the largest that the kit's generator draws as one 30 um square, moves tt to code 7 and leaves about one code of margin at both capacitance corners.
 - **Front-end testbench read 6 dB low.** A real tone's integral holds half its amplitude. It was caught against the receiver's gain_bb_db and fixed in the deck.
