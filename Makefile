@@ -87,9 +87,11 @@ crossed: venv logic layout
 trimsweep: venv logic layout
 	$(PY) scripts/trimsweep.py
 
-# The crossed corner whose operating point needs gmin stepping, each code a run of its own
+# The crossed corner whose operating point needs gmin stepping, and the crossed corners at the
+# capacitor extremes, on the extracted front end with each code a run of its own
 trimsweep-slow: venv logic layout
 	$(PY) scripts/trimsweep.py --only ff_cold_highv --split-codes 8 --table doc/trim_sweep_ff_cold_highv.md --out build/signoff/trimsweep_split
+	$(PY) scripts/trimsweep.py --only ss_cold_rclow,ff_hot_lowv_rchigh --split-codes 8 --jobs 2 --table doc/trim_sweep_crossed_extracted.md --out build/signoff/trimsweep_split
 
 # Python tests, then every signoff configuration side by side
 test: venv logic layout

@@ -12,7 +12,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-Every receiver figure below is from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first (which carry no estimated wire loads). The core row runs the three extracted layouts alone. Nothing comes from a model. Each figure was made by `make test` (`signoff run signoff/atrium.toml` and `signoff run signoff/core.toml`) in `bash .ci/run` on a fresh clone of commit 3be0501, with the trim code at 8 at every corner. Rows that are not met, and parts not built, are in `signoff/pending`.
+Every receiver figure below is from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first (which carry no estimated wire loads). The core row runs the three extracted layouts alone. Nothing comes from a model. Each figure was made by `make test` (`signoff run signoff/atrium.toml` and `signoff run signoff/core.toml`) in `bash .ci/run` on a fresh clone of commit 3be0501, and again on commit 83b2195 with the same figures, with the trim code at 8 at every corner. Rows that are not met, and parts not built, are in `signoff/pending`.
 
 | Figure | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every receiver figure below is from the schematic with the drawn core extracted:
 | Image rejection, 5 mismatch samples at tt (trim.irr_db) | at least 15 dB (stretch) | 31.0 to 40.7 | | | |
 | First-stage image balance of the extracted core, code 8 (core.balance_db) | at most 1 dB | 0.78 | 1.14 (open) | 1.16 (open) | 1.21 (open) |
 
-S11, image balance and the core row run at code 8 until the trim search exists. The extraction adds about 4.5% to every MIM unit, so the code that centres the match on the extracted core is 6 at tt, 2 at the ss corners and 10 at ff_hot (the front-end testbench, one run at each corner), one or two codes below the schematic sweep's 7, 3, 4 and 12 in `doc/trim_sweep.md`; at the crossed corner ff_cold_highv it is 9 (`doc/trim_sweep_ff_cold_highv.md`, extracted front end). At code 8, S11 therefore misses at both ss corners and the core row at ss_cold, ss_hot and ff_hot; both rows are listed in `signoff/pending` until the trim search picks the code for each part. The balance figures move by up to about 0.12 dB with the simulator's step cap (0.22 dB at tt here against 0.34 dB with a 200 ps cap), and the core row by more (0.78 dB against 1.33 dB; a core run at tt with reltol=1e-4, trtol=1 and a 50 ps cap read 0.88 dB, and S11 -15.5 dB against -14.2 dB), so the worst of them carry that much numerical uncertainty.
+S11, image balance and the core row run at code 8 until the trim search exists. The extraction adds about 4.5% to every MIM unit, so the code that centres the match on the extracted core is 6 at tt, 2 at the ss corners and 10 at ff_hot (the front-end testbench, one run at each corner), one or two codes below the schematic sweep's 7, 3, 4 and 12 in `doc/trim_sweep.md`; at the crossed corners it is 9 at ff_cold_highv, 10 at ss_cold_rclow and 2 at ff_hot_lowv_rchigh (`doc/trim_sweep_ff_cold_highv.md` and `doc/trim_sweep_crossed_extracted.md`, extracted front end), all within 2 to 13. At code 8, S11 therefore misses at both ss corners and the core row at ss_cold, ss_hot and ff_hot; both rows are listed in `signoff/pending` until the trim search picks the code for each part. The balance figures move by up to about 0.12 dB with the simulator's step cap (0.22 dB at tt here against 0.34 dB with a 200 ps cap), and the core row by more (0.78 dB against 1.33 dB; a core run at tt with reltol=1e-4, trtol=1 and a 50 ps cap read 0.88 dB, and S11 -15.5 dB against -14.2 dB), so the worst of them carry that much numerical uncertainty.
 
 ## Usage
 
@@ -50,10 +50,10 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make cputime` | Times one main run at tt and one at ss_cold |
 | `make trimsweep` | Runs the 16 trim codes on the front-end testbench at every locked and crossed corner and in five mismatch samples, and writes `doc/trim_sweep.md` (outside CI) |
 | `make crossed` | Runs each block's shortest testbench at the five crossed corners and writes `doc/crossed_corners.md`, then the trim sweep at the same corners (outside CI) |
-| `make trimsweep-slow` | Runs the trim sweep at ff_cold_highv, whose operating point needs gmin stepping, with each code as its own run side by side, and writes `doc/trim_sweep_ff_cold_highv.md` (outside CI) |
+| `make trimsweep-slow` | Runs the trim sweep on the extracted front end with each code as its own run side by side: at ff_cold_highv, whose operating point needs gmin stepping, into `doc/trim_sweep_ff_cold_highv.md`, and at the crossed corners ss_cold_rclow and ff_hot_lowv_rchigh into `doc/trim_sweep_crossed_extracted.md` (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-One main run took 161.9 s of user CPU at tt and 204.1 s at ss_cold with the three extracted layouts (the two `signoff sim` runs of `make cputime`, each run alone on an otherwise idle machine, on the circuits of commit 3be0501), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. The co-simulated sequencer, 30 um trim switch fingers (60 extracted transistors instead of 180), a 1e-13 C charge tolerance and a 150 ps step cap brought it there from 320 s; `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `bash .ci/run` took 1791 s (29.9 minutes) of wall time on 8 cores on a fresh clone of commit 3be0501, with nothing else running, which is at the edge of the 30-minute CI budget.
+One main run took 161.9 s of user CPU at tt and 204.1 s at ss_cold with the three extracted layouts (the two `signoff sim` runs of `make cputime`, each run alone on an otherwise idle machine, on the circuits of commit 3be0501), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. The co-simulated sequencer, 30 um trim switch fingers (60 extracted transistors instead of 180), a 1e-13 C charge tolerance and a 150 ps step cap brought it there from 320 s; `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `bash .ci/run` took 1791 s (29.9 minutes) of wall time on 8 cores on a fresh clone of commit 3be0501 and 1507 s (25.1 minutes) on commit 83b2195, whose testbenches in CI are the same, against the 30-minute CI budget.
 
 ## Macro
 
@@ -149,5 +149,5 @@ The model testbench, which is not built yet, will print error_db as the magnitud
 
 - `doc/design_review.rst` keeps the review of the plan, with the test or run that covers each finding.
 - `doc/failures.md` records each design failure with its cause and fix.
-- `doc/trim_sweep.md`, `doc/trim_sweep_ff_cold_highv.md` and `doc/crossed_corners.md` are generated by `make trimsweep`, `make trimsweep-slow` and `make crossed`, and name the commit that made them.
+- `doc/trim_sweep.md`, `doc/trim_sweep_ff_cold_highv.md`, `doc/trim_sweep_crossed_extracted.md` and `doc/crossed_corners.md` are generated by `make trimsweep`, `make trimsweep-slow` and `make crossed`, and name the commit that made them.
 - `signoff/pending` lists every row that is not met and every part that is not built, with the reason.

@@ -59,9 +59,9 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap, and 0.88 dB at reltol=1e-4, trtol=1 and a 50 ps cap (2351 s of CPU). It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
 - **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
 - **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers of 10 um extracted as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations). With the same extracted netlist but its fingers merged by hand into eight devices, main at tt took 233 s against 320 s, so the fingers cost about 90 s. The trim switches gate a static code, so their poly length costs nothing: they are now 30 um fingers, 60 in all, and the bank grew from 64,798 to 79,118 um2.
-- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance sits where metal4 covers the capacitor's own top plate and is likely an extraction artefact; S11 at code 8 is on the open list until the trim search picks the code for each part, and the best codes stay within 2 to 13 either way at the locked corners.
+- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance sits where metal4 covers the capacitor's own top plate and is likely an extraction artefact; S11 at code 8 is on the open list until the trim search picks the code for each part. The best codes stay within 2 to 13 at the locked corners either way, and on the extracted front end at the crossed corners ff_cold_highv (9), ss_cold_rclow (10) and ff_hot_lowv_rchigh (2, at the edge).
 - **Receiver run over 3 CPU-minutes with the extracted core.** With the 30 um trim fingers main at tt still took 216 s of user CPU (ngspice's own count, five runs side by side). About 6 Newton iterations per time point and a 100 ps step cap set the cost. A charge tolerance of 1e-13 C removed nearly every rejected time point, and a 150 ps step cap brings one run at tt to 162 s on an otherwise idle machine. A 200 ps cap gave 160 to 170 s at tt, but at ss_cold it needed more iterations per point (275 s against 201 s with a 100 ps cap) and read settle_ns 173 ns where a run at reltol=1e-4, trtol=1 and a 50 ps cap read 166.5 ns, so it was not kept. `signoff/atrium.toml` gives the accuracy of the kept tolerances against those tight runs.
-- **CI at the edge of its 30 minutes.** With the extracted core `bash .ci/run` took 1791 s on 8 cores (fresh clone of commit 3be0501). The blocker testbench's two transients with the sequencer as transistors were tried as one 760 ns co-simulated run with the blocker starting at 410 ns: it took 677 s of user CPU at ss_cold, not clearly less than the two runs (818 s of wall time in that CI, on a machine that both configurations shared; their CPU time alone was not measured), and read -0.46 dB against -0.52 dB, so it was not kept.
+- **CI at the edge of its 30 minutes.** With the extracted core `bash .ci/run` took 1791 s on 8 cores (fresh clone of commit 3be0501), and 1507 s on commit 83b2195 with the same testbenches. The blocker testbench's two transients with the sequencer as transistors were tried as one 760 ns co-simulated run with the blocker starting at 410 ns: it took 677 s of user CPU at ss_cold, not clearly less than the two runs (818 s of wall time in that CI, on a machine that both configurations shared; their CPU time alone was not measured), and read -0.46 dB against -0.52 dB, so it was not kept.
 
 - **Generator size limit.** The kit's MIM generator draws at most 30 um a side, so C0 became two units and the trim bank 1.81 pF units.
 - **Device placement off by the ring.** The generator places a device by its fixed bounding box, not its p-well, so every nfet of the first pipe_first draft sat 0.265 um off and LVS found opens and shorts. The placement offsets now come from the generated cells' bounding boxes.
@@ -70,7 +70,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Passive front end
 
-- **Trim sweep at ff_cold_highv did not finish.** At ff, 1.98 V and -20 C every code's operating point needed dynamic gmin stepping, and the sweep, whose sixteen codes run one after another in one ngspice run, took about 7 CPU-minutes a code; it was stopped after about 13 CPU-minutes (`make trimsweep`, circuits of 23c88f9). `frontend.spice` now takes `only_code`, and `make trimsweep-slow` runs the sixteen codes as separate runs side by side and forms the summary in `scripts/trimsweep.py`: on the front end with the three drawn leaves extracted the best code there is 9, with S11 -27.4 dB and balance 0.29 dB, and code 8 gives -20.5 dB (`doc/trim_sweep_ff_cold_highv.md`, commit 9aeea87).
+- **Trim sweep at ff_cold_highv did not finish.** At ff, 1.98 V and -20 C every code's operating point needed dynamic gmin stepping, and the sweep, whose sixteen codes run one after another in one ngspice run, took about 7 CPU-minutes a code; it was stopped after about 13 CPU-minutes (`make trimsweep`, circuits of 23c88f9). `frontend.spice` now takes `only_code`, and `make trimsweep-slow` runs the sixteen codes as separate runs side by side and forms the summary in `scripts/trimsweep.py`: on the front end with the three drawn leaves extracted the best code there is 9, with S11 -27.4 dB and balance 0.29 dB, and code 8 gives -20.5 dB (`doc/trim_sweep_ff_cold_highv.md`, commit 9aeea87). The same target ran the crossed corners at the capacitor extremes on the extracted front end: best code 10 at ss_cold_rclow and 2 at ff_hot_lowv_rchigh, S11 -18.3 dB at both (`doc/trim_sweep_crossed_extracted.md`).
 - **Trim bank centred on balance, not on the match.** The fixed centring capacitance put the best-match code near 1 at tt and below 0 at the high capacitance corner, so S11 at code 8 was -6.3 dB at ss. The bank now holds 12 fixed units across the coil ends and binary bits of 1, 2, 4 and 8 units of 1.81 pF on each end, and `make trimsweep` finds the best code at 7 at tt and between 3 and 12 at every corner swept (`doc/trim_sweep.md`).
 - **First re-centred unit too small.** With a 1.77 pF unit code 8 was best at tt but ff_hot needed code 13, on the edge of the range, because the low capacitance corner scales the whole 64.6 pF, C0 included, and moves the best code by about 4.7 codes. The 1.81 pF unit, the largest that the kit's generator draws as one 30 um square, moves tt to code 7 and leaves about one code of margin at both capacitance corners.
 - **Front-end testbench read 6 dB low.** A real tone's integral holds half its amplitude. It was caught against the receiver's gain_bb_db and fixed in the deck.
