@@ -90,7 +90,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR16
      - One main run took 4.9 CPU-minutes, and CI 25 minutes, before the drawn core and the faults were added.
      - serious
-     - The whole-circuit benches run rx_seq's gate netlist in Icarus through d_cosim, on the kit's functional cell models, behind kit cells on clk_seq, en, fast and ready. ngspice drops the truncation tolerance to 1 when an XSPICE device is present, so ``set xtrtol=20`` keeps it at 20. The cell netlist runs beside the co-simulation in ``seqcycle``. The trim bank's switches are 30 um fingers, so its extracted layout holds 60 transistors instead of 180, and the whole-circuit decks run with a 1e-13 C charge tolerance and a 150 ps step cap, whose figures lie within 0.17 dB and 1.5 ns of runs at reltol=1e-4, trtol=1 and a 50 ps cap at tt and ss_cold (``signoff/atrium.toml``).
+     - The whole-circuit benches run rx_seq's gate netlist in Icarus through d_cosim, on the kit's functional cell models, behind kit cells on clk_seq, en, fast and ready. ngspice drops the truncation tolerance to 1 when an XSPICE device is present, so ``set xtrtol=20`` keeps it at 20. The cell netlist runs beside the co-simulation in ``seqcycle``. The trim bank's switches are 30 um fingers, so its extracted layout holds 60 transistors instead of 180, and the whole-circuit decks run with a 1e-13 C charge tolerance and a 150 ps step cap, whose main figures lie within 0.17 dB and 1.5 ns of main runs at reltol=1e-4, trtol=1 and a 50 ps cap at tt and ss_cold (``signoff/atrium.toml``).
      - ``make cputime`` at tt and ss_cold. The rows ``sequencer_timing`` and ``sequencer_reset`` hold the co-simulation to the cell netlist within one clk_seq period, from two starts of en.
    * - DR17
      - ready rose 180 ns after en while settle_ns was 199 ns at ss_cold, so the output was still more than 1 dB off for about 19 ns after ready.

@@ -59,7 +59,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap, and 0.88 dB at reltol=1e-4, trtol=1 and a 50 ps cap (2351 s of CPU). It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
 - **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
 - **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers of 10 um extracted as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations). With the same extracted netlist but its fingers merged by hand into eight devices, main at tt took 233 s against 320 s, so the fingers cost about 90 s. The trim switches gate a static code, so their poly length costs nothing: they are now 30 um fingers, 60 in all, and the bank grew from 64,798 to 79,118 um2.
-- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance sits where metal4 covers the capacitor's own top plate and is likely an extraction artefact; S11 at code 8 is on the open list until the trim search picks the code for each part. The best codes stay within 2 to 13 at the locked corners either way, and on the extracted front end at the crossed corners ff_cold_highv (9), ss_cold_rclow (10) and ff_hot_lowv_rchigh (2, at the edge).
+- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance scales with each capacitor's area (about 0.09 fF/um2 on both unit sizes), as metal4 over the metal3 bottom plate would, and is likely an extraction artefact, though it was not checked against another extractor; S11 at code 8 is on the open list until the trim search picks the code for each part. The best codes stay within 2 to 13 at the locked corners either way, and on the extracted front end at the crossed corners ff_cold_highv (9), ss_cold_rclow (10) and ff_hot_lowv_rchigh (2, at the edge).
 - **Receiver run over 3 CPU-minutes with the extracted core.** With the 30 um trim fingers main at tt still took 216 s of user CPU (ngspice's own count, five runs side by side). About 6 Newton iterations per time point and a 100 ps step cap set the cost. A charge tolerance of 1e-13 C removed nearly every rejected time point, and a 150 ps step cap brings one run at tt to 162 s on an otherwise idle machine. A 200 ps cap gave 160 to 170 s at tt, but at ss_cold it needed more iterations per point (275 s against 201 s with a 100 ps cap) and read settle_ns 173 ns where a run at reltol=1e-4, trtol=1 and a 50 ps cap read 166.5 ns, so it was not kept. `signoff/atrium.toml` gives the accuracy of the kept tolerances against those tight runs.
 - **CI at the edge of its 30 minutes.** With the extracted core `bash .ci/run` took 1791 s on 8 cores (fresh clone of commit 3be0501), and 1507 s on commit 83b2195 with the same testbenches. The blocker testbench's two transients with the sequencer as transistors were tried as one 760 ns co-simulated run with the blocker starting at 410 ns: it took 677 s of user CPU at ss_cold, not clearly less than the two runs (818 s of wall time in that CI, on a machine that both configurations shared; their CPU time alone was not measured), and read -0.46 dB against -0.52 dB, so it was not kept.
 
