@@ -61,7 +61,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - numpy's argmin returns a NaN's index, a dropped capture reads 0/0, clipped readings tie at 0 dB and swapped I and Q invert the objective.
      - moderate
      - Readings are validated before scoring and any invalid one fails the part.
-     - Trim procedure tests, not built yet (listed in ``signoff/pending``).
+     - ``tests/test_trim.py`` runs the trim procedure (``atrium/trim.py``) on synthetic parts, and a truncated, NaN, all-zero, clipped, swapped or uneven reading at a single code fails the part.
    * - DR11
      - The production tester reads the pipeline outputs for trim through the chip's analog test bus. A 1 pF bus on a 30 fF output behind the last 8 fF stage drops the reading at 10 MHz by well over 10 dB and loads the network being trimmed, while no testbench includes the bus.
      - serious

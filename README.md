@@ -72,6 +72,22 @@ One main run took 161.9 s of user CPU at tt and 204.1 s at ss_cold with the thre
 
 The tester reads the pipeline outputs (pb_ip, pb_in, pb_qp, pb_qn) for trim through the test buffers. Each buffer is a PMOS source follower whose input adds about 1.4 fF to its pipeline output, within the 30 fF that each output may carry, and whose gain into 1 pF at 10 MHz is about -2 dB, equal for I and Q and for both sidebands. The trim testbench reads the image balance both at the pipeline outputs and through the buffers.
 
+### Production trim
+
+`atrium/trim.py` holds the trim procedure that the tester runs on each part. At every code the tester applies a tone at 410 MHz and then one at 390 MHz, each at a known available power, and reads I = tb_ip - tb_in and Q = tb_qp - tb_qn at a uniform sample rate. A+ is the complex amplitude of I + jQ at +10 MHz with the upper tone and A- its amplitude at -10 MHz with the lower tone, and the image balance is 20 log10(|A+| / |A-|). The balance moves only about 0.01 dB per code while the match moves strongly, so the procedure picks the code with the largest |A+| + |A-| among the codes whose balance lies within 1 dB. An exact tie goes to the lower code, whatever order the codes were read in.
+
+You call `trim_part(apply_tone, pin_amplitude, expected_gain)`, where `apply_tone(code, offset_hz)` sets the code, applies the tone at 400 MHz + offset_hz and returns a `Reading`. The result holds the chosen code and, for every code, A+, A-, the signed balance and the summed magnitude. Every reading is checked before it is scored, and one invalid reading fails the whole part with `TrimFailure`, which names the code and the reason. A part also fails when no code meets the balance limit.
+
+| Check on each reading | Default | Catches |
+|---|---|---|
+| I and Q of equal length, at least two whole 100 ns periods, at least 8 samples a period | within 0.001 of a sample | truncated or mismatched captures |
+| Every sample finite | | NaN or infinite samples |
+| Wanted tone over its image (the other sideband of the same reading) | at least 10 dB | swapped I and Q |
+| Wanted amplitude over the tone's amplitude at the pin, against the expected gain | within 6 dB | dropped or all-zero captures, a wrong gain range |
+| Rms residual after DC and both sidebands, against the wanted amplitude | at most 10% | clipped readings, whose balance can read near 0 dB |
+
+The gain window is relative to one expected gain for every code. Codes far from the match centre read lower than the centre code, so at a corner where the centre sits near one end of the bank you may need a wider window or an expected gain between the two.
+
 The balun is not part of the macro. `spice/balun.spice` models it for the testbenches as three coils with every coupling 0.89, Q = 10 at 400 MHz and the centre taps of L2 and L3 grounded, so the RF nodes sit at 0 V and every switch gets the full supply as gate drive.
 
 ## Blocks
