@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic layout picture main bench cputime crossed trimsweep trimsweep-slow test clean
+.PHONY: all venv logic layout picture main bench cputime crossed trimsweep trimsweep-slow blocker450 test clean
 
 all: venv logic layout main
 
@@ -92,6 +92,20 @@ trimsweep: venv logic layout
 trimsweep-slow: venv logic layout
 	$(PY) scripts/trimsweep.py --only ff_cold_highv --split-codes 8 --table doc/trim_sweep_ff_cold_highv.md --out build/signoff/trimsweep_split
 	$(PY) scripts/trimsweep.py --only ss_cold_rclow,ff_hot_lowv_rchigh --split-codes 8 --jobs 2 --table doc/trim_sweep_crossed_extracted.md --out build/signoff/trimsweep_split
+
+# The blocker at 450 MHz, 40 MHz above the wanted tone, at every locked corner, outside CI
+BLOCKER450_CORNERS := tt ss_cold ss_hot ff_hot
+
+blocker450: venv logic layout
+	mkdir -p build/logs
+	@pids=""; for corner in $(BLOCKER450_CORNERS); do \
+		echo "make: blocker at 450 MHz, $$corner, log in build/logs/blocker450_$$corner.log"; \
+		signoff sim signoff/atrium.toml blocker --corner $$corner --at fblk=450e6 --out build/signoff/blocker450_$$corner \
+			> build/logs/blocker450_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(BLOCKER450_CORNERS); do echo "== $$corner"; cat build/logs/blocker450_$$corner.log; done; \
+	exit $$status
 
 # Python tests, then every signoff configuration side by side
 test: venv logic layout

@@ -1,0 +1,200 @@
+"""Command testbenches: model, trim, blocker and core."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from atrium import blocks, figures, model, trim
+from atrium.blocks import ROOT, SimulationError
+from atrium.measure import MeasurementError
+
+UNTRIMMED_CODE = 8
+TONE_DBM = -50.0
+# Nominal gain from the matched pin amplitude to the test bus at LO +/- 10 MHz, the tester's expectation
+TEST_BUS_GAIN_DB = 22.0
+
+
+def source_amplitude(dbm=TONE_DBM, ohms=model.SOURCE_OHMS):
+    """Open-circuit amplitude of a source of this available power, as benches/receiver.spice sets it."""
+    return 2 * math.sqrt(2 * ohms * 10 ** (dbm / 10) / 1000)
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def plain(value):
+    """Block results as JSON-ready values."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def measure_blocks(runner, test_on):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    results = plain(blocks.measure_blocks(runner, vdd, test_on))
+    (runner.folder / "blocks.json").write_text(json.dumps(results))
+    return results
+
+
+def show_blocks(results):
+    """Block figures that the model rests on, printed for the record."""
+    switches = results["switches"]
+    show("switch_npath_ohms", 1 / switches["npath_s"][-1])
+    show("switch_pipeline_ohms", 1 / switches["pipeline_s"][-1])
+    lo = results["lo"]
+    centres = []
+    for index, line in enumerate(lo["lo"], start=1):
+        duty, centre = model.lo_timing(lo["time_s"], line, lo["vdd"])
+        show(f"lo{index}_duty_pct", duty * 100)
+        centres.append(centre)
+    # Phase error of each line against a quarter period after the one before it
+    spacing = [((centres[(index + 1) % 4] - centres[index]) % model.PERIOD_LO) for index in range(4)]
+    show("lo_phase_error_ps", max(abs(gap - model.PERIOD_LO / 4) for gap in spacing) * 1e12)
+    show("gmc_gate_offset_mv", results["gate_offset"] * 1e3)
+
+
+# Transistor runs of the whole receiver
+
+def receiver_deck(name, deck, settings):
+    """A whole-receiver deck of the project with the corner's header and the bench's cells."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    lines = (ROOT / deck).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    # The last .param of a name wins, so the settings follow the deck's own defaults
+    text = "\n".join([f"{name}: {lines[0]}",
+                      f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+                      f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+                      *body,
+                      *(f".param {key}={value}" for key, value in settings.items()),
+                      ".end", ""])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"benches: running {name} on transistors", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = blocks.ERROR.search(log)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name} failed: {found.group(0).strip() if found else 'exit ' + str(done.returncode)}")
+    return log
+
+
+# Trim search on the model
+
+def model_trim(results, code_range=trim.CODES):
+    """The tester's procedure on readings that the model gives, every code."""
+    amplitude = source_amplitude()
+    pin_amplitude = amplitude / 2
+    expected = 10 ** (TEST_BUS_GAIN_DB / 20)
+    cache = {}
+
+    def tones(code):
+        if code not in cache:
+            cache[code] = model.Figures(model.Receiver(results, code))
+        return cache[code]
+
+    def apply_tone(code, offset):
+        modelled = tones(code)
+        tone = modelled.upper if offset > 0 else modelled.lower
+        bus_i, bus_q = np.array(modelled.pipeline(tone)) * modelled.receiver.buffer * amplitude
+        plus, minus = model.sidebands(bus_i, bus_q)
+        return trim.reading_from_phasors(plus, minus, time_step=0.5e-9, periods=4)
+
+    result = trim.trim_part(apply_tone, pin_amplitude, expected, codes=code_range)
+    return result, tones
+
+
+def bench_model():
+    runner = blocks.runner_from_environment("model")
+    results = measure_blocks(runner, test_on=0)
+    show_blocks(results)
+    figures_at = model.Figures(model.Receiver(results, UNTRIMMED_CODE))
+    modelled = figures_at.gain_db()
+    show("model_gain_db", modelled)
+    show("model_gain_bb_db", figures_at.pipeline_gain_db())
+    show("model_s11_db", figures_at.s11_db())
+    show("model_balance_db", figures_at.balance_db())
+    for stage, gain in enumerate(figures_at.stage_gains_db()):
+        show(f"model_stage{stage}_db", gain)
+
+    receiver_deck("main", "benches/main.spice", {"code": UNTRIMMED_CODE})
+    data = figures.load("main.dat", ["v(rf)", "v(src)"] + figures.OUTPUTS + figures.PIPELINE)
+    gain_i, gain_q = figures.path_gains_db(data, figures.OUTPUTS, figures.WANTED)
+    bb_i, bb_q = figures.path_gains_db(data, figures.PIPELINE, figures.WANTED)
+    measured = figures.worst_gain_db(gain_i, gain_q)
+    show("gain_db", measured)
+    show("gain_bb_db", figures.worst_gain_db(bb_i, bb_q))
+    show("error_db", abs(modelled - measured))
+    show("error_bb_db", abs(figures_at.pipeline_gain_db() - figures.worst_gain_db(bb_i, bb_q)))
+
+
+def bench_trim():
+    runner = blocks.runner_from_environment("trim")
+    results = measure_blocks(runner, test_on=1)
+    show_blocks(results)
+    result, tones = model_trim(results)
+    chosen = result.code
+    show("code", chosen)
+    show("model_s11_db", tones(chosen).s11_db())
+    show("model_balance_db", abs(tones(chosen).balance_db()))
+    show("balance_untrimmed_db", abs(tones(UNTRIMMED_CODE).balance_db()))
+    show("s11_untrimmed_db", tones(UNTRIMMED_CODE).s11_db())
+
+    # d_cosim starts its co-simulation once in a run, so each tone is its own run
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for name, frequency in (("upper", figures.WANTED), ("lower", figures.IMAGE)):
+        receiver_deck(name, "benches/trim.spice", {"code": chosen, "ftone": frequency})
+        (folder / "tone.dat").rename(folder / f"{name}.dat")
+    figures.bench_trim()
+
+
+def bench_blocker():
+    # d_cosim starts its co-simulation once in a run, so the two cases are two runs
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    settings = {"fblk": os.environ["SIGNOFF_FBLK"]} if "SIGNOFF_FBLK" in os.environ else {}
+    for name, on in (("alone", 0), ("blocked", 1)):
+        receiver_deck(name, "benches/blocker.spice", {**settings, "blk_on": on})
+        (folder / "tone.dat").rename(folder / f"{name}.dat")
+    figures.bench_blocker()
+
+
+def bench_core():
+    runner = blocks.runner_from_environment("core")
+    results = measure_blocks(runner, test_on=1)
+    show_blocks(results)
+    result, tones = model_trim(results)
+    show("code", result.code)
+    receiver_deck("core", "benches/core.spice", {"code": result.code})
+    figures.bench_core()
+
+
+BENCHES = {"model": bench_model, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m atrium.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (SimulationError, MeasurementError, trim.TrimFailure, KeyError) as error:
+        print(f"benches: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+"""Tests of the receiver model with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from atrium import model
+
+
+def network_without_switches(nodes, capacitance, conductance, branches, inductance, ohms, injection, steps=20):
+    return model.SwitchedNetwork(nodes, np.array(capacitance, dtype=float), np.array(conductance, dtype=float),
+                                 branches, np.array(inductance, dtype=float), np.array(ohms, dtype=float),
+                                 np.array(injection, dtype=float), [], steps)
+
+
+def test_lossless_ideal_transformer_t_model():
+    coils = model.Transformer(secondary=5e-9, tertiary=35e-9, coupling=1.0)
+    primary_arm, secondary_arm, magnetising = coils.t_model()
+    assert primary_arm == pytest.approx(0.0, abs=1e-21)
+    assert secondary_arm == pytest.approx(0.0, abs=1e-21)
+    assert magnetising == pytest.approx(5e-9)
+    assert coils.open_voltage_ratio() == pytest.approx(math.sqrt(7), rel=1e-12)
+    assert coils.impedance_ratio() == pytest.approx(1 + 7 + 2 * math.sqrt(7), rel=1e-12)
+
+
+def test_coupled_coils_in_the_network_give_the_turns_ratio_in_phase():
+    # A 50 ohm source drives a 5 nH coil, coupled at 0.99999 to 35 nH into 1 Mohm
+    secondary, tertiary, coupling = 5e-9, 35e-9, 0.99999
+    mutual = coupling * math.sqrt(secondary * tertiary)
+    network = network_without_switches(
+        ["in", "out"], [[1e-15, 0], [0, 1e-15]], [[1 / 50, 0], [0, 1e-6]],
+        [("in", None), ("out", None)], [[secondary, mutual], [mutual, tertiary]], [0.0, 0.0], [1 / 50, 0.0])
+    states = network.response(410e6)
+    primary = network.harmonic(states[:, 0], 410e6)
+    output = network.harmonic(states[:, 1], 410e6)
+    assert abs(output / primary) == pytest.approx(math.sqrt(7), rel=1e-3)
+    assert abs(np.angle(output / primary)) < 1e-3
+
+
+def test_quarter_duty_without_phase_error_gives_sinc_and_quadrature():
+    # Four ideal 25% windows from a stiff source into 100 pF through 100 ohm, 100 kHz off the LO
+    steps = 100
+    nodes = ["rf", "c1", "c2", "c3", "c4"]
+    capacitance = np.diag([1e-15] + [100e-12] * 4)
+    conductance = np.zeros((5, 5))
+    conductance[0, 0] = 1e3
+    injection = np.zeros(5)
+    injection[0] = 1e3
+    switches = []
+    for index in range(4):
+        window = np.zeros(steps)
+        window[index * 25:(index + 1) * 25] = 1 / 100
+        switches.append(("rf", nodes[index + 1], window))
+    network = model.SwitchedNetwork(nodes, capacitance, conductance, [], np.zeros((0, 0)), np.zeros(0),
+                                    injection, switches, steps)
+    frequency = model.LO + 1e5
+    states = network.response(frequency)
+    phasors = [network.harmonic(states[:, index], frequency - model.LO) for index in range(1, 5)]
+    # The 40 ns pole of the averaging costs 0.03% at 100 kHz
+    expected = math.sin(math.pi / 4) / (math.pi / 4) / abs(1 + 2j * math.pi * 1e5 * 4 * 100 * 100e-12)
+    for phasor in phasors:
+        assert abs(phasor) == pytest.approx(expected, rel=2e-4)
+    steps_between = [np.angle(phasors[index + 1] / phasors[index], deg=True) for index in range(3)]
+    assert steps_between == pytest.approx([90.0, 90.0, 90.0], abs=0.05)
+    assert abs(model.sinc_gain(model.LO)) == pytest.approx(math.sin(math.pi / 4) / (math.pi / 4), rel=1e-12)
+
+
+def test_duty_and_phase_error_of_the_sinc_factor():
+    assert abs(model.sinc_gain(model.LO, duty=0.2)) == pytest.approx(math.sin(0.2 * math.pi) / (0.2 * math.pi))
+    assert np.angle(model.sinc_gain(model.LO, phase_error=0.1)) == pytest.approx(0.1)
+
+
+def test_one_charge_sharing_step_by_hand():
+    # 3 fF at 1 V meets 1 fF at 0 V whose plate has just moved by 0.5 V: (3 + 0.5) / 4
+    assert model.charge_sharing_step(3e-15, 1e-15, 1.0, 0.0, 0.5) == pytest.approx(0.875)
+    assert model.charge_sharing_step(1e-15, 3e-15, 0.0, 1.0, 0.5) == pytest.approx(1.125)
+
+
+def test_pipeline_dc_gain_of_eq_10():
+    # A_v = 2: the N-path node holds 2 (1 + A_v) = 6, stage 1 twice that, then 2 A_v more a stage, all doubled
+    assert model.pipeline_dc_gain(0, 2.0) == pytest.approx(6.0)
+    assert model.pipeline_dc_gain(1, 2.0) == pytest.approx(12.0)
+    assert model.pipeline_dc_gain(2, 2.0) == pytest.approx(20.0)
+    assert model.pipeline_dc_gain(5, 2.0) == pytest.approx(44.0)
+    gains = model.stage_gains_at_if(2.5e-12, [60e-15] * 5, 30e-15, 2.0, frequency=0.0)
+    totals = [abs(gain) * model.pipeline_dc_gain(0, 2.0) for gain in gains]
+    assert totals == pytest.approx([6.0, 12.0, 20.0, 28.0, 36.0, 44.0])
+
+
+def test_stage_pole_at_the_if():
+    # Equal stages keep half their charge a period, so stage 1 falls as (1 - a) / (1 - a / z)
+    gains = model.stage_gains_at_if(1e-15, [1e-15], 0.0, 2.0, frequency=10e6)
+    z = np.exp(2j * math.pi * 10e6 / model.LO)
+    assert gains[1] == pytest.approx(2 * 0.5 / (1 - 0.5 / z))
+
+
+def test_npath_rlc_of_four_paths():
+    resistance, capacitance, inductance = model.npath_rlc(0.0, 1e-12, source_ohms=50.0)
+    assert resistance == pytest.approx(8 / (math.pi ** 2 - 8) * 50, rel=1e-12)
+    assert capacitance == pytest.approx(2 * math.pi ** 2 * 1e-12, rel=1e-12)
+    assert 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) == pytest.approx(model.LO, rel=1e-12)
+
+
+def test_sidebands_of_a_tone_rotating_up_and_down():
+    plus, minus = model.sidebands(1.0, -1j)
+    assert abs(plus) == pytest.approx(1.0) and abs(minus) == pytest.approx(0.0, abs=1e-15)
+    plus, minus = model.sidebands(1.0, 1j)
+    assert abs(plus) == pytest.approx(0.0, abs=1e-15) and abs(minus) == pytest.approx(1.0)
+
+
+def test_noise_densities():
+    assert model.switch_noise_density(50.0) == pytest.approx(0.9101e-9, rel=1e-3)
+    assert model.sampled_noise_density(1e-12, rate=1.0) ** 2 == pytest.approx(2 * model.BOLTZMANN * 300 / 1e-12)
+    assert model.gm_noise_density(1e-3, gamma=1.0) ** 2 == pytest.approx(4 * model.BOLTZMANN * 300 / 1e-3)
