@@ -1,4 +1,4 @@
-"""Command testbenches: model, trim, blocker and core."""
+"""Command testbenches: model, noise, trim, blocker and core."""
 
 import json
 import math
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atrium import blocks, figures, model, trim
+from atrium import blocks, figures, model, noise, trim
 from atrium.blocks import ROOT, SimulationError
 from atrium.measure import MeasurementError
 
@@ -180,7 +180,35 @@ def bench_core():
     figures.bench_core()
 
 
-BENCHES = {"model": bench_model, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
+def bench_noise():
+    runner = blocks.runner_from_environment("noise")
+    results = measure_blocks(runner, test_on=0)
+    show_blocks(results)
+    result, tones = model_trim(results)
+    modelled = tones(result.code)
+    ports = results["ports"]
+    nodes = ports["nodes"]
+    capacitance = np.array(ports["imag"]) / (2 * np.pi * ports["frequency"])
+
+    def coupling(node_a, node_b):
+        return -capacitance[nodes.index(node_a), nodes.index(node_b)]
+
+    # C_m of each stage, from its I node to the RF node under its plate
+    stages = [coupling(f"s{stage}_ip" if stage < 5 else "pb_ip", phases["rf_a"])
+              for stage, phases in enumerate(results["stages"], start=1)]
+    gains = modelled.stage_gains_db()
+    inputs = {"ron_ohm": 1 / results["switches"]["npath_s"][-1], "c0_f": coupling("bb_ip", "vin_p"),
+              "stage_c_f": stages, "stage_gain_db": gains, "pb_gain_db": gains[-1], "code": result.code,
+              "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")), "vdd": results["vdd"]}
+    (runner.folder / "noise_inputs.json").write_text(json.dumps(inputs))
+    show("code", result.code)
+    estimate = noise.estimate(inputs, runner.folder / "noise", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    print("noise: estimate from .noise of the linear equivalent and the model's gains, not a periodic noise analysis")
+    for line in noise.report(estimate):
+        print(line, flush=True)
+
+
+BENCHES = {"model": bench_model, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
 
 
 def main(argv=None):
@@ -190,7 +218,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (SimulationError, MeasurementError, trim.TrimFailure, KeyError) as error:
+    except (SimulationError, MeasurementError, trim.TrimFailure, noise.NoiseError, KeyError, OSError) as error:
         print(f"benches: {argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -347,8 +347,8 @@ def gmc_gate_offset(runner, vdd):
     return float(_printed(runner.folder / "offset.txt", 1)[0])
 
 
-def gmc_transfer(runner, vdd, offset, frequency=IF):
-    """Differential I and Q outputs of the Gm-C stage for 1 V on the I or the Q pipeline outputs."""
+def gmc_transfer(runner, vdd, offset, frequencies=(IF,)):
+    """Differential I and Q outputs of the Gm-C stage for 1 V on the I or the Q pipeline outputs, at each IF."""
     body = [
         f"Vdd vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
@@ -364,20 +364,23 @@ def gmc_transfer(runner, vdd, offset, frequency=IF):
         "print v(vreg) v(vmid) > gmc_op.txt",
     ]
     for drive, (plus, minus) in enumerate([("vip", "vin"), ("vqp", "vqn")]):
-        body += [f"alter @{plus}[acmag]=0.5", f"alter @{minus}[acmag]=0.5", f"alter @{minus}[acphase]=180",
-                 f"ac lin 1 {frequency} {frequency}",
-                 "let out_i = v(out_ip) - v(out_in)", "let out_q = v(out_qp) - v(out_qn)",
-                 f"print real(out_i) imag(out_i) real(out_q) imag(out_q) > gmc{drive}.txt",
-                 f"alter @{plus}[acmag]=0", f"alter @{minus}[acmag]=0"]
+        body += [f"alter @{plus}[acmag]=0.5", f"alter @{minus}[acmag]=0.5", f"alter @{minus}[acphase]=180"]
+        for point, frequency in enumerate(frequencies):
+            body += [f"ac lin 1 {frequency} {frequency}",
+                     "let out_i = v(out_ip) - v(out_in)", "let out_q = v(out_qp) - v(out_qn)",
+                     f"print real(out_i) imag(out_i) real(out_q) imag(out_q) > gmc{drive}_{point}.txt"]
+        body += [f"alter @{plus}[acmag]=0", f"alter @{minus}[acmag]=0"]
     body.append(".endc")
     runner.run("gmc", "\n".join(body))
-    matrix = np.zeros((2, 2), dtype=complex)
-    for drive in range(2):
-        values = _printed(runner.folder / f"gmc{drive}.txt", 4)
-        matrix[:, drive] = values[0::2] + 1j * values[1::2]
+    points = []
+    for point, frequency in enumerate(frequencies):
+        matrix = np.zeros((2, 2), dtype=complex)
+        for drive in range(2):
+            values = _printed(runner.folder / f"gmc{drive}_{point}.txt", 4)
+            matrix[:, drive] = values[0::2] + 1j * values[1::2]
+        points.append({"frequency": frequency, "real": matrix.real.tolist(), "imag": matrix.imag.tolist()})
     bias = _printed(runner.folder / "gmc_op.txt", 2)
-    return {"frequency": frequency, "real": matrix.real.tolist(), "imag": matrix.imag.tolist(),
-            "vreg": bias[0], "vmid": bias[1]}
+    return {"points": points, "vreg": bias[0], "vmid": bias[1]}
 
 
 def test_buffer_gain(runner, vdd, frequency=IF):
@@ -442,7 +445,7 @@ def balun_elements(netlist):
     return elements
 
 
-def measure_blocks(runner, vdd, test_on):
+def measure_blocks(runner, vdd, test_on, frequencies=(IF,)):
     """Every block run the model needs, as one dictionary of plain numbers."""
     offset = gmc_gate_offset(runner, vdd)
     return {
@@ -454,7 +457,7 @@ def measure_blocks(runner, vdd, test_on):
         "lo": lo_waveforms(runner, vdd),
         "ports": port_admittance(runner, vdd, test_on, offset),
         "bank": bank_admittance(runner, vdd),
-        "gmc": gmc_transfer(runner, vdd, offset),
+        "gmc": gmc_transfer(runner, vdd, offset, frequencies),
         "buffer": test_buffer_gain(runner, vdd),
         "stages": stage_phases(),
         "wires": macro_wire_loads(),

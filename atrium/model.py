@@ -171,6 +171,14 @@ class SwitchedNetwork:
         source = inverse @ np.concatenate([self.injection, np.zeros(branches)])
         return systems, source
 
+    def _propagators(self):
+        """The system of each step and its exponential over the step, made once for every frequency."""
+        if not hasattr(self, "_made"):
+            systems, source = self._matrices()
+            step_time = self.period / self.steps
+            self._made = systems, source, [linalg.expm(system * step_time) for system in systems]
+        return self._made
+
     def response(self, frequency):
         """Steady response to the source exp(j w t): the state at the start of each step of one period.
 
@@ -178,7 +186,7 @@ class SwitchedNetwork:
         p = (j w - M)^{-1} b. Over a period the state maps as x_{n+1} = F x_n + g e^{j w n T}, whose steady
         solution is x_n = X e^{j w n T} with X = (e^{j w T} - F)^{-1} g.
         """
-        systems, source = self._matrices()
+        systems, source, propagators = self._propagators()
         omega = 2 * np.pi * frequency
         step_time = self.period / self.steps
         size = len(source)
@@ -186,9 +194,8 @@ class SwitchedNetwork:
         transfer = identity.astype(complex)
         offset = np.zeros(size, dtype=complex)
         stepped = []
-        for index, system in enumerate(systems):
+        for index, (system, propagator) in enumerate(zip(systems, propagators)):
             start = index * step_time
-            propagator = linalg.expm(system * step_time)
             particular = linalg.solve(1j * omega * identity - system, source)
             stepped.append((propagator, particular, start))
             transfer = propagator @ transfer
@@ -276,7 +283,6 @@ class Receiver:
         self.code = code
         self.steps = steps
         self.network = self._network()
-        self.gmc = _complex(blocks["gmc"])
         buffer = blocks["buffer"]
         self.buffer = np.array([complex(*buffer["i"]), complex(*buffer["q"])])
 
@@ -377,6 +383,13 @@ class Receiver:
         return SwitchedNetwork(nodes, capacitance, conductance, branches, inductance, np.array(ohms),
                                injection, switched, self.steps)
 
+    def gmc(self, frequency):
+        """Measured 2 x 2 transfer of the Gm-C stage at one IF."""
+        for point in self.blocks["gmc"]["points"]:
+            if abs(point["frequency"] - frequency) < 1.0:
+                return _complex(point)
+        raise KeyError(f"the Gm-C stage was not run at {frequency:g} Hz")
+
     def tone(self, frequency):
         """Pin voltage, S11 and the IF phasors (positive frequency, real signals) of every pipeline node."""
         network = self.network
@@ -388,7 +401,8 @@ class Receiver:
         for node in network.nodes[1:]:
             value = network.harmonic(states[:, network.index(node)], frequency - LO)
             phasors[node] = value if frequency > LO else np.conj(value)
-        return {"pin": pin, "s11": (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS), "phasors": phasors}
+        return {"frequency": frequency, "pin": pin, "s11": (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS),
+                "phasors": phasors}
 
 
 def differential(phasors, prefix):
@@ -417,7 +431,7 @@ class Figures:
         return differential(tone["phasors"], "pb")
 
     def outputs(self, tone):
-        return self.receiver.gmc @ np.array(self.pipeline(tone))
+        return self.receiver.gmc(abs(tone["frequency"] - LO)) @ np.array(self.pipeline(tone))
 
     def gain_db(self):
         """Smaller of the I and the Q output gain over the pin voltage, at LO + IF."""
