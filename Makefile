@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic layout picture main bench cputime crossed trimsweep trimsweep-slow test clean
+.PHONY: all venv logic seq-sim layout picture main bench cputime crossed trimsweep trimsweep-slow test clean
 
 all: venv logic layout main
 
@@ -47,6 +47,10 @@ build/rtl/atrium_rx_cells.spice: spice/atrium_rx.spice
 	sed -e '1s/.*/* atrium-pipe receiver macro, sequencer as transistors, written by make from spice\/atrium_rx.spice/' \
 		-e 's/ rx_seq$$/ rx_seq_cells/' spice/atrium_rx.spice > $@
 	grep -q " rx_seq_cells$$" $@
+
+# Wake sequencer testbench on the RTL and on the gate netlist
+seq-sim: logic
+	scripts/seq_sim.sh
 
 # Drawn core, written as GDS by Magic with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
