@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic seq-sim layout picture main bench cputime crossed trimsweep trimsweep-slow test clean
+.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimsweep trimsweep-slow test clean
 
 all: venv logic layout main
 
@@ -51,6 +51,10 @@ build/rtl/atrium_rx_cells.spice: spice/atrium_rx.spice
 # Wake sequencer testbench on the RTL and on the gate netlist
 seq-sim: logic
 	scripts/seq_sim.sh
+
+# Wake sequencer through the OpenROAD flow to routing, timed at four Liberty corners
+seq-flow:
+	scripts/seq_flow.sh
 
 # Drawn core, written as GDS by Magic with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
