@@ -61,7 +61,7 @@ module rx_seq_tb;
         if (!reset_seen)
             return;
         checks++;
-        // Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so reduce it
+        // Reduce the outputs with XOR, because $isunknown in Icarus 13 returns 1 for known bits in a concatenation
         if ((^{fast, ready}) === 1'bx) begin
             reset_unknowns++;
             report({"unknown output ", where});
@@ -90,18 +90,22 @@ module rx_seq_tb;
         return $unsigned($random(seed)) % span;
     endfunction
 
-    // Draw a time after a rising edge that keeps clear of the check and of the next edge,
-    // and falls within 20 ps of an edge one time in ten
-    function automatic int phase();
+    // Draw a time after a rising edge, between two bounds and clear of the check
+    function automatic int phase_between(int low, int high);
         int value;
-        case (draw(10))
-            0: value = 1 + draw(20);
-            1: value = Period - 20 + draw(20);
-            default: value = 1 + draw(Period - 1);
-        endcase
-        if (value > CheckAt - 100 && value < CheckAt + 100)
-            value = CheckAt - 100 - draw(1000);
+        do
+            value = low + draw(high - low + 1);
+        while (value > CheckAt - 100 && value < CheckAt + 100);
         return value;
+    endfunction
+
+    // Draw any time between two rising edges, within 20 ps of one of them one time in ten
+    function automatic int phase();
+        case (draw(10))
+            0: return phase_between(1, 20);
+            1: return phase_between(Period - 20, Period - 1);
+            default: return phase_between(1, Period - 1);
+        endcase
     endfunction
 
     // Wait for the next rising edge and then a given time
@@ -120,14 +124,9 @@ module rx_seq_tb;
     task automatic pulse(int edges, int low_cycles);
         int rise_at = phase();
         int fall_at = phase();
-        if (edges == 0 && fall_at <= rise_at) begin
-            int swap = rise_at;
-            rise_at = fall_at - 1;
-            fall_at = swap + 1;
-            if (rise_at < 1) begin
-                rise_at = 1;
-                fall_at = rise_at + 1 + draw(CheckAt - 102);
-            end
+        if (edges == 0) begin
+            rise_at = phase_between(1, Period - 2);
+            fall_at = phase_between(rise_at + 1, Period - 1);
         end
         after_edge(rise_at);
         en = 1'b1;

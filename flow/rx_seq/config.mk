@@ -18,7 +18,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
-# Fixed floorplan, because 30 cells at a utilisation would fall inside one power strap pitch
+# Fix a 60 um die with room for the power straps (27 um pitch on met4 and met5)
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.5
