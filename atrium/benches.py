@@ -41,6 +41,11 @@ def plain(value):
     return value
 
 
+def error_db(modelled, measured):
+    """Model against transistor gain as a magnitude, so that a model reading low cannot pass a lone maximum."""
+    return abs(modelled - measured)
+
+
 def measure_blocks(runner, test_on):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     results = plain(blocks.measure_blocks(runner, vdd, test_on))
@@ -136,8 +141,8 @@ def bench_model():
     measured = figures.worst_gain_db(gain_i, gain_q)
     show("gain_db", measured)
     show("gain_bb_db", figures.worst_gain_db(bb_i, bb_q))
-    show("error_db", abs(modelled - measured))
-    show("error_bb_db", abs(figures_at.pipeline_gain_db() - figures.worst_gain_db(bb_i, bb_q)))
+    show("error_db", error_db(modelled, measured))
+    show("error_bb_db", error_db(figures_at.pipeline_gain_db(), figures.worst_gain_db(bb_i, bb_q)))
 
 
 def bench_trim():

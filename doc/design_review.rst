@@ -56,12 +56,12 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - A 7-bit counter at 400 MHz misses setup by 0.05 ns at ss_n40C_1v60.
      - moderate
      - rx_seq runs at 200 MHz from a second divide-by-two, with a 6-bit counter and set/clear flops for fast and ready.
-     - seq_flow, not built yet (listed in ``signoff/pending``).
+     - seq_flow places and routes rx_seq with the stock OpenROAD flow and times it at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate (rows logic_setup, logic_hold and logic_route).
    * - DR10
      - numpy's argmin returns a NaN's index, a dropped capture reads 0/0, clipped readings tie at 0 dB and swapped I and Q invert the objective.
      - moderate
      - Readings are validated before scoring and any invalid one fails the part.
-     - ``tests/test_trim.py`` runs the trim procedure (``atrium/trim.py``) on synthetic parts, and a truncated, NaN, all-zero, clipped, swapped or uneven reading at a single code fails the part.
+     - ``tests/test_trim.py`` runs the trim procedure (``atrium/trim.py``) on synthetic parts, and a truncated, NaN, all-zero, clipped, swapped or uneven reading at a single code fails the part. The trim testbench runs the same procedure on the model's readings at every corner and mismatch sample, and a part that fails trim stops the run.
    * - DR11
      - The production tester reads the pipeline outputs for trim through the chip's analog test bus. A 1 pF bus on a 30 fF output behind the last 8 fF stage drops the reading at 10 MHz by well over 10 dB and loads the network being trimmed, while no testbench includes the bus.
      - serious
@@ -70,8 +70,8 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR12
      - Image balance and the model's error_db were signed, against rows with only a maximum. A code that leaves 21 dB at +10 MHz and 24 dB at -10 MHz gives -3 dB and passes.
      - serious
-     - ``balance_db`` is the magnitude of the difference, taken for each run before any worst is chosen, and ``balance_signed_db`` is printed beside it. ``error_db`` of the model testbench will be the magnitude of model minus transistor gain.
-     - ``tests/test_figures.py`` checks both signs. The model testbench is not built yet.
+     - ``balance_db`` is the magnitude of the difference, taken for each run before any worst is chosen, and ``balance_signed_db`` is printed beside it. ``error_db`` of the model testbench is the magnitude of model minus transistor gain at each corner.
+     - ``tests/test_figures.py`` checks both signs of the balance, and ``tests/test_model.py`` checks error_db with the model above and below the transistors. The model testbench prints ``error_db`` at every corner (row model_agreement).
    * - DR13
      - Charge sharing between equal capacitors is slow against a 10 MHz IF with a 400 MHz LO: the slowest mode of five equal stages keeps 0.904 of its value per LO cycle (6.4 MHz), so five stages give about 12 dB at 10 MHz instead of 17.6 dB, and a 30 fF load takes it to about 8.5 dB.
      - serious

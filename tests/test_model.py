@@ -113,3 +113,9 @@ def test_noise_densities():
     assert model.switch_noise_density(50.0) == pytest.approx(0.9101e-9, rel=1e-3)
     assert model.sampled_noise_density(1e-12, rate=1.0) ** 2 == pytest.approx(2 * model.BOLTZMANN * 300 / 1e-12)
     assert model.gm_noise_density(1e-3, gamma=1.0) ** 2 == pytest.approx(4 * model.BOLTZMANN * 300 / 1e-3)
+
+
+def test_model_error_is_a_magnitude_in_both_orders():
+    from atrium import benches
+    assert benches.error_db(45.0, 43.5) == pytest.approx(1.5)
+    assert benches.error_db(43.5, 45.0) == pytest.approx(1.5)
