@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimsweep trimsweep-slow blocker450 test clean
+.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimsweep trimsweep-slow blocker450 curves test clean
 
 all: venv logic layout main
 
@@ -114,6 +114,15 @@ blocker450: venv logic layout
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(BLOCKER450_CORNERS); do echo "== $$corner"; cat build/logs/blocker450_$$corner.log; done; \
 	exit $$status
+
+# Datasheet plots from the model and the transistor runs at tt, outside CI. The five transistor
+# runs go side by side, CURVES_JOBS at a time.
+CURVES_JOBS ?= 5
+CURVES_DIR := build/signoff/curves
+
+curves: venv logic layout
+	CURVES_JOBS=$(CURVES_JOBS) signoff sim signoff/atrium.toml curves --corner tt --samples 0 --out $(CURVES_DIR)
+	$(PY) scripts/datasheet_plots.py $(CURVES_DIR)/spec/curves/tt/curves.json doc
 
 # Python tests, then every signoff configuration side by side
 test: venv logic layout

@@ -52,6 +52,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make crossed` | Runs each block's shortest testbench at the five crossed corners and writes `doc/crossed_corners.md`, then the trim sweep at the same corners (outside CI) |
 | `make trimsweep-slow` | Runs the trim sweep on the extracted front end with each code as its own run side by side: at ff_cold_highv, whose operating point needs gmin stepping, into `doc/trim_sweep_ff_cold_highv.md`, and at the crossed corners ss_cold_rclow and ff_hot_lowv_rchigh into `doc/trim_sweep_crossed_extracted.md` (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
+| `make curves` | Runs the curves testbench at tt and draws the datasheet plots into `doc/` from its `curves.json`: gain and S11 against frequency from the model at code 8 and at the trimmed code, with five whole-receiver runs at code 8 as points, gain against pipeline depth, and the settling envelope. The five runs go side by side, `CURVES_JOBS` (1 to 5, default 5) at a time (outside CI) |
 
 One main run took 161.9 s of user CPU at tt and 204.1 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, run by hand one at a time on an otherwise idle machine, on the circuits of commit 3be0501), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. The co-simulated sequencer, 30 um trim switch fingers (60 extracted transistors instead of 180), a 1e-13 C charge tolerance and a 150 ps step cap brought it there from 320 s; `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. trim and blocker run two analyses each, which d_cosim cannot do in one ngspice run, so they run the sequencer as transistors (`build/rtl/atrium_rx_cells.spice`, written by make). The whole `bash .ci/run` took 1791 s (29.9 minutes) of wall time on 8 cores on a fresh clone of commit 3be0501 and 1507 s (25.1 minutes) on commit 83b2195, whose testbenches in CI are the same, against the 30-minute CI budget.
 
