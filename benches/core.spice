@@ -61,13 +61,15 @@ set wr_vecnames
 save v(rf) v(src) v(xpipe.s1_ip) v(xpipe.s1_in) v(xpipe.s1_qp) v(xpipe.s1_qn)
 
 * tone at LO + 10 MHz
-tran 20p 410n 0 150p
+* The first-stage nodes follow the RF plate through each window, and a 150 ps step cap read
+* their balance 0.5 to 0.6 dB high at ff_hot against a 50 ps cap, which costs about 12% more.
+tran 10p 410n 0 50p
 wrdata upper.dat v(rf) v(src) v(xpipe.s1_ip) v(xpipe.s1_in) v(xpipe.s1_qp) v(xpipe.s1_qn)
 
 * tone at LO - 10 MHz
 alterparam ftone=390e6
 reset
-tran 20p 410n 0 150p
+tran 10p 410n 0 50p
 wrdata lower.dat v(rf) v(src) v(xpipe.s1_ip) v(xpipe.s1_in) v(xpipe.s1_qp) v(xpipe.s1_qn)
 echo "code = $&code"
 .endc

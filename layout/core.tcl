@@ -46,28 +46,30 @@ proc via12 {x y} {
 proc pipe_first {} {
     cellname create pipe_first
     load pipe_first
-    set nfet_box {-0.79 -1.13}
-    set mim_box {-3.58 -2.85}
+    set w 2
+    set half [expr {$w / 2.0}]
+    set nfet_box [list -0.79 [expr {-($half + 0.63)}]]
+    set mim_box {-4.68 -3.95}
     set columns {dummy ip qp qn in dummy}
-    set pitch 8.4
-    set y_mim 3.0
+    set pitch 10.6
+    set y_mim 1.9
     set y_via 7.6
-    set y_fet 10.0
-    set y_lo_i 12.2
-    set y_lo_q 13.2
-    set y_vss 14.3
+    set y_fet 10.5
+    set y_lo_i 13.2
+    set y_lo_q 14.2
+    set y_vss 15.3
     set right [expr {$pitch * [llength $columns]}]
 
     for {set i 0} {$i < [llength $columns]} {incr i} {
         set path [lindex $columns $i]
-        set x [expr {4.2 + $pitch * $i}]
-        device sky130::sky130_fd_pr__cap_mim_m3_1 c_$i $x $y_mim $mim_box w 5.3 l 5.3
-        device sky130::sky130_fd_pr__nfet_01v8 m_$i $x $y_fet $nfet_box w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
+        set x [expr {5.3 + $pitch * $i}]
+        device sky130::sky130_fd_pr__cap_mim_m3_1 c_$i $x $y_mim $mim_box w 7.5 l 7.5
+        device sky130::sky130_fd_pr__nfet_01v8 m_$i $x $y_fet $nfet_box w $w l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
 
         # top plate up to the switch's drain
-        rect metal4 [expr {$x + 0.15}] [expr {$y_mim + 2.3}] [expr {$x + 0.85}] [expr {$y_via + 0.3}]
+        rect metal4 [expr {$x + 0.15}] [expr {$y_mim + 3.4}] [expr {$x + 0.85}] [expr {$y_via + 0.3}]
         stack14 [expr {$x + 0.5}] $y_via
-        rect metal1 [expr {$x + 0.105}] $y_via [expr {$x + 0.335}] [expr {$y_fet - 0.5}]
+        rect metal1 [expr {$x + 0.105}] $y_via [expr {$x + 0.335}] [expr {$y_fet - $half}]
         rect metal1 [expr {$x + 0.105}] [expr {$y_via - 0.3}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
 
         # tie the guard ring to vss
@@ -77,22 +79,22 @@ proc pipe_first {} {
 
         if {$path eq "dummy"} {
             # short every terminal of the dummies to vss
-            rect metal1 [expr {$x - 0.905}] [expr {$y_fet - 0.75}] [expr {$x + 0.37}] [expr {$y_fet - 0.5}]
-            rect metal1 [expr {$x - 0.905}] [expr {$y_fet - 0.75}] [expr {$x - 0.675}] [expr {$y_fet - 0.15}]
-            rect metal1 [expr {$x - 0.40}] [expr {$y_fet - 0.75}] [expr {$x - 0.10}] [expr {$y_fet - 0.3}]
-            rect metal1 [expr {$x - 0.905}] [expr {$y_fet + 0.5}] [expr {$x + 0.145}] [expr {$y_fet + 0.73}]
-            rect metal3 [expr {$x + 0.2}] [expr {$y_mim + 2.8}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
+            rect metal1 [expr {$x - 0.905}] [expr {$y_fet - $half - 0.25}] [expr {$x + 0.37}] [expr {$y_fet - $half}]
+            rect metal1 [expr {$x - 0.905}] [expr {$y_fet - $half - 0.25}] [expr {$x - 0.675}] [expr {$y_fet - 0.15}]
+            rect metal1 [expr {$x - 0.40}] [expr {$y_fet - $half - 0.25}] [expr {$x - 0.10}] [expr {$y_fet - $half + 0.2}]
+            rect metal1 [expr {$x - 0.905}] [expr {$y_fet + $half}] [expr {$x + 0.145}] [expr {$y_fet + $half + 0.23}]
+            rect metal3 [expr {$x + 0.2}] [expr {$y_mim + 3.9}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
             continue
         }
 
         # source down to the port at the bottom edge
-        rect metal1 [expr {$x - 0.40}] -0.6 [expr {$x - 0.10}] [expr {$y_fet - 0.3}]
+        rect metal1 [expr {$x - 0.40}] -0.6 [expr {$x - 0.10}] [expr {$y_fet - $half + 0.2}]
         pin prev_$path metal1 [expr {$x - 0.40}] -0.6 [expr {$x - 0.10}] -0.3
         pin next_$path metal2 [expr {$x + 0.2}] [expr {$y_via - 0.3}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
 
         # gate up to its LO bus
         if {$path eq "ip" || $path eq "in"} { set y_bus $y_lo_i } else { set y_bus $y_lo_q }
-        rect metal1 [expr {$x - 0.145}] [expr {$y_fet + 0.5}] [expr {$x + 0.145}] [expr {$y_bus + 0.16}]
+        rect metal1 [expr {$x - 0.145}] [expr {$y_fet + $half}] [expr {$x + 0.145}] [expr {$y_bus + 0.16}]
         via12 $x $y_bus
     }
 
@@ -100,8 +102,8 @@ proc pipe_first {} {
     pin lo_i metal2 2.0 [expr {$y_lo_i - 0.16}] [expr {$right - 2.0}] [expr {$y_lo_i + 0.16}]
     pin lo_q metal2 2.0 [expr {$y_lo_q - 0.16}] [expr {$right - 2.0}] [expr {$y_lo_q + 0.16}]
     pin vss metal2 2.0 [expr {$y_vss - 0.2}] [expr {$right - 2.0}] [expr {$y_vss + 0.2}]
-    pin rf_a metal3 [expr {4.2 + $pitch * 1 + 3.4}] 1.0 [expr {4.2 + $pitch * 2 - 3.4}] 5.0
-    pin rf_b metal3 [expr {4.2 + $pitch * 3 + 3.4}] 1.0 [expr {4.2 + $pitch * 4 - 3.4}] 5.0
+    pin rf_a metal3 [expr {5.3 + $pitch * 1 + 4.5}] 0.0 [expr {5.3 + $pitch * 2 - 4.5}] 4.0
+    pin rf_b metal3 [expr {5.3 + $pitch * 3 + 4.5}] 0.0 [expr {5.3 + $pitch * 4 - 4.5}] 4.0
 
     save pipe_first
 }
@@ -113,9 +115,11 @@ proc npath {} {
     cellname create npath
     load npath
     set nfet_box {-0.79 -5.63}
-    set small_box {-0.79 -1.13}
+    set small_w 2
+    set small_half [expr {$small_w / 2.0}]
+    set small_box [list -0.79 [expr {-($small_half + 0.63)}]]
     set unit_box {-13.35 -12.62}
-    set load_box {-3.58 -2.85}
+    set load_box {-4.68 -3.95}
     set columns {
         {dummy {} {} {} {} {}}
         {a1 bb_ip vin_p vout_n lo1 {}}
@@ -189,19 +193,19 @@ proc npath {} {
 
         # copy of the first stage on an unread branch
         set xs [expr {$x + 3.0}]
-        set xm [expr {$x + 10.0}]
-        device sky130::sky130_fd_pr__nfet_01v8 d_$i $xs $y_load $small_box w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1
-        device sky130::sky130_fd_pr__cap_mim_m3_1 cd_$i $xm $y_load $load_box w 5.3 l 5.3
+        set xm [expr {$x + 11.5}]
+        device sky130::sky130_fd_pr__nfet_01v8 d_$i $xs $y_load $small_box w $small_w l 0.15 nf 1 guard 1 topc 0 botc 1 full_metal 1
+        device sky130::sky130_fd_pr__cap_mim_m3_1 cd_$i $xm $y_load $load_box w 7.5 l 7.5
         rect metal1 [expr {$xs + 0.105}] [expr {$y_load + 0.3}] [expr {$xs + 0.335}] [expr {$y_via + 0.3}]
         rect metal1 [expr {$x + 0.5}] [expr {$y_via - 0.3}] [expr {$xs + 0.335}] [expr {$y_via + 0.1}]
         via12 [expr {$xs - 0.3}] $y_load
-        rect metal2 [expr {$xs - 0.5}] [expr {$y_load - 0.2}] [expr {$xm - 5.0}] [expr {$y_load + 0.2}]
-        rect metal4 [expr {$xm - 5.5}] [expr {$y_load - 0.3}] [expr {$xm - 3.0}] [expr {$y_load + 0.3}]
-        foreach layer {metal2 metal3 metal4} { square $layer [expr {$xm - 5.2}] $y_load 0.3 }
-        square via2 [expr {$xm - 5.2}] $y_load 0.15
-        square via3 [expr {$xm - 5.2}] $y_load 0.17
+        rect metal2 [expr {$xs - 0.5}] [expr {$y_load - 0.2}] [expr {$xm - 6.1}] [expr {$y_load + 0.2}]
+        rect metal4 [expr {$xm - 6.6}] [expr {$y_load - 0.3}] [expr {$xm - 4.1}] [expr {$y_load + 0.3}]
+        foreach layer {metal2 metal3 metal4} { square $layer [expr {$xm - 6.3}] $y_load 0.3 }
+        square via2 [expr {$xm - 6.3}] $y_load 0.15
+        square via3 [expr {$xm - 6.3}] $y_load 0.17
         set y_load_gate [dict get $buses $load_gate]
-        rect metal1 [expr {$xs - 0.145}] [expr {$y_load_gate - 0.2}] [expr {$xs + 0.145}] [expr {$y_load - 0.5}]
+        rect metal1 [expr {$xs - 0.145}] [expr {$y_load_gate - 0.2}] [expr {$xs + 0.145}] [expr {$y_load - $small_half}]
         via12 $xs $y_load_gate
         rect viali [expr {$xs - 0.875}] [expr {$y_load - 0.085}] [expr {$xs - 0.705}] [expr {$y_load + 0.085}]
         rect metal1 [expr {$xs - 0.905}] $y_end [expr {$xs - 0.675}] [expr {$y_load + 0.15}]
