@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -72,10 +73,15 @@ def show_blocks(results):
 
 # Transistor runs of the whole receiver
 
-def receiver_deck(name, deck, settings):
-    """A whole-receiver deck of the project with the corner's header and the bench's cells."""
+def compose_deck(name, deck, settings, data=None):
+    """A whole-receiver deck of the project, with the corner's header and the bench's cells, in $SIGNOFF_DIR.
+
+    The co-simulated sequencer's model names the compiled netlist under $ROOT. ngspice lowercases
+    that path, so the netlist is linked into the run folder and named from there. data renames the
+    deck's own wrdata file, so that several runs of one deck can share the folder.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
-    lines = (ROOT / deck).read_text().splitlines()
+    lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     # The last .param of a name wins, so the settings follow the deck's own defaults
     text = "\n".join([f"{name}: {lines[0]}",
@@ -84,12 +90,32 @@ def receiver_deck(name, deck, settings):
                       *body,
                       *(f".param {key}={value}" for key, value in settings.items()),
                       ".end", ""])
+
+    def link(match):
+        target = Path(match[2])
+        place = folder / f"cosim_{target.stem.lower()}{target.suffix.lower()}"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match[1]}./{place.name}"
+
+    text = re.sub(r'(?im)^(\.model\s.*ivlng.*sim_args\s*=\s*\[\s*")([^"]+)', link, text)
+    if data is not None:
+        old, new = data
+        if f"wrdata {old} " not in text:
+            raise SimulationError(f"{deck} does not write {old}")
+        text = text.replace(f"wrdata {old} ", f"wrdata {new} ")
     path = folder / f"{name}.sp"
     path.write_text(text)
+    return path
+
+
+def receiver_deck(name, deck, settings, data=None):
+    """Run a whole-receiver deck on transistors in $SIGNOFF_DIR, and fail on any ngspice error."""
+    path = compose_deck(name, deck, settings, data)
     print(f"benches: running {name} on transistors", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    (path.parent / f"{name}.log").write_text(log)
     found = blocks.ERROR.search(log)
     if done.returncode != 0 or found:
         raise SimulationError(f"{name} failed: {found.group(0).strip() if found else 'exit ' + str(done.returncode)}")
@@ -158,20 +184,16 @@ def bench_trim():
     show("s11_untrimmed_db", tones(UNTRIMMED_CODE).s11_db())
 
     # d_cosim starts its co-simulation once in a run, so each tone is its own run
-    folder = Path(os.environ["SIGNOFF_DIR"])
     for name, frequency in (("upper", figures.WANTED), ("lower", figures.IMAGE)):
-        receiver_deck(name, "benches/trim.spice", {"code": chosen, "ftone": frequency})
-        (folder / "tone.dat").rename(folder / f"{name}.dat")
+        receiver_deck(name, "benches/trim.spice", {"code": chosen, "ftone": frequency}, data=("tone.dat", f"{name}.dat"))
     figures.bench_trim()
 
 
 def bench_blocker():
     # d_cosim starts its co-simulation once in a run, so the two cases are two runs
-    folder = Path(os.environ["SIGNOFF_DIR"])
     settings = {"fblk": os.environ["SIGNOFF_FBLK"]} if "SIGNOFF_FBLK" in os.environ else {}
     for name, on in (("alone", 0), ("blocked", 1)):
-        receiver_deck(name, "benches/blocker.spice", {**settings, "blk_on": on})
-        (folder / "tone.dat").rename(folder / f"{name}.dat")
+        receiver_deck(name, "benches/blocker.spice", {**settings, "blk_on": on}, data=("tone.dat", f"{name}.dat"))
     figures.bench_blocker()
 
 

@@ -114,20 +114,7 @@ def depth_curves(results, receivers):
 
 def point_deck(name, settings):
     """benches/main.spice for one tone, as receiver_deck composes it, writing its own data file."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    lines = (ROOT / "benches" / "main.spice").read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    text = "\n".join([f"{name}: {lines[0]}",
-                      f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-                      f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-                      *body,
-                      *(f".param {key}={value}" for key, value in settings.items()),
-                      ".end", ""])
-    if "wrdata main.dat " not in text:
-        raise SimulationError("benches/main.spice no longer writes main.dat, so the point decks cannot rename it")
-    path = folder / f"{name}.sp"
-    path.write_text(text.replace("wrdata main.dat ", f"wrdata {name}.dat "))
-    return path
+    return benches.compose_deck(name, "benches/main.spice", settings, data=("main.dat", f"{name}.dat"))
 
 
 def run_point(path):

@@ -1,4 +1,6 @@
 trim: one tone at the code that the trim search chose, test buffers on
+* co-simulated sequencer, the gate netlist compiled by make
+.model seq_rtl d_cosim(simulation="ivlng" delay=1e-12 sim_args=["$ROOT/build/rtl/rx_seq.vvp"])
 .include spice/pipeline.spice
 .include spice/atrium_rx.spice
 .param prf_dbm=-50 ftone=410e6 pblk_dbm=-25 fblk=370e6 blk_on=0 code=8 en_at=10n

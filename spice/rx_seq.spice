@@ -11,15 +11,15 @@ Cpin_clk clk vss 12.2f $ eight CLK pins less the clkbuf_1 input
 Cpin_en en vss 26.5f $ seven RESET_B and one SET_B pin less the buf_1 input
 
 * run the gate netlist in Icarus
-* ngspice lowercases the file name and runs in signoff's run folder, six levels below the
-* project's root, so the compiled RTL is named by a lowercase path relative to that folder.
+* The deck that runs this cell defines seq_rtl, the d_cosim model, with the compiled netlist's path
+* under $ROOT. ngspice lowercases that path and reads it from its run folder, so the path is linked
+* into the run folder before the run, which holds at any depth and in any copy of the project.
 * The bridges switch at half the supply, as the cells' inputs do. Every XSPICE delay is 1 ps instead of
 * the default 1 ns, so the outputs move within a cell delay of the clock edge, as in the cell netlist.
 Aclk_bridge [clk_cell en_cell] [clk_digital en_digital] seq_adc
 Asequencer [clk_digital en_digital] [fast_digital ready_digital] seq_rtl
 Aout_bridge [fast_digital ready_digital] [fast_cell ready_cell] seq_dac
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model seq_rtl d_cosim(simulation="ivlng" delay=1e-12 sim_args=["../../../../../../build/rtl/rx_seq.vvp"])
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 
 * drive fast and ready from kit cells

@@ -50,6 +50,9 @@ def test_point_deck_writes_its_own_data_file(tmp_path, monkeypatch):
     assert "wrdata point405.dat " in text
     assert "main.dat" not in text
     assert text.splitlines()[-3:] == [".param code=8", ".param ftone=4.05e+08", ".end"]
+    # the co-simulated sequencer reads its netlist through a link in the run folder
+    assert 'sim_args=["./cosim_rx_seq.vvp"]' in text
+    assert (tmp_path / "cosim_rx_seq.vvp").resolve() == (curves.ROOT / "build" / "rtl" / "rx_seq.vvp").resolve()
 
 
 def synthetic_curves():

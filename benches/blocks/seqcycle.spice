@@ -1,4 +1,6 @@
 seqcycle: wake sequencer, co-simulated RTL against the cell netlist
+* co-simulated sequencer, the gate netlist compiled by make
+.model seq_rtl d_cosim(simulation="ivlng" delay=1e-12 sim_args=["$ROOT/build/rtl/rx_seq.vvp"])
 Vdd vdd 0 {vdd}
 
 * clk_seq from lo_gen, which holds it low while en is low, and en cycled off for 40 ns

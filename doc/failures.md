@@ -55,6 +55,8 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Drawn core
 
+- **First-stage image balance at 1.0 to 1.2 dB.** With the trim search in place the core testbench still read 1.11 dB at ss_cold (code 3) and 1.24 dB at ff_hot (code 10), against 1.14 and 1.21 dB at code 8, because the first stage's balance is almost flat in code. Part of it was the simulator: a 150 ps step cap read the first-stage nodes' balance 0.5 to 0.6 dB high at ff_hot against a 50 ps cap (schematic core, 1.44 against 0.82 dB), and on the extracted core at ss_cold the 50 ps cap read 1.04 dB and a run at reltol=1e-4, trtol=1 and a 50 ps cap 1.01 dB. The rest is the first stage following its moving RF plate through its window: the model put it at 1.02 dB at ss_cold, and found that a wider first-stage switch and a larger C_m1 both cut it. On the schematic core at ff_hot with the 50 ps cap, C_m1 of 118 fF with 2 um switches read 0.49 dB and with 4 um switches 0.46 dB, against 0.82 dB as drawn. pipe_first now has 118 fF (7.5 um) units and 2 um switches, the npath dummy stages follow it, and the core testbench runs with a 50 ps step cap, which cost about 12% more time. The extracted core then reads 0.49, 0.64, 0.63 and 0.50 dB at tt, ss_cold, ss_hot and ff_hot, and main at ss_cold gained 0.4 dB with settle_ns 166 ns.
+
 - **Receiver beats at ff_hot with the extracted core.** With npath, pipe_first and trim_bank extracted in the receiver, main at ff_hot read settle_ns 291 ns against the 200 ns limit, ready_margin_ns -111.9 ns and gain_bb_db 21.6 dB, and trim at ff_hot read balance_db 1.06 dB and irr_db 12.1 dB, while tt, ss_cold and ss_hot met every row (CI run on commit 26bbca5). The output envelope beat at about 10 MHz. Cause: in the drawn npath the lo1 bus ran 0.6 um beside the vout_p bus for 280 um, 17.4 fF of coupling from one LO phase into one RF node, against under 1.7 fF from any other LO bus to either RF node. Main at ff_hot on the extracted npath alone (the other leaves as schematics, circuits of commit a00929f) read settle_ns 261 ns with the 16 fF couplings between neighbouring LO buses moved to ground, and 139.5 ns with the LO-to-RF couplings moved to ground instead, against 141 ns with every coupling moved to ground. Fix: vss shields now run between the RF buses and the LO buses and between every two LO buses of npath, which leaves at most 0.8 fF from any LO bus to either RF bus and 39 to 46 fF from each LO bus to vss. With the three extracted layouts in the receiver, main at ff_hot reads settle_ns 140 ns, ready_margin_ns 39.1 ns and gain_db 40.3 dB, and trim at ff_hot balance_db 0.15 dB and irr_db 33.0 dB (single runs while the fix was made, before the trim fingers were widened).
 - **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap, and 0.88 dB at reltol=1e-4, trtol=1 and a 50 ps cap (2351 s of CPU). It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
 - **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
@@ -67,6 +69,14 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Device placement off by the ring.** The generator places a device by its fixed bounding box, not its p-well, so every nfet of the first pipe_first draft sat 0.265 um off and LVS found opens and shorts. The placement offsets now come from the generated cells' bounding boxes.
 - **MIM spacing to other metal3.** A via stack's metal3 under a top-plate connection sat 0.45 um from the bottom plate, against 1.34 um from the capacitor and 1.2 um between bottom plates. The stacks now sit 1.6 um or more away.
 - **Bottom-plate contact shorted the trim bits.** The generator runs a metal4 bottom-plate contact up the right edge of every unit, and metal4 bridges between the top plates of neighbouring columns crossed it, which shorted vin_p to vin_n. Each column now reaches its switches through its own via stack, and the column pitch grew from 31.5 to 32.5 um to clear that contact.
+
+## Model and trim
+
+- **Gm-C gates off vmid in an operating point.** The model's first Gm-C block run took the AC transfer at a DC solution, in which junction leakage set the floating gates 78 mV below vmid at tt, and it gave 14.9 dB at +10 MHz against 19.4 dB from main at tt. In the receiver the tie switches set each gate and the pseudo-resistor holds it far longer than a run. The block runs now hold each gate at vmid plus the offset that a short transient of the gmc measures after fast falls, through an inductor that is open at any signal frequency, and the transfer reads 19.8 dB.
+- **Model gain 0.4 dB high.** In the receiver the pipeline outputs sit about 34 mV below vss after the clamps release (main at tt), which pulls each gmc gate 6 to 14 mV below vmid through the coupling capacitor, while the gmc's own block run leaves it 2.5 mV below. The model therefore reads the Gm-C stage's gain a little high: model_gain_db exceeded gain_db by 0.42 dB at tt and 0.37 dB at ff_hot in the first model runs, inside the 1 dB of model_agreement, and the gain to the pipeline outputs agreed within 0.03 and 0.30 dB. This is left as it is.
+- **Model harmonics demodulated at the wrong frequency.** The first switched-network solver took the IF coefficient of each node at the shift alone instead of at the tone plus the shift, and read S11 as -0.2 dB. The 25% duty test with a known sinc(pi/4) answer caught it.
+- **Planted pipeline fault caught by a hair.** The first planted slip typed only the width of the last stage's capacitor as 19 um, ten times its area. The model's gain to the pipeline outputs fell to 19.3 dB at tt with the 59 fF first stage, and with the 118 fF first stage to 19.7 dB at ff_hot and about 20 dB elsewhere, so the pipeline_gain row would have caught it at one corner by a few tenths of a dB. The planted slip now types both sides as 19 um, and the model reads 5.0 dB at tt.
+- **Block runs unreadable.** ngspice prints a one-point analysis as name = value lines and a sweep as a table, and a DC sweep's scale is v-sweep, not time. The block runs read both forms and the scale by position.
 
 ## Passive front end
 
