@@ -76,6 +76,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Model gain 0.4 dB high.** In the receiver the pipeline outputs sit about 34 mV below vss after the clamps release (main at tt), which pulls each gmc gate 6 to 14 mV below vmid through the coupling capacitor, while the gmc's own block run leaves it 2.5 mV below. The model therefore reads the Gm-C stage's gain a little high: model_gain_db exceeded gain_db by 0.42 dB at tt and 0.37 dB at ff_hot in the first model runs, inside the 1 dB of model_agreement, and the gain to the pipeline outputs agreed within 0.03 and 0.30 dB. This is left as it is.
 - **Model harmonics demodulated at the wrong frequency.** The first switched-network solver took the IF coefficient of each node at the shift alone instead of at the tone plus the shift, and read S11 as -0.2 dB. The 25% duty test with a known sinc(pi/4) answer caught it.
 - **Planted pipeline fault caught by a hair.** The first planted slip typed only the width of the last stage's capacitor as 19 um, ten times its area. The model's gain to the pipeline outputs fell to 19.3 dB at tt with the 59 fF first stage, and with the 118 fF first stage to 19.7 dB at ff_hot and about 20 dB elsewhere, so the pipeline_gain row would have caught it at one corner by a few tenths of a dB. The planted slip now types both sides as 19 um, and the model reads 5.0 dB at tt.
+- **Co-simulated sequencer missing in a fault's copy.** rx_seq named its compiled netlist by a path relative to a run folder six levels below the project's root, and in the copy where signoff plants a fault the run folder sits deeper, so the planted pipeline fault's four main runs could not open the netlist and gave no figure (`make test` on commit dfb2478). The decks that run the sequencer now define its d_cosim model with the netlist under $ROOT, which signoff links into each run folder, and the command testbenches link it the same way.
 - **Block runs unreadable.** ngspice prints a one-point analysis as name = value lines and a sweep as a table, and a DC sweep's scale is v-sweep, not time. The block runs read both forms and the scale by position.
 
 ## Passive front end

@@ -73,28 +73,29 @@ The header holds the corner's models, and the netlist the cells balun, trim_bank
 
 ## Estimate at tt
 
-The run below (commit 7337e0e) used the inputs in `tests/cases/noise_tt.json`: R_on 76 ohm, C0 2.5 pF, C_m of 59, 45, 25, 15 and 8.4 fF, code 8, and gains spaced evenly in dB from 8.6 dB at the N-path node to 23.9 dB at pb (gain_bb_db of main at tt). The models are the kit's tt models at 27 C and 1.8 V, with the schematic cells.
+The noise testbench (`noise` in `signoff/atrium.toml`) takes its inputs from the model at each corner: the N-path switch resistance and C0 from the block runs, each stage's C_m from the front end's capacitance, the model's gain from the pin to every pipeline node, and the code that the trim search picks. The run below is `make test` on commit dfb2478 at tt (code 7, schematic with the drawn core extracted).
 
 | Term | Density at the pin (nV/rtHz) | Share of the added power |
 |---|---|---|
-| Pipeline stage 1, kT/C of 59 fF | 6.92 | 31.8% |
-| Pipeline stage 2, kT/C of 45 fF | 5.57 | 20.6% |
-| Pipeline stage 3, kT/C of 25 fF | 5.26 | 18.3% |
-| Pipeline stage 4, kT/C of 15 fF | 4.77 | 15.1% |
-| Pipeline stage 5, kT/C of 8.4 fF | 4.48 | 13.3% |
-| gmc input transconductors | 0.85 | 0.5% |
-| Folding (R_p) | 0.49 | 0.2% |
-| gmc common-mode control | 0.35 | 0.1% |
-| gmc cross-coupled pairs | 0.33 | 0.1% |
-| Balun coil losses | 0.32 | 0.1% |
-| N-path switches (R_on) | 0.31 | 0.1% |
-| gmc loads | 0.13 | |
+| Pipeline stage 5, kT/C of 8.4 fF | 4.19 | 30.9% |
+| Pipeline stage 4, kT/C of 15 fF | 3.43 | 20.7% |
+| Pipeline stage 3, kT/C of 25 fF | 3.13 | 17.2% |
+| Pipeline stage 2, kT/C of 45 fF | 2.96 | 15.4% |
+| Pipeline stage 1, kT/C of 118 fF | 2.76 | 13.5% |
+| gmc input transconductors | 0.79 | 1.1% |
+| Folding (R_p) | 0.49 | 0.4% |
+| gmc common-mode control | 0.33 | 0.2% |
+| Balun coil losses | 0.32 | 0.2% |
+| N-path switches (R_on) | 0.31 | 0.2% |
+| gmc cross-coupled pairs | 0.31 | 0.2% |
+| gmc loads | 0.12 | |
 | Trim bank switches | 0.10 | |
 | gmc gate bias pseudo-resistors | 0.011 | |
 | gmc tie, dummy and clamp switches | 0.004 | |
-| gmc_bias | 0.000 | |
 | Source (reference) | 0.455 | |
 
-The estimate is an NF of 28.6 dB, which misses the 8 dB stretch row by 20.6 dB. The kT/C of the five pipeline stages makes 99% of the added noise. The front end alone gives 5.0 dB, and the front end with the gmc 9.0 dB, so even without the pipeline's sampled noise the row is missed by about 1 dB, mainly through the gmc input transconductors. The pseudo-resistor gate bias adds 0.011 nV/rtHz, so the gate bias is no longer a term to size.
+The estimate is an NF of 24.4 dB at tt, 23.5 dB at ss_cold, 23.7 dB at ss_hot and 25.5 dB at ff_hot, against the 8 dB stretch row. The kT/C of the five pipeline stages makes 98% of the added noise. Without it the front end and the Gm-C stage add 1.14 nV/rtHz, an NF of 8.6 dB, mainly through the gmc input transconductors and the folding term. The pseudo-resistor gate bias adds 0.011 nV/rtHz, so the gate bias is no longer a term to size.
 
-With the transfer from every node to pb set to 0 dB, the stacking credit at its largest, the estimate is 23.5 dB and the last stage is the largest term (4.48 nV/rtHz, 44%), followed by stage 4 (3.35 nV/rtHz). Either way, the pipeline's kT/C is the term to size, through larger C_m at the late stages and more passive gain ahead of them. Sizing it alone cannot meet 8 dB, because the front end and the gmc already add more than the 1.05 nV/rtHz that the row allows, so the gmc input transconductors come next.
+Each stage is referred through the gain from the pin to its own node, which gives no credit for the signal that later stages stack on top of its noise, so the estimate is on the high side. `doc/noise_sizing.md` sizes the pipeline against it on the model: four times every C_m gives 17.5 dB and sixteen times 13.6 dB, while S11 at the same code falls to -11.8 and -6.5 dB and the charge sharing slows. The stretch figure is therefore out of reach by sizing the pipeline in this architecture at a 400 MHz LO.
+
+An earlier run of the same decks by hand (commit 7337e0e, inputs in `tests/cases/noise_tt.json`, with the 59 fF first stage and gains spaced evenly in dB from 8.6 to 23.9 dB) gave 28.6 dB.
