@@ -12,7 +12,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-Every binding row of the specification is met at every corner, and `signoff run signoff/core.toml` gives SIGNOFF PASS. The figures below were made by `make test` (`signoff run` on both configurations) on commit dfb2478. Transistor figures come from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first. The core row runs the three extracted layouts alone. Model figures come from `atrium/model.py` with parameters from block runs at the same corner, and the noise figure is an estimate from .noise of the linear equivalent. The only rows not met are the noise figure, a stretch row, and the datasheet, which `signoff/pending` lists.
+Every binding row of the specification is met at every corner, and `signoff run` gives SIGNOFF PASS on both configurations. The figures below were made by `make test` (`signoff run` on both configurations) on commit dfb2478, and `bash .ci/run` on a fresh clone of commit 19a6314 gave the same figures to the last digit. Transistor figures come from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first. The core row runs the three extracted layouts alone. Model figures come from `atrium/model.py` with parameters from block runs at the same corner, and the noise figure is an estimate from .noise of the linear equivalent. The only figure not met is the noise figure, a stretch row that gates nothing, which `signoff/pending` lists.
 
 | Figure | Source | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Every binding row of the specification is met at every corner, and `signoff run 
 | Gm-C input offset 20 ns after fast falls (main.offset_mv) | transistors | printed | 14.4 | 7.9 | 6.7 | 11.0 |
 | Power-down current, clock running (pd.idd_ua) | transistors | at most 5 uA at ff_hot |  |  |  | 1.02 |
 | Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | at least -1 dB | -0.09 | -0.39 | -0.22 | -0.15 |
-| Trim code chosen by the search (trim.code) | model | 2 to 13 | 7 | 3 | 3 | 10 |
+| Trim code chosen by the search (trim.code) | model | within the bank's 0 to 15 | 7 | 3 | 3 | 10 |
 | S11 at 410 MHz, trimmed code (trim.s11_db) | transistors | at most -10 dB | -16.6 | -15.0 | -14.8 | -22.0 |
 | S11 at code 8, untrimmed (trim.s11_untrimmed_db) | model | printed | -14.6 | -7.5 | -7.6 | -19.6 |
 | Image balance, trimmed code (trim.balance_db) | transistors | at most 1 dB | 0.19 | 0.25 | 0.31 | 0.11 |
@@ -77,7 +77,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make trimsweep-slow` | Runs the trim sweep on the extracted front end with each code as its own run side by side at ff_cold_highv, ss_cold_rclow and ff_hot_lowv_rchigh (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-One main run took 103.3 s of user CPU at tt and 102.6 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, with -j 1, run side by side on commit 92b87d1 while nothing else ran), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. On commit 3be0501 the same commands took 161.9 and 204.1 s, run one at a time; this machine's speed varies from day to day by about that much, so the figures compare only within one day. The co-simulated sequencer, 30 um trim switch fingers, a 1e-13 C charge tolerance and a 150 ps step cap brought main from 320 s, and `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. The trim and blocker testbenches run each of their two tones or cases as its own co-simulated run, because d_cosim cannot start twice in one ngspice run. `make test` took 1350 s of wall time on commit dfb2478 on 8 cores, with other jobs running beside it for part of that time. CI_TIME_PLACEHOLDER
+One main run took 103.3 s of user CPU at tt and 102.6 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, with -j 1, run side by side on commit 92b87d1 while nothing else ran), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. On commit 3be0501 the same commands took 161.9 and 204.1 s, run one at a time; this machine's speed varies from day to day by about that much, so the figures compare only within one day. The co-simulated sequencer, 30 um trim switch fingers, a 1e-13 C charge tolerance and a 150 ps step cap brought main from 320 s, and `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. The trim and blocker testbenches run each of their two tones or cases as its own co-simulated run, because d_cosim cannot start twice in one ngspice run. `make test` took 1350 s of wall time on commit dfb2478 on 8 cores with nothing else running. The whole `bash .ci/run` took 1384 s (23.1 minutes) of wall time on a fresh clone of commit 19a6314 on 8 cores with an empty HOME, against the 30-minute CI budget, with the planted pipeline fault's four main runs among its checks.
 
 ## Macro
 

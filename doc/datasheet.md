@@ -4,7 +4,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 Each figure in this datasheet says where it comes from:
 
-- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `make test` on commit dfb2478.
+- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `make test` on commit dfb2478, which `bash .ci/run` on a fresh clone of commit 19a6314 reproduced exactly.
 - **model**: `atrium/model.py`, whose parameters come from block runs at the same corner (README, "Model").
 - **estimate**: the noise figure, from .noise of the linear equivalent (`doc/noise.md`).
 
@@ -86,7 +86,7 @@ In CI the readings come from the model, whose parameters come from the block run
 | tt, sample 4 | 8 | 7 | -14.6 | -16.6 | 0.39 | 0.19 | 41.0 |
 | tt, sample 5 | 8 | 7 | -14.5 | -16.6 | 0.40 | 0.19 | 42.6 |
 
-Without trim, code 8 leaves S11 at -7.5 dB at the ss corners, which misses -10 dB. The balance before trim is the model's at code 8; the model reads the balance within about 0.1 dB of the transistors where both were run (-0.37 against -0.34 dB at tt, code 8). The front-end sweeps in `doc/trim_sweep.md` and its companions record S11 against every code at the locked and crossed corners on the circuits before the first stage grew to 118 fF, with the best code between 2 and 13 everywhere.
+Without trim, code 8 leaves S11 at -7.5 dB at the ss corners, which misses -10 dB. The balance before trim is the model's at code 8. Where the model and the transistors were both run at one code, on the earlier 59 fF first stage, they read 0.37 and 0.34 dB at tt and code 8, and 0.34 and 0.29 dB at ss_cold and code 3. The front-end sweeps in `doc/trim_sweep.md` and its companions record S11 against every code at the locked and crossed corners on the circuits before the first stage grew to 118 fF, with the best code between 2 and 13 everywhere.
 
 ## Curves
 
