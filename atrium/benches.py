@@ -58,6 +58,7 @@ def show_blocks(results):
     """Block figures that the model rests on, printed for the record."""
     switches = results["switches"]
     show("switch_npath_ohms", 1 / switches["npath_s"][-1])
+    show("switch_first_ohms", 1 / switches["first_s"][-1])
     show("switch_pipeline_ohms", 1 / switches["pipeline_s"][-1])
     lo = results["lo"]
     centres = []
@@ -171,13 +172,19 @@ def bench_model():
     show("error_bb_db", error_db(figures_at.pipeline_gain_db(), figures.worst_gain_db(bb_i, bb_q)))
 
 
-def bench_trim():
-    runner = blocks.runner_from_environment("trim")
-    results = measure_blocks(runner, test_on=1)
+def searched(name, test_on):
+    """Block runs, their figures, and the trim search on the model."""
+    runner = blocks.runner_from_environment(name)
+    results = measure_blocks(runner, test_on)
     show_blocks(results)
     result, tones = model_trim(results)
+    show("code", result.code)
+    return runner, results, result, tones
+
+
+def bench_trim():
+    _, _, result, tones = searched("trim", test_on=1)
     chosen = result.code
-    show("code", chosen)
     show("model_s11_db", tones(chosen).s11_db())
     show("model_balance_db", abs(tones(chosen).balance_db()))
     show("balance_untrimmed_db", abs(tones(UNTRIMMED_CODE).balance_db()))
@@ -198,20 +205,13 @@ def bench_blocker():
 
 
 def bench_core():
-    runner = blocks.runner_from_environment("core")
-    results = measure_blocks(runner, test_on=1)
-    show_blocks(results)
-    result, tones = model_trim(results)
-    show("code", result.code)
+    _, _, result, _ = searched("core", test_on=1)
     receiver_deck("core", "benches/core.spice", {"code": result.code})
     figures.bench_core()
 
 
 def bench_noise():
-    runner = blocks.runner_from_environment("noise")
-    results = measure_blocks(runner, test_on=0)
-    show_blocks(results)
-    result, tones = model_trim(results)
+    runner, results, result, tones = searched("noise", test_on=0)
     modelled = tones(result.code)
     ports = results["ports"]
     nodes = ports["nodes"]
@@ -228,7 +228,6 @@ def bench_noise():
               "stage_c_f": stages, "stage_gain_db": gains, "pb_gain_db": gains[-1], "code": result.code,
               "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")), "vdd": results["vdd"]}
     (runner.folder / "noise_inputs.json").write_text(json.dumps(inputs))
-    show("code", result.code)
     estimate = noise.estimate(inputs, runner.folder / "noise", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     print("noise: estimate from .noise of the linear equivalent and the model's gains, not a periodic noise analysis")
     for line in noise.report(estimate):

@@ -132,7 +132,7 @@ def _pipeline_lines(prefix=""):
 
 
 def switch_conductance(runner, vdd):
-    """Channel conductance of an N-path and a pipeline switch against gate voltage, sources at 0 V."""
+    """Channel conductance of an N-path, a first-stage and a later-stage switch against gate voltage, sources at 0 V."""
     body = f"""
 Vlo lo 0 0
 Vzero zero 0 0
@@ -142,21 +142,25 @@ Xnpath zero zero zero vout lo zero zero zero bb_np zero zero zero 0 npath
 Vvout vout 0 0
 Xfirst bb_pp zero zero zero next zero zero zero zero zero lo zero 0 pipe_first
 Vnext next 0 0
+Vbb_ps bb_ps 0 0.01
+Xstage bb_ps zero zero zero later zero zero zero zero zero lo zero 0 pipe_stage
+Vlater later 0 0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vlo 0 {vdd:.4f} 0.02
-wrdata switches.dat i(vvout) i(vnext)
+wrdata switches.dat i(vvout) i(vnext) i(vlater)
 .endc
 """
     runner.run("switches", body)
-    data = runner.data("switches.dat", ["i(vvout)", "i(vnext)"])
+    data = runner.data("switches.dat", ["i(vvout)", "i(vnext)", "i(vlater)"])
     # Current leaves bb through the switch into the zero-volt source at its other end
     gate = data["scale"]
     return {"gate_v": gate.tolist(),
             "npath_s": (data["i(vvout)"] / 0.01).tolist(),
-            "pipeline_s": (data["i(vnext)"] / 0.01).tolist()}
+            "first_s": (data["i(vnext)"] / 0.01).tolist(),
+            "pipeline_s": (data["i(vlater)"] / 0.01).tolist()}
 
 
 def lo_waveforms(runner, vdd, points=200, periods=4, start=25e-9):

@@ -371,13 +371,15 @@ class Receiver:
         switched = [(a, b, steps_of(line, "npath_s")) for a, b, line in READ_SWITCHES]
         for node, _, _, tertiary, line, dummy, dummy_line, _ in UNREAD:
             switched.append((node, tertiary, steps_of(line, "npath_s")))
-            switched.append((node, dummy, steps_of(dummy_line, "pipeline_s")))
+            switched.append((node, dummy, steps_of(dummy_line, "first_s")))
+        # pipe_first has its own switch size, and the later stages share theirs
         previous = [f"bb_{path}" for path in PATH_NAMES]
         for stage, phases in enumerate(blocks["stages"], start=1):
             following = [f"s{stage}_{path}" if stage < 5 else f"pb_{path}" for path in PATH_NAMES]
+            kind = "first_s" if stage == 1 else "pipeline_s"
             for path, before, after in zip(PATH_NAMES, previous, following):
                 line = phases["lo_i"] if path.startswith("i") else phases["lo_q"]
-                switched.append((before, after, steps_of(line, "pipeline_s")))
+                switched.append((before, after, steps_of(line, kind)))
             previous = following
 
         return SwitchedNetwork(nodes, capacitance, conductance, branches, inductance, np.array(ohms),

@@ -36,10 +36,10 @@ XMb4 bb_qn lo4 vout_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=2
 * Load the four unread branches with a copy of the first pipeline stage.
 * Each switch runs on the phase opposite its branch, so every branch sees
 * the same load and every LO phase drives the same gate width.
-XDa2 na2 lo4 da2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a pipeline switch
-XDa3 na3 lo1 da3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a pipeline switch
-XDb2 nb2 lo4 db2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a pipeline switch
-XDb3 nb3 lo1 db3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a pipeline switch
+XDa2 na2 lo4 da2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a first-stage switch
+XDa3 na3 lo1 da3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a first-stage switch
+XDb2 nb2 lo4 db2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a first-stage switch
+XDb3 nb3 lo1 db3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same as a first-stage switch
 XCda2 da2 vout_n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 118 fF, equal to the first stage
 XCda3 da3 vout_n sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 118 fF, equal to the first stage
 XCdb2 db2 vout_p sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 118 fF, equal to the first stage

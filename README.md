@@ -122,7 +122,7 @@ The trim testbench runs the same procedure in CI at every corner and in every mi
 
 | Block run | Gives |
 |---|---|
-| An N-path and a pipeline switch, DC sweep of the gate | conductance against gate voltage, sources at 0 V |
+| An N-path, a first-stage and a later-stage pipeline switch, DC sweep of the gate | conductance against gate voltage, sources at 0 V |
 | lo_gen loaded by npath, the pipeline and the macro's LO routing, 35 ns | the four LO lines over one period, their duty and phase error |
 | The front end and pipeline with every switch open, AC at 10 MHz | the capacitance and conductance of 28 nodes, C0 and every C_m with its plates and the Gm-C input load |
 | trim_bank at every code, AC at 410 MHz | the bank's two-port admittance |

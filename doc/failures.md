@@ -77,6 +77,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Model harmonics demodulated at the wrong frequency.** The first switched-network solver took the IF coefficient of each node at the shift alone instead of at the tone plus the shift, and read S11 as -0.2 dB. The 25% duty test with a known sinc(pi/4) answer caught it.
 - **Planted pipeline fault caught by a hair.** The first planted slip typed only the width of the last stage's capacitor as 19 um, ten times its area. The model's gain to the pipeline outputs fell to 19.3 dB at tt with the 59 fF first stage, and with the 118 fF first stage to 19.7 dB at ff_hot and about 20 dB elsewhere, so the pipeline_gain row would have caught it at one corner by a few tenths of a dB. The planted slip now types both sides as 19 um, and the model reads 5.0 dB at tt.
 - **Co-simulated sequencer missing in a fault's copy.** rx_seq named its compiled netlist by a path relative to a run folder six levels below the project's root, and in the copy where signoff plants a fault the run folder sits deeper, so the planted pipeline fault's four main runs could not open the netlist and gave no figure (`make test` on commit dfb2478). The decks that run the sequencer now define its d_cosim model with the netlist under $ROOT, which signoff links into each run folder, and the command testbenches link it the same way.
+- **Model ran the later stages on the first stage's switch.** The switch block run measured pipe_first's switch and the model used it for all five stages, which was right while every pipeline switch was 1 um. Once pipe_first's switches grew to 2 um (393 ohm at tt against 821 ohm for the later stages' 1 um), the model ran stages 2 to 5 on switches half their real resistance; `make test` on commit dfb2478 still read model_agreement at 0.24 to 0.59 dB, but on the wrong later stages. The block run now measures a pipe_stage switch as well, and the model gives stage 1 and the npath dummy stages the first-stage switch and stages 2 to 5 their own.
 - **Block runs unreadable.** ngspice prints a one-point analysis as name = value lines and a sweep as a table, and a DC sweep's scale is v-sweep, not time. The block runs read both forms and the scale by position.
 
 ## Passive front end
