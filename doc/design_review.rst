@@ -80,7 +80,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR14
      - The trim bank was centred on the image balance, which moves about 0.01 dB per LSB, rather than on the match. At code 8 S11 was -23.1 dB at ff_hot, -11.3 dB at tt and -6.3 dB at ss, and the best-match code lay near 1 at tt and below 0 at the high capacitance corner.
      - serious
-     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure (``atrium/trim.py``) maximises the summed reading among the codes within 1 dB of balance, and the trim testbench runs it on the model at every corner and sample. It picks 7 at tt, 3 at the ss corners and 10 at ff_hot on the extracted core, whose extraction adds about 4.5% to every MIM unit (``doc/failures.md``).
+     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure (``atrium/trim.py``) maximises the summed reading among the codes within 1 dB of balance, and the trim testbench runs it on the model at every corner and sample. It picks 7 at tt, 4 at ss_cold, 3 at ss_hot and 10 at ff_hot on the extracted core, whose extraction adds about 4.5% to every MIM unit (``doc/failures.md``).
      - ``make trimsweep`` writes ``doc/trim_sweep.md``, the 16 codes at every locked and crossed corner and in five mismatch samples, and ``make trimsweep-slow`` writes ``doc/trim_sweep_ff_cold_highv.md`` for the crossed corner whose operating point is slow and ``doc/trim_sweep_crossed_extracted.md`` for the crossed corners at the capacitor extremes, both on the extracted front end. trim prints ``code`` and ``s11_db`` at the chosen code at every corner and sample, and ``tests/test_trim.py`` has a case with flat balance.
    * - DR15
      - Each 0.6 Mohm poly gate bias resistor of the gmc gives about 26 nV/rtHz at its gate at 10 MHz, an NF above 20 dB from the four alone.

@@ -12,7 +12,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-Every binding row of the specification is met at every corner, and `signoff run` gives SIGNOFF PASS on both configurations. The figures below were made by `make test` (`signoff run` on both configurations) on commit dfb2478, and `bash .ci/run` on a fresh clone of commit 19a6314 gave the same figures to the last digit. Transistor figures come from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first. The core row runs the three extracted layouts alone. Model figures come from `atrium/model.py` with parameters from block runs at the same corner, and the noise figure is an estimate from .noise of the linear equivalent. The only figure not met is the noise figure, a stretch row that gates nothing, which `signoff/pending` lists.
+Every binding row of the specification is met at every corner, and `signoff run` gives SIGNOFF PASS on both configurations. The figures below were made by `make test` (`signoff run` on both configurations) on commit 168515c. Transistor figures come from the schematic with the drawn core extracted: transistors with junction areas, estimated wire loads on every block that is not drawn, and the capacitance-only extractions of npath, trim_bank and pipe_first. The core row runs the three extracted layouts alone. Model figures come from `atrium/model.py` with parameters from block runs at the same corner, and the noise figure is an estimate from .noise of the linear equivalent. The only figure not met is the noise figure, a stretch row that gates nothing, which `signoff/pending` lists.
 
 | Figure | Source | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -25,18 +25,18 @@ Every binding row of the specification is met at every corner, and `signoff run`
 | Gm-C input offset 20 ns after fast falls (main.offset_mv) | transistors | printed | 14.4 | 7.9 | 6.7 | 11.0 |
 | Power-down current, clock running (pd.idd_ua) | transistors | at most 5 uA at ff_hot |  |  |  | 1.02 |
 | Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | at least -1 dB | -0.09 | -0.39 | -0.22 | -0.15 |
-| Trim code chosen by the search (trim.code) | model | within the bank's 0 to 15 | 7 | 3 | 3 | 10 |
-| S11 at 410 MHz, trimmed code (trim.s11_db) | transistors | at most -10 dB | -16.6 | -15.0 | -14.8 | -22.0 |
-| S11 at code 8, untrimmed (trim.s11_untrimmed_db) | model | printed | -14.6 | -7.5 | -7.6 | -19.6 |
-| Image balance, trimmed code (trim.balance_db) | transistors | at most 1 dB | 0.19 | 0.25 | 0.31 | 0.11 |
-| Image balance at code 8, untrimmed (trim.balance_untrimmed_db) | model | printed | 0.39 | 0.36 | 0.43 | 0.42 |
+| Trim code chosen by the search (trim.code) | model | within the bank's 0 to 15 | 7 | 4 | 3 | 10 |
+| S11 at 410 MHz, trimmed code (trim.s11_db) | transistors | at most -10 dB | -16.6 | -12.8 | -14.8 | -22.0 |
+| S11 at code 8, untrimmed (trim.s11_untrimmed_db) | model | printed | -14.6 | -7.5 | -7.6 | -19.7 |
+| Image balance, trimmed code (trim.balance_db) | transistors | at most 1 dB | 0.19 | 0.24 | 0.31 | 0.11 |
+| Image balance at code 8, untrimmed (trim.balance_untrimmed_db) | model | printed | 0.32 | 0.26 | 0.33 | 0.37 |
 | Image balance through the test buffers (trim.balance_tb_db) | transistors | printed | 0.19 | 0.25 | 0.31 | 0.10 |
-| Image rejection, trimmed code (trim.irr_db) | transistors | printed | 37.0 | 45.7 | 41.9 | 26.2 |
-| Model against transistor gain at 10 MHz IF, code 8 (model.error_db) | model and transistors | at most 1 dB | 0.59 | 0.32 | 0.24 | 0.42 |
+| Image rejection, trimmed code (trim.irr_db) | transistors | printed | 37.0 | 45.2 | 41.9 | 26.2 |
+| Model against transistor gain at 10 MHz IF, code 8 (model.error_db) | model and transistors | at most 1 dB | 0.57 | 0.26 | 0.18 | 0.40 |
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | transistors | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.3 |
 | Bias start-up, worse of two starts (startup.bias_ns) | transistors | at most 100 ns | 46.0 | 51.0 | 52.6 | 47.7 |
 | Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | transistors | at most 5 ns (own row) | 0.08 | 0.21 |  |  |
-| Noise figure (noise.nf_db) | estimate | at most 8 dB (stretch) | 24.4 (missed) | 23.5 (missed) | 23.7 (missed) | 25.5 (missed) |
+| Noise figure (noise.nf_db) | estimate | at most 8 dB (stretch) | 24.4 (missed) | 23.5 (missed) | 23.8 (missed) | 25.5 (missed) |
 | First-stage image balance of the extracted core, trimmed code (core.balance_db) | transistors | at most 1 dB | 0.49 | 0.64 | 0.63 | 0.50 |
 
 | Mismatch, five samples at tt | Source | Specification | Range |
@@ -52,7 +52,7 @@ Every binding row of the specification is met at every corner, and `signoff run`
 | seq_flow.hold_slack_ns | at least 0 | 0.289 ns (ff_n40C_1v95) |
 | seq_flow.violations | 0 | 0 |
 
-The model agrees with the transistors within 0.6 dB at every corner, and its gain to the pipeline outputs within 0.3 dB. It reads the output gain a little high because in the receiver the pipeline outputs settle about 34 mV below vss after the clamps release, which pulls the Gm-C gates below vmid, while its own Gm-C block run holds them within 3 mV of vmid (`doc/failures.md`). The noise estimate misses the 8 dB stretch figure by 15 to 17 dB, set by the kT/C of the five pipeline stages (`doc/noise.md`, and `doc/noise_sizing.md` for what sizing the pipeline would take).
+The model agrees with the transistors within 0.6 dB at every corner, and its gain to the pipeline outputs within 0.3 dB (0.07 dB or less except at ff_hot). It reads the output gain a little high because in the receiver the pipeline outputs settle about 34 mV below vss after the clamps release, which pulls the Gm-C gates below vmid, while its own Gm-C block run holds them within 3 mV of vmid (`doc/failures.md`). The noise estimate misses the 8 dB stretch figure by 15 to 17 dB, set by the kT/C of the five pipeline stages (`doc/noise.md`, and `doc/noise_sizing.md` for what sizing the pipeline would take).
 
 The whole-receiver decks run with a 150 ps step cap, whose balance figures move by up to about 0.12 dB against tighter runs. The core testbench runs with a 50 ps cap, because its first-stage nodes follow the RF plate through each window and the 150 ps cap read their balance 0.5 to 0.6 dB high.
 
@@ -77,7 +77,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make trimsweep-slow` | Runs the trim sweep on the extracted front end with each code as its own run side by side at ff_cold_highv, ss_cold_rclow and ff_hot_lowv_rchigh (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-One main run took 103.3 s of user CPU at tt and 102.6 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, with -j 1, run side by side on commit 92b87d1 while nothing else ran), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. On commit 3be0501 the same commands took 161.9 and 204.1 s, run one at a time; this machine's speed varies from day to day by about that much, so the figures compare only within one day. The co-simulated sequencer, 30 um trim switch fingers, a 1e-13 C charge tolerance and a 150 ps step cap brought main from 320 s, and `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. The trim and blocker testbenches run each of their two tones or cases as its own co-simulated run, because d_cosim cannot start twice in one ngspice run. `make test` took 1350 s of wall time on commit dfb2478 on 8 cores with nothing else running. The whole `bash .ci/run` took 1384 s (23.1 minutes) of wall time on a fresh clone of commit 19a6314 on 8 cores with an empty HOME, against the 30-minute CI budget, with the planted pipeline fault's four main runs among its checks.
+One main run took 103.3 s of user CPU at tt and 102.6 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, with -j 1, run side by side on commit 92b87d1 while nothing else ran), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. On commit 3be0501 the same commands took 161.9 and 204.1 s, run one at a time; this machine's speed varies from day to day by about that much, so the figures compare only within one day. The co-simulated sequencer, 30 um trim switch fingers, a 1e-13 C charge tolerance and a 150 ps step cap brought main from 320 s, and `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. The trim and blocker testbenches run each of their two tones or cases as its own co-simulated run, because d_cosim cannot start twice in one ngspice run. `make test` took 1862 s of wall time on commit 168515c on 8 cores, with `make curves` running beside it for its first 9 minutes. CI_FINAL_TIME
 
 ## Macro
 
@@ -134,7 +134,7 @@ The model testbench (`python -m atrium.benches model`) prints the block figures,
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The noise testbench takes the model's gain to each pipeline node at the trimmed code, runs .noise of the front end's linear equivalent (50 ohm source, balun, trim bank, and each N-path network as its RLC equivalent with the measured switch resistance and C0) and of the Gm-C stage with its bias, adds the kT/C of each pipeline stage referred through the gain from the pin to its node, and prints nf_db and every term. The kit's poly resistors are noisy in .noise (checked by the testbench on every run). At tt the five stages' kT/C terms are 2.8 to 4.2 nV/rtHz at the pin against the source's 0.46 nV/rtHz, and the front end and Gm-C stage together add 1.1 nV/rtHz (`doc/noise.md`). Referring each stage through the gain to its own node gives no credit for the signal that later stages stack on, so the estimate is on the high side. `doc/noise_sizing.md` shows on the model that four times every C_m brings the estimate to 17.5 dB and sixteen times to 13.6 dB, with S11 at the same code falling to -6.5 dB, so the 8 dB stretch figure is out of reach by sizing the pipeline.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate. The noise testbench takes the model's gain to each pipeline node at the trimmed code, runs .noise of the front end's linear equivalent (50 ohm source, balun, trim bank, and each N-path network as its RLC equivalent with the measured switch resistance and C0) and of the Gm-C stage with its bias, adds the kT/C of each pipeline stage referred through the gain from the pin to its node, and prints nf_db and every term. The kit's poly resistors are noisy in .noise (checked by the testbench on every run). At tt the five stages' kT/C terms are 2.8 to 4.2 nV/rtHz at the pin against the source's 0.46 nV/rtHz, and the front end and Gm-C stage together add 1.1 nV/rtHz (`doc/noise.md`). Referring each stage through the gain to its own node gives no credit for the signal that later stages stack on, so the estimate is on the high side. `doc/noise_sizing.md` shows on the model that four times every C_m brings the estimate to 17.6 dB and sixteen times to 14.4 dB, with S11 at the same code falling to -7.5 dB, so the 8 dB stretch figure is out of reach by sizing the pipeline.
 
 ## Wake sequencer
 
@@ -177,7 +177,7 @@ The extraction adds about 4.5% between the plates of every MIM unit (114 fF on e
 
 Gains are referred to the RF pin voltage at 10 MHz IF. Eq. 10 of the reference gives +17.6 dB for five stages at DC, but charge sharing between equal stages is slow against a 10 MHz IF with a 400 MHz LO: the slowest mode of five equal stages keeps 0.904 of its value each LO cycle, a 6.4 MHz pole whatever C_m is, and with 30 fF of load on a 20 fF last stage five stages give only about 8.5 dB. The pipeline capacitors therefore taper from 118 fF to 8 fF, so each later stage follows its predecessor within a few LO cycles, and the Gm-C stage carries the rest of the gain.
 
-| Gain at 10 MHz IF, tt | Budget | Run (main at tt, `make test` on commit dfb2478, drawn core extracted) |
+| Gain at 10 MHz IF, tt | Budget | Run (main at tt, `make test` on commit 168515c, drawn core extracted) |
 |---|---|---|
 | Pin to the pipeline outputs | 20 dB or more | 24.6 dB |
 | Gm-C stage at +10 MHz | about 18 dB | 19.1 dB (difference of the two figures) |
@@ -185,7 +185,7 @@ Gains are referred to the RF pin voltage at 10 MHz IF. Eq. 10 of the reference g
 
 | Power at tt | Budget | Run |
 |---|---|---|
-| Whole receiver, LO running | 6 mW | 2.25 mW (main at tt, `make test` on commit dfb2478, drawn core extracted), without the sequencer's flops |
+| Whole receiver, LO running | 6 mW | 2.25 mW (main at tt, `make test` on commit 168515c, drawn core extracted), without the sequencer's flops |
 | Power-down current at ff_hot, clock running, test buffers off | 5 uA | 1.02 uA (pd at ff_hot, the same run) |
 
 C0 is 2.5 pF, above the 1 pF of the first plan, because a larger C0 with the tapered pipeline keeps S11 below -10 dB at the code that centres the match. Eq. 12 then puts the baseband pole near 20 MHz rather than 35 MHz. The S11 that the 35 MHz bound stands for is measured directly by the trim testbench, and `doc/trim_sweep.md` records it against code at every corner (on the circuits of commit 23c88f9, before the first stage grew).

@@ -4,7 +4,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 Each figure in this datasheet says where it comes from:
 
-- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `make test` on commit dfb2478, which `bash .ci/run` on a fresh clone of commit 19a6314 reproduced exactly.
+- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `make test` on commit 168515c.
 - **model**: `atrium/model.py`, whose parameters come from block runs at the same corner (README, "Model").
 - **estimate**: the noise figure, from .noise of the linear equivalent (`doc/noise.md`).
 
@@ -53,18 +53,18 @@ Transistors unless the source column says otherwise, at the code that the trim s
 | ready after settling (ns) | transistors | at least 0 | 30.5 | 14.0 | 14.5 | 36.6 |
 | Power, LO running (mW) | transistors | at most 6 at tt | 2.25 | 1.69 | 1.79 | 3.02 |
 | Power-down current, clock running (uA) | transistors | at most 5 at ff_hot | | | | 1.02 |
-| S11 at 410 MHz, trimmed (dB) | transistors | at most -10 | -16.6 | -15.0 | -14.8 | -22.0 |
-| Image balance, trimmed (dB) | transistors | at most 1 | 0.19 | 0.25 | 0.31 | 0.11 |
-| Image rejection, trimmed (dB) | transistors | | 37.0 | 45.7 | 41.9 | 26.2 |
+| S11 at 410 MHz, trimmed (dB) | transistors | at most -10 | -16.6 | -12.8 | -14.8 | -22.0 |
+| Image balance, trimmed (dB) | transistors | at most 1 | 0.19 | 0.24 | 0.31 | 0.11 |
+| Image rejection, trimmed (dB) | transistors | | 37.0 | 45.2 | 41.9 | 26.2 |
 | Gain change under -25 dBm at 370 MHz (dB) | transistors | at least -1 | -0.09 | -0.39 | -0.22 | -0.15 |
 | Gain change under -25 dBm at 450 MHz (dB) | transistors, `make blocker450` | at least -1 | -0.02 | +0.10 | -0.06 | -0.03 |
 | Phase margin of the bias and common-mode loops (deg) | transistors | at least 45 | 58.5 | 65.1 | 62.7 | 65.3 |
 | Bias start-up, worse of two starts (ns) | transistors | at most 100 | 46.0 | 51.0 | 52.6 | 47.7 |
 | First-stage image balance of the extracted core alone (dB) | transistors | at most 1 | 0.49 | 0.64 | 0.63 | 0.50 |
-| Model gain at code 8 (dB) | model | | 44.3 | 46.7 | 45.3 | 41.5 |
+| Model gain at code 8 (dB) | model | | 44.3 | 46.6 | 45.2 | 41.5 |
 | Transistor gain at code 8 (dB) | transistors | | 43.7 | 46.4 | 45.0 | 41.1 |
-| Model against transistor gain (dB) | model | at most 1 | 0.59 | 0.32 | 0.24 | 0.42 |
-| Noise figure (dB) | estimate | at most 8 (stretch) | 24.4 | 23.5 | 23.7 | 25.5 |
+| Model against transistor gain (dB) | model | at most 1 | 0.57 | 0.26 | 0.18 | 0.40 |
+| Noise figure (dB) | estimate | at most 8 (stretch) | 24.4 | 23.5 | 23.8 | 25.5 |
 
 The 450 MHz row comes from `make blocker450` on commit 92b87d1, a run of the blocker testbench with the blocker moved to 450 MHz, 40 MHz above the wanted tone. The noise figure misses its stretch figure at every corner (see "Noise" below). Every other figure meets its limit.
 
@@ -76,29 +76,29 @@ In CI the readings come from the model, whose parameters come from the block run
 
 | Corner or sample | Code before | Code after | S11 before, model (dB) | S11 after, transistors (dB) | Balance before, model (dB) | Balance after, transistors (dB) | Image rejection after, transistors (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 7 | -14.6 | -16.6 | 0.39 | 0.19 | 37.0 |
-| ss_cold | 8 | 3 | -7.5 | -15.0 | 0.36 | 0.25 | 45.7 |
-| ss_hot | 8 | 3 | -7.6 | -14.8 | 0.43 | 0.31 | 41.9 |
-| ff_hot | 8 | 10 | -19.6 | -22.0 | 0.42 | 0.11 | 26.2 |
-| tt, sample 1 | 8 | 7 | -14.5 | -16.7 | 0.40 | 0.19 | 43.4 |
-| tt, sample 2 | 8 | 7 | -14.6 | -16.6 | 0.42 | 0.18 | 28.7 |
-| tt, sample 3 | 8 | 7 | -14.6 | -16.6 | 0.39 | 0.19 | 35.7 |
-| tt, sample 4 | 8 | 7 | -14.6 | -16.6 | 0.39 | 0.19 | 41.0 |
-| tt, sample 5 | 8 | 7 | -14.5 | -16.6 | 0.40 | 0.19 | 42.6 |
+| tt | 8 | 7 | -14.6 | -16.6 | 0.32 | 0.19 | 37.0 |
+| ss_cold | 8 | 4 | -7.5 | -12.8 | 0.26 | 0.24 | 45.2 |
+| ss_hot | 8 | 3 | -7.6 | -14.8 | 0.33 | 0.31 | 41.9 |
+| ff_hot | 8 | 10 | -19.7 | -22.0 | 0.37 | 0.11 | 26.2 |
+| tt, sample 1 | 8 | 7 | -14.6 | -16.7 | 0.33 | 0.19 | 43.4 |
+| tt, sample 2 | 8 | 7 | -14.7 | -16.6 | 0.31 | 0.18 | 28.7 |
+| tt, sample 3 | 8 | 7 | -14.7 | -16.6 | 0.31 | 0.19 | 35.7 |
+| tt, sample 4 | 8 | 7 | -14.6 | -16.6 | 0.33 | 0.19 | 41.0 |
+| tt, sample 5 | 8 | 7 | -14.6 | -16.6 | 0.31 | 0.19 | 42.6 |
 
 Without trim, code 8 leaves S11 at -7.5 dB at the ss corners, which misses -10 dB. The balance before trim is the model's at code 8. Where the model and the transistors were both run at one code, on the earlier 59 fF first stage, they read 0.37 and 0.34 dB at tt and code 8, and 0.34 and 0.29 dB at ss_cold and code 3. The front-end sweeps in `doc/trim_sweep.md` and its companions record S11 against every code at the locked and crossed corners on the circuits before the first stage grew to 118 fF, with the best code between 2 and 13 everywhere.
 
 ## Curves
 
-The curves are drawn by `scripts/datasheet_plots.py` from the curves testbench, which `make curves` ran at tt on commit 92b87d1. The model is solved at code 8 and at the trimmed code, and the points are whole-receiver runs at code 8.
+The curves are drawn by `scripts/datasheet_plots.py` from the curves testbench, which `make curves` ran at tt on commit 168515c. The model is solved at code 8 and at the trimmed code, and the points are whole-receiver runs at code 8.
 
 | Tone (MHz) | Output gain, model / transistors (dB) | Pipeline gain, model / transistors (dB) | S11, model / transistors (dB) |
 |---|---|---|---|
-| 395 (image) | 34.6 / 33.9 | 27.1 / 26.9 | -14.1 / -14.3 |
-| 405 | 41.7 / 41.1 | 26.8 / 26.8 | -25.7 / -21.1 |
+| 395 (image) | 34.5 / 33.9 | 27.0 / 26.9 | -13.9 / -14.3 |
+| 405 | 41.7 / 41.1 | 26.8 / 26.8 | -25.8 / -21.1 |
 | 410 | 44.3 / 43.7 | 24.5 / 24.6 | -14.6 / -13.7 |
-| 415 | 38.6 / 38.7 | 22.1 / 22.2 | -10.5 / -10.1 |
-| 420 | 31.5 / 31.7 | 19.8 / 19.9 | -8.2 / -8.0 |
+| 415 | 38.6 / 38.7 | 22.0 / 22.2 | -10.6 / -10.1 |
+| 420 | 31.5 / 31.7 | 19.8 / 19.9 | -8.3 / -8.0 |
 
 The points are at code 8. Near 405 MHz S11 passes through a sharp minimum, so a small shift of the match between model and transistors reads as several dB there. The S11 limit applies only at 410 MHz and at the trimmed code.
 
@@ -120,7 +120,7 @@ The output envelope at +10 MHz from en, transistors at tt, with the 1 dB band, t
 
 ## Noise
 
-The noise figure is an estimate from .noise of the receiver's linear equivalent and the model's gains, because ngspice has no periodic noise analysis. At tt it is 24.4 dB against the 8 dB stretch figure. The kT/C of the five pipeline stages makes almost all of it (2.8 to 4.2 nV/rtHz each at the pin, against 0.46 nV/rtHz from the matched source), and the front end and the Gm-C stage together add 1.1 nV/rtHz. Sizing every pipeline capacitor up sixteen times brings the estimate only to 13.6 dB on the model (`doc/noise_sizing.md`), so this architecture at a 400 MHz LO does not reach 8 dB. `doc/noise.md` gives every term and its assumptions.
+The noise figure is an estimate from .noise of the receiver's linear equivalent and the model's gains, because ngspice has no periodic noise analysis. At tt it is 24.4 dB against the 8 dB stretch figure. The kT/C of the five pipeline stages makes almost all of it (2.8 to 4.2 nV/rtHz each at the pin, against 0.46 nV/rtHz from the matched source), and the front end and the Gm-C stage together add 1.1 nV/rtHz. Sizing every pipeline capacitor up sixteen times brings the estimate only to 14.4 dB on the model (`doc/noise_sizing.md`), so this architecture at a 400 MHz LO does not reach 8 dB. `doc/noise.md` gives every term and its assumptions.
 
 ## Logic
 

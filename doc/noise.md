@@ -73,15 +73,15 @@ The header holds the corner's models, and the netlist the cells balun, trim_bank
 
 ## Estimate at tt
 
-The noise testbench (`noise` in `signoff/atrium.toml`) takes its inputs from the model at each corner: the N-path switch resistance and C0 from the block runs, each stage's C_m from the front end's capacitance, the model's gain from the pin to every pipeline node, and the code that the trim search picks. The run below is `make test` on commit dfb2478 at tt (code 7, schematic with the drawn core extracted).
+The noise testbench (`noise` in `signoff/atrium.toml`) takes its inputs from the model at each corner: the N-path switch resistance and C0 from the block runs, each stage's C_m from the front end's capacitance, the model's gain from the pin to every pipeline node, and the code that the trim search picks. The run below is `make test` on commit 168515c at tt (code 7, schematic with the drawn core extracted).
 
 | Term | Density at the pin (nV/rtHz) | Share of the added power |
 |---|---|---|
-| Pipeline stage 5, kT/C of 8.4 fF | 4.19 | 30.9% |
-| Pipeline stage 4, kT/C of 15 fF | 3.43 | 20.7% |
-| Pipeline stage 3, kT/C of 25 fF | 3.13 | 17.2% |
-| Pipeline stage 2, kT/C of 45 fF | 2.96 | 15.4% |
-| Pipeline stage 1, kT/C of 118 fF | 2.76 | 13.5% |
+| Pipeline stage 5, kT/C of 8.4 fF | 4.20 | 30.9% |
+| Pipeline stage 4, kT/C of 15 fF | 3.44 | 20.7% |
+| Pipeline stage 3, kT/C of 25 fF | 3.14 | 17.2% |
+| Pipeline stage 2, kT/C of 45 fF | 2.97 | 15.4% |
+| Pipeline stage 1, kT/C of 118 fF | 2.78 | 13.5% |
 | gmc input transconductors | 0.79 | 1.1% |
 | Folding (R_p) | 0.49 | 0.4% |
 | gmc common-mode control | 0.33 | 0.2% |
@@ -94,8 +94,8 @@ The noise testbench (`noise` in `signoff/atrium.toml`) takes its inputs from the
 | gmc tie, dummy and clamp switches | 0.004 | |
 | Source (reference) | 0.455 | |
 
-The estimate is an NF of 24.4 dB at tt, 23.5 dB at ss_cold, 23.7 dB at ss_hot and 25.5 dB at ff_hot, against the 8 dB stretch row. The kT/C of the five pipeline stages makes 98% of the added noise. Without it the front end and the Gm-C stage add 1.14 nV/rtHz, an NF of 8.6 dB, mainly through the gmc input transconductors and the folding term. The pseudo-resistor gate bias adds 0.011 nV/rtHz, so the gate bias is no longer a term to size.
+The estimate is an NF of 24.4 dB at tt, 23.5 dB at ss_cold, 23.8 dB at ss_hot and 25.5 dB at ff_hot, against the 8 dB stretch row. The kT/C of the five pipeline stages makes 98% of the added noise. Without it the front end and the Gm-C stage add 1.14 nV/rtHz, an NF of 8.6 dB, mainly through the gmc input transconductors and the folding term. The pseudo-resistor gate bias adds 0.011 nV/rtHz, so the gate bias is no longer a term to size.
 
-Each stage is referred through the gain from the pin to its own node, which gives no credit for the signal that later stages stack on top of its noise, so the estimate is on the high side. `doc/noise_sizing.md` sizes the pipeline against it on the model: four times every C_m gives 17.5 dB and sixteen times 13.6 dB, while S11 at the same code falls to -11.8 and -6.5 dB and the charge sharing slows. The stretch figure is therefore out of reach by sizing the pipeline in this architecture at a 400 MHz LO.
+Each stage is referred through the gain from the pin to its own node, which gives no credit for the signal that later stages stack on top of its noise, so the estimate is on the high side. `doc/noise_sizing.md` sizes the pipeline against it on the model: four times every C_m gives 17.6 dB and sixteen times 14.4 dB, while S11 at the same code falls to -12.0 and -7.5 dB and the charge sharing slows. The stretch figure is therefore out of reach by sizing the pipeline in this architecture at a 400 MHz LO.
 
 An earlier run of the same decks by hand (commit 7337e0e, inputs in `tests/cases/noise_tt.json`, with the 59 fF first stage and gains spaced evenly in dB from 8.6 to 23.9 dB) gave 28.6 dB.
