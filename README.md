@@ -77,7 +77,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make trimsweep-slow` | Runs the trim sweep on the extracted front end with each code as its own run side by side at ff_cold_highv, ss_cold_rclow and ff_hot_lowv_rchigh (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
-One main run took 103.3 s of user CPU at tt and 102.6 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, with -j 1, run side by side on commit 92b87d1 while nothing else ran), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. On commit 3be0501 the same commands took 161.9 and 204.1 s, run one at a time; this machine's speed varies from day to day by about that much, so the figures compare only within one day. The co-simulated sequencer, 30 um trim switch fingers, a 1e-13 C charge tolerance and a 150 ps step cap brought main from 320 s, and `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. The trim and blocker testbenches run each of their two tones or cases as its own co-simulated run, because d_cosim cannot start twice in one ngspice run. `make test` took 1862 s of wall time on commit 168515c on 8 cores, with `make curves` running beside it for its first 9 minutes. CI_FINAL_TIME
+One main run took 103.3 s of user CPU at tt and 102.6 s at ss_cold with the three extracted layouts (the two `signoff sim` commands that `make cputime` runs, with -j 1, run side by side on commit 92b87d1 while nothing else ran), against the 3 minutes that the CI budget allows for each whole-circuit run at tt. On commit 3be0501 the same commands took 161.9 and 204.1 s, run one at a time; this machine's speed varies from day to day by about that much, so the figures compare only within one day. The co-simulated sequencer, 30 um trim switch fingers, a 1e-13 C charge tolerance and a 150 ps step cap brought main from 320 s, and `signoff/atrium.toml` gives the accuracy of those tolerances against tight runs at tt and ss_cold. The trim and blocker testbenches run each of their two tones or cases as its own co-simulated run, because d_cosim cannot start twice in one ngspice run. `make test` took 1862 s of wall time on commit 168515c on 8 cores, with `make curves` running beside it for its first 9 minutes. `bash .ci/run` on a fresh clone of commit 19a6314, whose testbenches differ from this commit's only in the model's later-stage switch, took 1384 s (23.1 minutes) on 8 cores with an empty HOME and nothing else running, against the 30-minute CI budget.
 
 ## Macro
 
