@@ -16,8 +16,8 @@ from atrium.measure import MeasurementError
 
 UNTRIMMED_CODE = 8
 TONE_DBM = -50.0
-# Nominal gain from the matched pin amplitude to the test bus at LO +/- 10 MHz, the tester's expectation
-TEST_BUS_GAIN_DB = 22.0
+# Tilt of the tester's source between the two tones that the pick must survive
+SOURCE_TILT_DB = 0.2
 
 
 def source_amplitude(dbm=TONE_DBM, ohms=model.SOURCE_OHMS):
@@ -125,26 +125,36 @@ def receiver_deck(name, deck, settings, data=None):
 
 # Trim search on the model
 
-def model_trim(results, code_range=trim.CODES):
-    """The tester's procedure on readings that the model gives, every code."""
-    amplitude = source_amplitude()
-    pin_amplitude = amplitude / 2
-    expected = 10 ** (TEST_BUS_GAIN_DB / 20)
-    cache = {}
+def model_tones(results):
+    """The model's figures at a code, made once for each code."""
+    made = {}
 
     def tones(code):
-        if code not in cache:
-            cache[code] = model.Figures(model.Receiver(results, code))
-        return cache[code]
+        if code not in made:
+            made[code] = model.Figures(model.Receiver(results, code))
+        return made[code]
+
+    return tones
+
+
+def model_trim(results, code_range=trim.CODES, tilt_db=0.0, tones=None, guard_db=trim.GUARD_DB):
+    """The tester's procedure on readings that the model gives, every code.
+
+    tilt_db raises the upper tone's available power over the lower one's, as a source that is not
+    flat between 390 and 410 MHz would, while the procedure still takes them as equal.
+    """
+    amplitude = source_amplitude()
+    tones = tones or model_tones(results)
 
     def apply_tone(code, offset):
         modelled = tones(code)
         tone = modelled.upper if offset > 0 else modelled.lower
-        bus_i, bus_q = np.array(modelled.pipeline(tone)) * modelled.receiver.buffer * amplitude
+        level = amplitude * 10 ** ((tilt_db if offset > 0 else -tilt_db) / 40)
+        bus_i, bus_q = np.array(modelled.pipeline(tone)) * modelled.receiver.buffer * level
         plus, minus = model.sidebands(bus_i, bus_q)
         return trim.reading_from_phasors(plus, minus, time_step=0.5e-9, periods=4)
 
-    result = trim.trim_part(apply_tone, pin_amplitude, expected, codes=code_range)
+    result = trim.trim_part(apply_tone, amplitude / 2, codes=code_range, guard_db=guard_db)
     return result, tones
 
 
@@ -185,15 +195,83 @@ def searched(name, test_on):
 def bench_trim():
     _, _, result, tones = searched("trim", test_on=1)
     chosen = result.code
+    print(f"benches: code {chosen} by the {result.rule} rule, tester balance read {result.balance_db():+.3f} dB",
+          flush=True)
     show("model_s11_db", tones(chosen).s11_db())
-    show("model_balance_db", abs(tones(chosen).balance_db()))
-    show("balance_untrimmed_db", abs(tones(UNTRIMMED_CODE).balance_db()))
-    show("s11_untrimmed_db", tones(UNTRIMMED_CODE).s11_db())
+    show("model_balance_pin_db", abs(tones(chosen).balance_db()))
+    show("model_balance_tester_db", abs(tones(chosen).balance_tester_db()))
+    untrimmed = tones(UNTRIMMED_CODE)
+    print(f"benches: balance_untrimmed_db and s11_untrimmed_db are the model's at code {UNTRIMMED_CODE}", flush=True)
+    show("balance_untrimmed_db", figures.worst_balance_db(untrimmed.balance_db(), untrimmed.balance_tester_db()))
+    show("s11_untrimmed_db", untrimmed.s11_db())
 
     # d_cosim starts its co-simulation once in a run, so each tone is its own run
     for name, frequency in (("upper", figures.WANTED), ("lower", figures.IMAGE)):
         receiver_deck(name, "benches/trim.spice", {"code": chosen, "ftone": frequency}, data=("tone.dat", f"{name}.dat"))
+    print(f"benches: transistor figures at code {chosen}", flush=True)
     figures.bench_trim()
+
+
+def window_entry(tones, code):
+    """S11 and both balance readings of one code on the model."""
+    modelled = tones(code)
+    return {"code": code, "s11_db": modelled.s11_db(), "balance_pin_db": modelled.balance_db(),
+            "balance_tester_db": modelled.balance_tester_db()}
+
+
+def in_window(entry, s11_limit_db=-10.0, balance_limit_db=trim.BALANCE_LIMIT_DB):
+    return (entry["s11_db"] <= s11_limit_db and abs(entry["balance_pin_db"]) <= balance_limit_db
+            and abs(entry["balance_tester_db"]) <= balance_limit_db)
+
+
+def bench_window():
+    runner = blocks.runner_from_environment("window")
+    results = measure_blocks(runner, test_on=1)
+    show_blocks(results)
+    tones = model_tones(results)
+
+    # Read every code on the model
+    entries = []
+    for code in trim.CODES:
+        entry = window_entry(tones, code)
+        entries.append(entry)
+        print(f"window: code {code}, S11 {entry['s11_db']:.2f} dB, balance {entry['balance_pin_db']:+.3f} dB over the pin "
+              f"and {entry['balance_tester_db']:+.3f} dB over the source", flush=True)
+    codes = [entry["code"] for entry in entries if in_window(entry)]
+    print(f"window: codes {codes} meet S11 at most -10 dB and both balances within 1 dB", flush=True)
+
+    # Run the procedure with a flat source and with the source tilted both ways
+    picks = {}
+    for name, tilt in (("flat", 0.0), ("tilt_up", SOURCE_TILT_DB), ("tilt_down", -SOURCE_TILT_DB)):
+        try:
+            result, _ = model_trim(results, tilt_db=tilt, tones=tones)
+        except trim.TrimFailure as error:
+            picks[name] = {"tilt_db": tilt, "failure": str(error)}
+            print(f"window: {name} source, trim fails: {error}", flush=True)
+            continue
+        picks[name] = {"tilt_db": tilt, "code": result.code, "rule": result.rule,
+                       "balance_read_db": result.balance_db(),
+                       "summed_v": [result.readings[code].summed_magnitude for code in trim.CODES]}
+        print(f"window: {name} source, code {result.code} by the {result.rule} rule, "
+              f"balance read {result.balance_db():+.3f} dB", flush=True)
+    record = {"guard_db": trim.GUARD_DB, "balance_limit_db": trim.BALANCE_LIMIT_DB, "tilt_db": SOURCE_TILT_DB,
+              "codes": entries, "window": codes, "picks": picks}
+    (Path(os.environ["SIGNOFF_DIR"]) / "window.json").write_text(json.dumps(record, indent=1))
+
+    # Print the figures at the picks
+    failed = [name for name, pick in picks.items() if "failure" in pick]
+    if failed:
+        raise trim.TrimFailure(picks[failed[0]]["failure"])
+    chosen = entries[picks["flat"]["code"]]
+    show("code", chosen["code"])
+    show("window_codes", len(codes))
+    show("s11_db", chosen["s11_db"])
+    show("balance_pin_db", abs(chosen["balance_pin_db"]))
+    show("balance_tester_db", abs(chosen["balance_tester_db"]))
+    show("balance_db", max(abs(chosen["balance_pin_db"]), abs(chosen["balance_tester_db"])))
+    tilted = [entries[picks[name]["code"]] for name in ("tilt_up", "tilt_down")]
+    show("s11_tilt_db", max(entry["s11_db"] for entry in tilted))
+    show("balance_tilt_db", max(max(abs(entry["balance_pin_db"]), abs(entry["balance_tester_db"])) for entry in tilted))
 
 
 def bench_blocker():
@@ -234,7 +312,7 @@ def bench_noise():
         print(line, flush=True)
 
 
-BENCHES = {"model": bench_model, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
+BENCHES = {"model": bench_model, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
 
 
 def main(argv=None):

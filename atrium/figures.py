@@ -55,12 +55,34 @@ def path_gains_db(data, names, frequency):
     return gain_i, gain_q
 
 
-def complex_gain(data, names, frequency, signed_if):
-    """|I + jQ| at a signed IF over the pin voltage at the tone."""
+def complex_gain(data, names, frequency, signed_if, reference="v(rf)"):
+    """|I + jQ| at a signed IF over a reference voltage at the tone, by default the pin's.
+
+    With v(src), the source's open-circuit voltage, two tones of equal available power read as a
+    tester reads them, with the input match's tilt between them.
+    """
     start, stop = window()
-    pin, _ = pin_tone(data, frequency)
+    level = measure.tone(data["time"], data[reference], frequency, start, stop)
+    if abs(level) == 0:
+        raise MeasurementError(f"{reference} has no tone at {frequency / 1e6:g} MHz")
     in_phase, quadrature = differential(data, names)
-    return abs(measure.complex_tone(data["time"], in_phase, quadrature, signed_if, start, stop)) / abs(pin)
+    return abs(measure.complex_tone(data["time"], in_phase, quadrature, signed_if, start, stop)) / abs(level)
+
+
+def balance_readings(upper, lower, names):
+    """Signed balance of a pair of tone runs over the pin voltage and over the source, in dB."""
+    readings = {}
+    for name, reference in (("pin", "v(rf)"), ("tester", "v(src)")):
+        readings[name] = measure.db20(complex_gain(upper, names, WANTED, IF, reference)
+                                      / complex_gain(lower, names, IMAGE, -IF, reference))
+    return readings
+
+
+def worst_balance_db(*signed):
+    """The larger magnitude of several signed balance readings."""
+    if not signed:
+        raise MeasurementError("no balance readings to compare")
+    return max(abs(value) for value in signed)
 
 
 def worst_gain_db(gain_i, gain_q):
@@ -78,12 +100,6 @@ def worst_offset_mv(offsets):
     if not offsets:
         raise MeasurementError("no offsets to compare")
     return max(abs(value) for value in offsets) * 1e3
-
-
-def balance_db(gain_upper, gain_lower):
-    """Signed and absolute image balance in dB."""
-    signed = measure.db20(gain_upper / gain_lower)
-    return signed, abs(signed)
 
 
 def balance_change_db(signed_through, signed_direct):
@@ -167,23 +183,32 @@ def bench_blocker():
     show("gain_blocked_db", worst_gain_db(blocked_i, blocked_q))
 
 
+def show_balance(readings):
+    for name in ("pin", "tester"):
+        show(f"balance_{name}_db", abs(readings[name]))
+        show(f"balance_{name}_signed_db", readings[name])
+    show("balance_db", worst_balance_db(readings["pin"], readings["tester"]))
+
+
 def bench_trim():
-    # The deck prints the code it ran
     vectors = ["v(rf)", "v(src)"] + OUTPUTS + PIPELINE + TEST_BUS
     upper = load("upper.dat", vectors)
     lower = load("lower.dat", vectors)
     voltage, current = pin_tone(upper, WANTED)
-    signed, absolute = balance_db(complex_gain(upper, PIPELINE, WANTED, IF), complex_gain(lower, PIPELINE, IMAGE, -IF))
-    signed_bus, absolute_bus = balance_db(complex_gain(upper, TEST_BUS, WANTED, IF),
-                                          complex_gain(lower, TEST_BUS, IMAGE, -IF))
+    show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
+    readings = balance_readings(upper, lower, PIPELINE)
+    show_balance(readings)
+
+    # Read the test bus as the tester does
+    bus = balance_readings(upper, lower, TEST_BUS)
+    show("balance_tb_db", abs(bus["tester"]))
+    show("balance_tb_signed_db", bus["tester"])
+    show("balance_tb_diff_db", balance_change_db(bus["tester"], readings["tester"]))
+
     wanted = complex_gain(upper, OUTPUTS, WANTED, IF)
     image = complex_gain(lower, OUTPUTS, IMAGE, IF)
-    show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
-    show("balance_db", absolute)
-    show("balance_signed_db", signed)
-    show("balance_tb_db", absolute_bus)
-    show("balance_tb_diff_db", balance_change_db(signed_bus, signed))
     show("irr_db", measure.db20(wanted / image))
+    show("gain_db", worst_gain_db(*path_gains_db(upper, OUTPUTS, WANTED)))
 
 
 def bench_core():
@@ -191,9 +216,7 @@ def bench_core():
     upper = load("upper.dat", vectors)
     lower = load("lower.dat", vectors)
     voltage, current = pin_tone(upper, WANTED)
-    signed, absolute = balance_db(complex_gain(upper, FIRST_STAGE, WANTED, IF), complex_gain(lower, FIRST_STAGE, IMAGE, -IF))
-    show("balance_db", absolute)
-    show("balance_signed_db", signed)
+    show_balance(balance_readings(upper, lower, FIRST_STAGE))
     show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
 
 

@@ -454,7 +454,17 @@ class Figures:
         return abs(plus if tone is self.upper else minus) / abs(tone["pin"])
 
     def balance_db(self):
+        """Balance over the pin voltage at each tone."""
         return db20(self.sideband_amplitudes(self.upper) / self.sideband_amplitudes(self.lower))
+
+    def balance_tester_db(self):
+        """Balance over the source, as a tester reads it with two tones of equal available power.
+
+        Both tones come from the same 1 V source, so the match's tilt between them stays in.
+        """
+        upper = sidebands(*self.pipeline(self.upper))[0]
+        lower = sidebands(*self.pipeline(self.lower))[1]
+        return db20(abs(upper) / abs(lower))
 
     def s11_db(self):
         return db20(self.upper["s11"])

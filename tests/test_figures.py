@@ -18,14 +18,18 @@ def write(path, columns):
         np.savetxt(handle, rows)
 
 
-def receiver_waves(gain_i, gain_q, tone_hz, pin_mv=1.0, rotate=1.0, stop=410e-9, step=50e-12, bus_gain=0.8):
-    """Waveforms of an ideal receiver: pin tone, I and Q outputs with the given gains."""
+def receiver_waves(gain_i, gain_q, tone_hz, pin_mv=1.0, rotate=1.0, stop=410e-9, step=50e-12, bus_gain=0.8,
+                   source_ratio=2.0):
+    """Waveforms of an ideal receiver: pin tone, I and Q outputs with the given gains.
+
+    The source's open-circuit voltage is source_ratio times the pin voltage, in phase with it.
+    """
     time = np.arange(0, stop + step / 2, step)
     pin = pin_mv * 1e-3 * np.cos(2 * math.pi * tone_hz * time)
     phase = 2 * math.pi * 10e6 * time
     amplitude_i = pin_mv * 1e-3 * 10 ** (gain_i / 20)
     amplitude_q = pin_mv * 1e-3 * 10 ** (gain_q / 20)
-    columns = {"time": time, "v(rf)": pin, "v(src)": 2 * pin}
+    columns = {"time": time, "v(rf)": pin, "v(src)": source_ratio * pin}
     outputs = [0.9 + amplitude_i * np.cos(phase) / 2, 0.9 - amplitude_i * np.cos(phase) / 2,
                0.9 + rotate * amplitude_q * np.sin(phase) / 2, 0.9 - rotate * amplitude_q * np.sin(phase) / 2]
     for name, wave in zip(figures.OUTPUTS, outputs):
@@ -58,23 +62,45 @@ def test_worst_helpers_both_orders():
         figures.worst_offset_mv([])
 
 
-def test_balance_is_absolute_both_signs():
-    signed, absolute = figures.balance_db(10 ** (21 / 20), 10 ** (24 / 20))
-    assert signed == pytest.approx(-3.0) and absolute == pytest.approx(3.0)
-    signed, absolute = figures.balance_db(10 ** (24 / 20), 10 ** (21 / 20))
-    assert signed == pytest.approx(3.0) and absolute == pytest.approx(3.0)
+@pytest.mark.parametrize("first, second", [(-0.3, 0.8), (0.8, -0.3), (1.1, 1.1)])
+def test_worst_balance_both_orders(first, second):
+    assert figures.worst_balance_db(first, second) == figures.worst_balance_db(second, first)
+    assert figures.worst_balance_db(first, second) == pytest.approx(max(abs(first), abs(second)))
+    assert figures.worst_balance_db(-2.5) == pytest.approx(2.5)
+    with pytest.raises(MeasurementError):
+        figures.worst_balance_db()
 
 
-def test_trim_figures(tmp_path, monkeypatch, capsys):
+def test_complex_gain_over_each_reference():
+    columns = receiver_waves(30.0, 30.0, 410e6, source_ratio=1.6)
+    assert figures.complex_gain(columns, figures.OUTPUTS, 410e6, 10e6) == pytest.approx(10 ** 1.5, rel=1e-3)
+    over_source = figures.complex_gain(columns, figures.OUTPUTS, 410e6, 10e6, "v(src)")
+    assert over_source == pytest.approx(10 ** 1.5 / 1.6, rel=1e-3)
+    assert figures.complex_gain(columns, figures.OUTPUTS, 410e6, -10e6) < 1e-3 * over_source
+    del columns["v(src)"]
+    with pytest.raises(KeyError):
+        figures.complex_gain(columns, figures.OUTPUTS, 410e6, 10e6, "v(src)")
+
+
+# The lower tone's source over its pin voltage sets the tester's reading apart from the pin's
+@pytest.mark.parametrize("lower_db, lower_ratio, pin_db, tester_db", [
+    (28.0, 2.0 * 10 ** (-0.7 / 20), 2.0, 1.3),
+    (29.7, 2.0 * 10 ** (-0.7 / 20), 0.3, -0.4),
+    (29.7, 2.0 * 10 ** (0.6 / 20), 0.3, 0.9),
+    (30.4, 2.0 * 10 ** (1.3 / 20), -0.4, 0.9),
+])
+def test_trim_figures(lower_db, lower_ratio, pin_db, tester_db, tmp_path, monkeypatch, capsys):
     upper = receiver_waves(30.0, 30.0, 410e6)
-    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0)
-    write(tmp_path / "upper.dat", upper)
-    write(tmp_path / "lower.dat", lower)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert figures.main(["trim"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["balance_signed_db"]) == pytest.approx(2.0, abs=0.02)
-    assert float(printed["balance_db"]) == pytest.approx(2.0, abs=0.02)
+    lower = receiver_waves(lower_db, lower_db, 390e6, rotate=-1.0, source_ratio=lower_ratio)
+    status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
+    assert status == 0
+    assert float(printed["balance_pin_signed_db"]) == pytest.approx(pin_db, abs=0.02)
+    assert float(printed["balance_pin_db"]) == pytest.approx(abs(pin_db), abs=0.02)
+    assert float(printed["balance_tester_signed_db"]) == pytest.approx(tester_db, abs=0.02)
+    assert float(printed["balance_tester_db"]) == pytest.approx(abs(tester_db), abs=0.02)
+    assert float(printed["balance_db"]) == pytest.approx(max(abs(pin_db), abs(tester_db)), abs=0.02)
+    assert float(printed["balance_tb_signed_db"]) == pytest.approx(tester_db, abs=0.02)
+    assert float(printed["gain_db"]) == pytest.approx(30.0, abs=0.02)
     # v(src) = 2 v(rf) behind 50 ohm is a matched port
     assert float(printed["s11_db"]) < -60
 
@@ -95,6 +121,7 @@ def test_balance_through_test_bus(tmp_path, monkeypatch, capsys):
     status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
     assert status == 0
     assert float(printed["balance_db"]) == pytest.approx(2.0, abs=0.02)
+    assert float(printed["balance_tester_db"]) == pytest.approx(2.0, abs=0.02)
     assert float(printed["balance_tb_db"]) == pytest.approx(2.0 + 20 * math.log10(0.8 / 0.7), abs=0.02)
     assert float(printed["balance_tb_diff_db"]) == pytest.approx(20 * math.log10(0.8 / 0.7), abs=0.02)
 
@@ -117,6 +144,15 @@ def test_balance_change_either_order(bus_upper, bus_lower, tmp_path, monkeypatch
     assert float(printed["balance_tb_diff_db"]) == pytest.approx(20 * math.log10(0.8 / 0.7), abs=0.02)
     assert figures.balance_change_db(1.5, 0.3) == figures.balance_change_db(0.3, 1.5) == pytest.approx(1.2)
     assert figures.balance_change_db(-0.4, 0.3) == pytest.approx(0.7)
+
+
+def test_missing_source_fails(tmp_path, monkeypatch, capsys):
+    upper = receiver_waves(30.0, 30.0, 410e6)
+    lower = receiver_waves(28.0, 28.0, 390e6, rotate=-1.0)
+    del upper["v(src)"]
+    status, printed = run_trim(tmp_path, monkeypatch, capsys, upper, lower)
+    assert status == 1
+    assert "balance_db" not in printed
 
 
 def test_missing_test_bus_fails(tmp_path, monkeypatch, capsys):
@@ -146,18 +182,25 @@ def test_unknown_bench_is_refused():
     assert figures.main(["nobench"]) == 2
 
 
-@pytest.mark.parametrize("upper_db, lower_db", [(12.0, 13.5), (13.5, 12.0)])
-def test_core_balance_both_orders(upper_db, lower_db, tmp_path, monkeypatch, capsys):
-    for name, gain, tone, rotate in (("upper.dat", upper_db, 410e6, 1.0), ("lower.dat", lower_db, 390e6, -1.0)):
-        columns = receiver_waves(gain, gain, tone, rotate=rotate)
+@pytest.mark.parametrize("upper_db, lower_db, lower_ratio, tester_db", [
+    (12.0, 13.5, 2.0 * 10 ** (-0.4 / 20), -1.9),
+    (13.5, 12.0, 2.0 * 10 ** (-0.4 / 20), 1.1),
+    (12.2, 12.0, 2.0 * 10 ** (0.7 / 20), 0.9),
+])
+def test_core_balance_both_orders(upper_db, lower_db, lower_ratio, tester_db, tmp_path, monkeypatch, capsys):
+    for name, gain, tone, rotate, ratio in (("upper.dat", upper_db, 410e6, 1.0, 2.0),
+                                            ("lower.dat", lower_db, 390e6, -1.0, lower_ratio)):
+        columns = receiver_waves(gain, gain, tone, rotate=rotate, source_ratio=ratio)
         for stage, output in zip(figures.FIRST_STAGE, figures.OUTPUTS):
             columns[stage] = columns.pop(output)
         write(tmp_path / name, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main(["core"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["balance_signed_db"]) == pytest.approx(upper_db - lower_db, abs=0.02)
-    assert float(printed["balance_db"]) == pytest.approx(1.5, abs=0.02)
+    assert float(printed["balance_pin_signed_db"]) == pytest.approx(upper_db - lower_db, abs=0.02)
+    assert float(printed["balance_tester_signed_db"]) == pytest.approx(tester_db, abs=0.02)
+    expected = max(abs(upper_db - lower_db), abs(tester_db))
+    assert float(printed["balance_db"]) == pytest.approx(expected, abs=0.02)
 
 
 def test_core_missing_lower_run_fails(tmp_path, monkeypatch):

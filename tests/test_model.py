@@ -119,3 +119,22 @@ def test_model_error_is_a_magnitude_in_both_orders():
     from atrium import benches
     assert benches.error_db(45.0, 43.5) == pytest.approx(1.5)
     assert benches.error_db(43.5, 45.0) == pytest.approx(1.5)
+
+
+def tone_at(pin, amplitude, sign):
+    """A model tone whose pipeline outputs carry |I + jQ| = amplitude at sign * IF."""
+    in_phase, quadrature = amplitude, -1j * sign * amplitude
+    phasors = {"pb_ip": in_phase / 2, "pb_in": -in_phase / 2, "pb_qp": quadrature / 2, "pb_qn": -quadrature / 2}
+    return {"pin": pin, "phasors": phasors}
+
+
+@pytest.mark.parametrize("upper, lower", [((0.45, 2.0), (0.55, 1.8)), ((0.55, 1.8), (0.45, 2.0))])
+def test_balance_over_pin_and_over_source(upper, lower):
+    figures = object.__new__(model.Figures)
+    figures.upper = tone_at(upper[0] * np.exp(0.3j), upper[1], 1)
+    figures.lower = tone_at(lower[0] * np.exp(-0.2j), lower[1], -1)
+    tester = 20 * math.log10(upper[1] / lower[1])
+    pin = tester - 20 * math.log10(upper[0] / lower[0])
+    assert figures.balance_tester_db() == pytest.approx(tester, abs=1e-9)
+    assert figures.balance_db() == pytest.approx(pin, abs=1e-9)
+    assert abs(figures.balance_db() - figures.balance_tester_db()) == pytest.approx(20 * math.log10(0.55 / 0.45))
