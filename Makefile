@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimsweep trimsweep-slow blocker450 curves test clean
+.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimwindow blocker450 curves test clean
 
 all: venv logic layout main
 
@@ -89,17 +89,11 @@ cputime: venv logic layout
 # Block testbenches at the crossed corners, outside CI
 crossed: venv logic layout
 	$(PY) scripts/crossed.py
-	$(PY) scripts/trimsweep.py --only ss_cold_rclow,ff_hot_lowv_rchigh,sf,fs,ff_cold_highv
 
-# Front end code sweep at every corner and in the mismatch samples, outside CI
-trimsweep: venv logic layout
-	$(PY) scripts/trimsweep.py
-
-# The crossed corner whose operating point needs gmin stepping, and the crossed corners at the
-# capacitor extremes, on the extracted front end with each code a run of its own
-trimsweep-slow: venv logic layout
-	$(PY) scripts/trimsweep.py --only ff_cold_highv --split-codes 8 --table doc/trim_sweep_ff_cold_highv.md --out build/signoff/trimsweep_split
-	$(PY) scripts/trimsweep.py --only ss_cold_rclow,ff_hot_lowv_rchigh --split-codes 8 --jobs 2 --table doc/trim_sweep_crossed_extracted.md --out build/signoff/trimsweep_split
+# Trim procedure on the model at every locked and crossed corner and in five mismatch samples,
+# block runs only, outside CI
+trimwindow: venv layout
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) scripts/trimwindow.py
 
 # The blocker at 450 MHz, 40 MHz above the wanted tone, at every locked corner, outside CI
 BLOCKER450_CORNERS := tt ss_cold ss_hot ff_hot

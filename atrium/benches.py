@@ -284,6 +284,8 @@ def bench_blocker():
 
 def bench_core():
     _, _, result, _ = searched("core", test_on=1)
+    print(f"benches: code {result.code} by the {result.rule} rule, tester balance read {result.balance_db():+.3f} dB",
+          flush=True)
     receiver_deck("core", "benches/core.spice", {"code": result.code})
     figures.bench_core()
 

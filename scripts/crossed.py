@@ -107,7 +107,7 @@ def main():
              "Each block's shortest testbench runs once at each crossed corner of `benches/corners.toml`: "
              "ss at 1.62 V and -20 C with res and cap low (ss_cold_rclow), ff at 1.62 V and 85 C with res and cap high "
              "(ff_hot_lowv_rchigh), sf and fs at 1.8 V and 27 C, and ff at 1.98 V and -20 C (ff_cold_highv). "
-             "The front end's trim sweep at the same corners is in `doc/trim_sweep.md`.", "",
+             "The trim procedure on the model at the same corners is in `doc/trim_window.md`.", "",
              "| Testbench | Figure | Limit | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     missed = 0

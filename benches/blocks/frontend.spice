@@ -145,7 +145,7 @@ foreach c $codes
 end
 
 * Print the summary only when every code measured, so that a gap voids the run. A run of one
-* code prints no summary: scripts/trimsweep.py forms it from the sixteen runs.
+* code prints only its own figures, to be read beside the other fifteen runs.
 if only_code >= 0
   echo "frontend: one code, no summary"
 else
