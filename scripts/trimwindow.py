@@ -157,7 +157,8 @@ def write_table(path, order, finished, commit):
         "",
         "The trim procedure (`atrium/trim.py`) reads both tones at every code from the model, as a tester "
         "reads them through the test buffers, and picks the code with the largest summed magnitude among "
-        f"the codes whose tester balance is within the guard band of {guard} dB. "
+        f"the codes whose tester balance is within the guard band of {guard} dB (`GUARD_DB`), or, where no "
+        "code is, the code with the smallest tester balance within 1 dB (the closest rule). "
         f"The window holds the codes with S11 at most {S11_LIMIT_DB:g} dB at 410 MHz and both balance readings "
         f"(over the pin voltage and over the source) within {BALANCE_LIMIT_DB:g} dB. "
         f"A pick keeps its margins when S11 is at most {S11_LIMIT_DB - S11_MARGIN_DB:g} dB and both readings are "
