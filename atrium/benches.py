@@ -213,10 +213,12 @@ def bench_trim():
 
 
 def window_entry(tones, code):
-    """S11 and both balance readings of one code on the model."""
+    """S11 and both balance readings of one code on the model, at the pipeline and the first-stage outputs."""
     modelled = tones(code)
+    first = modelled.balance_tester_db("s1")
     return {"code": code, "s11_db": modelled.s11_db(), "balance_pin_db": modelled.balance_db(),
-            "balance_tester_db": modelled.balance_tester_db()}
+            "balance_tester_db": modelled.balance_tester_db(),
+            "first_pin_db": first - modelled.pin_tilt_db(), "first_tester_db": first}
 
 
 def in_window(entry, s11_limit_db=-10.0, balance_limit_db=trim.BALANCE_LIMIT_DB):
@@ -236,7 +238,8 @@ def bench_window():
         entry = window_entry(tones, code)
         entries.append(entry)
         print(f"window: code {code}, S11 {entry['s11_db']:.2f} dB, balance {entry['balance_pin_db']:+.3f} dB over the pin "
-              f"and {entry['balance_tester_db']:+.3f} dB over the source", flush=True)
+              f"and {entry['balance_tester_db']:+.3f} dB over the source, first stage {entry['first_pin_db']:+.3f} "
+              f"and {entry['first_tester_db']:+.3f} dB", flush=True)
     codes = [entry["code"] for entry in entries if in_window(entry)]
     print(f"window: codes {codes} meet S11 at most -10 dB and both balances within 1 dB", flush=True)
 
@@ -272,6 +275,7 @@ def bench_window():
     tilted = [entries[picks[name]["code"]] for name in ("tilt_up", "tilt_down")]
     show("s11_tilt_db", max(entry["s11_db"] for entry in tilted))
     show("balance_tilt_db", max(max(abs(entry["balance_pin_db"]), abs(entry["balance_tester_db"])) for entry in tilted))
+    show("first_balance_db", figures.worst_balance_db(chosen["first_pin_db"], chosen["first_tester_db"]))
 
 
 def bench_blocker():

@@ -457,14 +457,18 @@ class Figures:
         """Balance over the pin voltage at each tone."""
         return db20(self.sideband_amplitudes(self.upper) / self.sideband_amplitudes(self.lower))
 
-    def balance_tester_db(self):
-        """Balance over the source, as a tester reads it with two tones of equal available power.
+    def balance_tester_db(self, prefix="pb"):
+        """Balance over the source at a node set, as a tester reads it with two tones of equal available power.
 
         Both tones come from the same 1 V source, so the match's tilt between them stays in.
         """
-        upper = sidebands(*self.pipeline(self.upper))[0]
-        lower = sidebands(*self.pipeline(self.lower))[1]
+        upper = sidebands(*differential(self.upper["phasors"], prefix))[0]
+        lower = sidebands(*differential(self.lower["phasors"], prefix))[1]
         return db20(abs(upper) / abs(lower))
+
+    def pin_tilt_db(self):
+        """Pin voltage at the upper tone over that at the lower, for a source flat between them."""
+        return db20(abs(self.upper["pin"]) / abs(self.lower["pin"]))
 
     def s11_db(self):
         return db20(self.upper["s11"])

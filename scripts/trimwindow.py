@@ -120,6 +120,9 @@ def verdict(record):
         misses.append(f"S11 margin under {S11_MARGIN_DB:g} dB" + ("" if keeps else ", no code keeps both margins"))
     if min(pin_margin, tester_margin) < BALANCE_MARGIN_DB:
         misses.append(f"balance margin under {BALANCE_MARGIN_DB:g} dB" + ("" if keeps else ", no code keeps both margins"))
+    first = max(abs(chosen["first_pin_db"]), abs(chosen["first_tester_db"]))
+    if first > BALANCE_LIMIT_DB:
+        misses.append(f"first-stage balance over {BALANCE_LIMIT_DB:g} dB (core row)")
     tilted = []
     for name in ("tilt_up", "tilt_down"):
         pick = picks[name]
@@ -132,7 +135,7 @@ def verdict(record):
             misses.append(f"pick with the source tilted {pick['tilt_db']:+g} dB outside the window")
     cells = {"window": window, "code": flat["code"], "rule": flat["rule"], "s11": chosen["s11_db"],
              "s11_margin": s11_margin, "pin_margin": pin_margin, "tester_margin": tester_margin,
-             "tilted": tilted}
+             "first": first, "tilted": tilted}
     return cells, "; ".join(misses) if misses else "meets both margins"
 
 
@@ -164,36 +167,39 @@ def write_table(path, order, finished, commit):
         f"A pick keeps its margins when S11 is at most {S11_LIMIT_DB - S11_MARGIN_DB:g} dB and both readings are "
         f"at most {BALANCE_LIMIT_DB - BALANCE_MARGIN_DB:g} dB. "
         "The procedure is run again with the upper tone's source 0.2 dB above the lower's and 0.2 dB below it, "
-        "and those picks must stay in the window.",
+        "and those picks must stay in the window. "
+        "The first-stage balance is the larger of the two readings at the first-stage outputs (s1), "
+        "which the core row (`core.balance_db`) reads on the drawn core.",
         "",
         "| Corner or sample | Window | Pick | Rule | S11 at pick (dB) | S11 margin (dB) | Pin balance margin (dB) "
-        "| Tester balance margin (dB) | Picks with tilt +0.2 / -0.2 dB | What fails |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Tester balance margin (dB) | Picks with tilt +0.2 / -0.2 dB | First-stage balance at pick (dB) | What fails |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     per_code = []
     for label in order:
         if label not in finished:
-            lines.append(f"| {label} | | | | | | | | | not run |")
+            lines.append(f"| {label} | | | | | | | | | | not run |")
             continue
         for result in finished[label]["results"]:
             if "record" not in result:
-                lines.append(f"| {result['where']} | | | | | | | | | run failed: {result['problem']} |")
+                lines.append(f"| {result['where']} | | | | | | | | | | run failed: {result['problem']} |")
                 continue
             cells, status = verdict(result["record"])
             entries = result["record"]["codes"]
             per_code.append((result["where"], entries))
             if cells is None:
                 window = [entry["code"] for entry in entries if in_window(entry)]
-                lines.append(f"| {result['where']} | {codes_text(window)} | | | | | | | | {status} |")
+                lines.append(f"| {result['where']} | {codes_text(window)} | | | | | | | | | {status} |")
                 continue
             lines.append(f"| {result['where']} | {codes_text(cells['window'])} | {cells['code']} | {cells['rule']} "
                          f"| {cells['s11']:.1f} | {cells['s11_margin']:.1f} | {cells['pin_margin']:.2f} "
-                         f"| {cells['tester_margin']:.2f} | {' / '.join(cells['tilted'])} | {status} |")
+                         f"| {cells['tester_margin']:.2f} | {' / '.join(cells['tilted'])} | {cells['first']:.2f} | {status} |")
 
     # Every code's figures, so that the window can be read off
     for title, key, style in (("S11 at 410 MHz (dB)", "s11_db", "{:.1f}"),
                               ("Tester balance (dB)", "balance_tester_db", "{:+.2f}"),
-                              ("Pin balance (dB)", "balance_pin_db", "{:+.2f}")):
+                              ("Pin balance (dB)", "balance_pin_db", "{:+.2f}"),
+                              ("First-stage tester balance (dB)", "first_tester_db", "{:+.2f}")):
         lines += ["", f"## {title} at each code", "",
                   "| Corner or sample | " + " | ".join(str(code) for code in range(16)) + " |",
                   "|---|" + "---|" * 16]

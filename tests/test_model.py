@@ -138,3 +138,6 @@ def test_balance_over_pin_and_over_source(upper, lower):
     assert figures.balance_tester_db() == pytest.approx(tester, abs=1e-9)
     assert figures.balance_db() == pytest.approx(pin, abs=1e-9)
     assert abs(figures.balance_db() - figures.balance_tester_db()) == pytest.approx(20 * math.log10(0.55 / 0.45))
+    assert figures.balance_tester_db() - figures.pin_tilt_db() == pytest.approx(pin, abs=1e-9)
+    with pytest.raises(KeyError):
+        figures.balance_tester_db("s1")
