@@ -271,10 +271,11 @@ def bench_window():
     show("s11_db", chosen["s11_db"])
     show("balance_pin_db", abs(chosen["balance_pin_db"]))
     show("balance_tester_db", abs(chosen["balance_tester_db"]))
-    show("balance_db", max(abs(chosen["balance_pin_db"]), abs(chosen["balance_tester_db"])))
+    show("balance_db", figures.worst_balance_db(chosen["balance_pin_db"], chosen["balance_tester_db"]))
     tilted = [entries[picks[name]["code"]] for name in ("tilt_up", "tilt_down")]
     show("s11_tilt_db", max(entry["s11_db"] for entry in tilted))
-    show("balance_tilt_db", max(max(abs(entry["balance_pin_db"]), abs(entry["balance_tester_db"])) for entry in tilted))
+    show("balance_tilt_db", figures.worst_balance_db(*[entry[key] for entry in tilted
+                                                       for key in ("balance_pin_db", "balance_tester_db")]))
     show("first_balance_db", figures.worst_balance_db(chosen["first_pin_db"], chosen["first_tester_db"]))
 
 
@@ -318,7 +319,8 @@ def bench_noise():
         print(line, flush=True)
 
 
-BENCHES = {"model": bench_model, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
+BENCHES = {"model": bench_model, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker,
+           "core": bench_core}
 
 
 def main(argv=None):
