@@ -15,6 +15,7 @@ from atrium.measure import MeasurementError
 
 ENABLE = 10e-9
 WINDOW = (200e-9, 400e-9)
+GATE_TAIL = 20e-9
 IF = 10e6
 LO = 400e6
 WANTED = LO + IF
@@ -108,6 +109,23 @@ def offset_mv(data, vdd):
     return worst_offset_mv(offsets), (fall - ENABLE) * 1e9
 
 
+def gate_offset_mv(data):
+    """Largest DC offset of a gmc gate from vmid over the last 20 ns of the run, in mV.
+
+    A 20 ns mean keeps 0.94 of a 10 MHz tone, so each gate's tone is first taken out with its
+    complex amplitude from the DFT over the last whole IF period. The 20 ns hold eight LO
+    periods, so the LO ripple averages out.
+    """
+    stop = window()[1]
+    offsets = []
+    for name in GMC_INPUTS:
+        difference = data[name] - data["v(xrx.vmid)"]
+        amplitude = measure.tone(data["time"], difference, IF, stop - 1 / IF, stop)
+        residual = difference - np.real(amplitude * np.exp(2j * math.pi * IF * data["time"]))
+        offsets.append(measure.mean_over(data["time"], residual, stop - GATE_TAIL, stop))
+    return worst_offset_mv(offsets)
+
+
 def ready_ns(data, vdd):
     """Enable to the rise of ready through vdd/2, in ns."""
     return (measure.crossing(data["time"], data["v(ready)"], vdd / 2, ENABLE, falling=False) - ENABLE) * 1e9
@@ -145,6 +163,7 @@ def bench_main():
     show("ready_margin_ns", ready - settle)
     show("power_mw", power_mw(data))
     show("offset_mv", offset)
+    show("gate_offset_mv", gate_offset_mv(data))
     show("fast_ns", fast_ns)
 
 

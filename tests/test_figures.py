@@ -219,3 +219,49 @@ def test_ready_that_never_rises_fails(tmp_path, monkeypatch, capsys):
     status, printed, error = run_main(columns, tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "rising crossing" in error and "ready_margin_ns" not in printed
+
+
+def gate_waves(offsets_mv, tone_mv=8.0, ripple_mv=5.0):
+    """Main waveforms whose four gmc gates carry a DC offset from vmid, a 10 MHz tone and LO ripple."""
+    columns = main_waves(190e-9)
+    time = columns["time"]
+    for index, (name, offset) in enumerate(zip(figures.GMC_INPUTS, offsets_mv)):
+        tone = tone_mv * np.cos(2 * math.pi * 10e6 * time + index * math.pi / 2)
+        ripple = ripple_mv * np.sin(2 * math.pi * 400e6 * time + index)
+        columns[name] = columns["v(xrx.vmid)"] + (offset + tone + ripple) * 1e-3
+    return columns
+
+
+def test_gate_offset_takes_out_the_tone():
+    columns = gate_waves([1.2, -0.4, 0.3, -2.6])
+    assert figures.gate_offset_mv(columns) == pytest.approx(2.6, abs=0.05)
+    # A plain mean over the last 20 ns keeps most of the tone on the first gate
+    tail = columns["time"] >= 390e-9
+    plain = np.mean(columns[figures.GMC_INPUTS[0]][tail] - columns["v(xrx.vmid)"][tail]) * 1e3
+    assert abs(plain - 1.2) > 5
+
+
+@pytest.mark.parametrize("offsets", [[-2.6, 0.0, 0.0, 1.2], [1.2, 0.0, 0.0, -2.6]])
+def test_gate_offset_either_order(offsets):
+    assert figures.gate_offset_mv(gate_waves(offsets)) == pytest.approx(2.6, abs=0.05)
+
+
+def test_gate_offset_printed_by_main(tmp_path, monkeypatch, capsys):
+    status, printed, _ = run_main(gate_waves([0.5, 1.8, -0.9, 0.2]), tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(printed["gate_offset_mv"]) == pytest.approx(1.8, abs=0.05)
+
+
+def test_gate_offset_without_a_gate_fails(tmp_path, monkeypatch, capsys):
+    columns = gate_waves([0.5, 1.8, -0.9, 0.2])
+    del columns["v(xrx.xgmc.g_qp)"]
+    status, printed, error = run_main(columns, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "v(xrx.xgmc.g_qp)" in error and "gate_offset_mv" not in printed
+
+
+def test_gate_offset_of_a_short_run_fails():
+    columns = gate_waves([0.5, 1.8, -0.9, 0.2])
+    short = columns["time"] <= 400e-9
+    with pytest.raises(MeasurementError):
+        figures.gate_offset_mv({name: wave[short] for name, wave in columns.items()})
