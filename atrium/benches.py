@@ -60,6 +60,7 @@ def show_blocks(results):
     show("switch_npath_ohms", 1 / switches["npath_s"][-1])
     show("switch_first_ohms", 1 / switches["first_s"][-1])
     show("switch_pipeline_ohms", 1 / switches["pipeline_s"][-1])
+    show("switch_last_ohms", 1 / switches["stage_s"][-1][-1])
     lo = results["lo"]
     centres = []
     for index, line in enumerate(lo["lo"], start=1):

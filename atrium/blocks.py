@@ -82,13 +82,19 @@ class Runner:
         return {"scale": rows[:, 0], **{name: columns[name.lower()] for name in names}}
 
 
+# Ports of each stage cell: prev[4] next[4] rf_a rf_b lo_i lo_q vss, and vdd for the later stages' dummies
+STAGE_PORTS = {"pipe_first": 13, "pipe_stage": 14}
+
+
 def pipeline_stages():
     """The five stage instances of spice/pipeline.spice, as (name, ports, cell, parameters)."""
     stages = []
     for line in (ROOT / "spice" / "pipeline.spice").read_text().splitlines():
         if re.match(r"^X\d", line):
             words = line.split("$")[0].split()
-            cell_index = next(index for index, word in enumerate(words) if word in ("pipe_first", "pipe_stage"))
+            cell_index = next((index for index, word in enumerate(words) if word in STAGE_PORTS), None)
+            if cell_index is None or cell_index - 1 != STAGE_PORTS[words[cell_index]]:
+                raise SimulationError(f"spice/pipeline.spice: cannot read the stage {line.strip()}")
             stages.append((words[0], words[1:cell_index], words[cell_index], words[cell_index + 1:]))
     if len(stages) != 5:
         raise SimulationError(f"spice/pipeline.spice holds {len(stages)} stages, not 5")
@@ -132,8 +138,18 @@ def _pipeline_lines(prefix=""):
 
 
 def switch_conductance(runner, vdd):
-    """Channel conductance of an N-path, a first-stage and a later-stage switch against gate voltage, sources at 0 V."""
+    """Channel conductance of an N-path switch and of each pipeline stage's switch against gate voltage, sources at 0 V.
+
+    Each later stage runs with its own parameters from spice/pipeline.spice, because the last stage's switch
+    differs from the others.
+    """
+    later = [(name, parameters) for name, _, cell, parameters in pipeline_stages() if cell == "pipe_stage"]
+    stages = "\n".join(f"Vin_{name} in_{name} 0 0.01\n"
+                        f"X{name} in_{name} zero zero zero out_{name} zero zero zero zero zero lo zero 0 vdd pipe_stage "
+                        f"{' '.join(parameters)}\nVout_{name} out_{name} 0 0" for name, parameters in later)
+    currents = " ".join(f"i(vout_{name})" for name, _ in later)
     body = f"""
+Vdd vdd 0 {vdd:.4f}
 Vlo lo 0 0
 Vzero zero 0 0
 Vbb_np bb_np 0 0.01
@@ -142,25 +158,26 @@ Xnpath zero zero zero vout lo zero zero zero bb_np zero zero zero 0 npath
 Vvout vout 0 0
 Xfirst bb_pp zero zero zero next zero zero zero zero zero lo zero 0 pipe_first
 Vnext next 0 0
-Vbb_ps bb_ps 0 0.01
-Xstage bb_ps zero zero zero later zero zero zero zero zero lo zero 0 pipe_stage
-Vlater later 0 0
+{stages}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vlo 0 {vdd:.4f} 0.02
-wrdata switches.dat i(vvout) i(vnext) i(vlater)
+wrdata switches.dat i(vvout) i(vnext) {currents}
 .endc
 """
     runner.run("switches", body)
-    data = runner.data("switches.dat", ["i(vvout)", "i(vnext)", "i(vlater)"])
+    names = [f"i(vout_{name})" for name, _ in later]
+    data = runner.data("switches.dat", ["i(vvout)", "i(vnext)"] + names)
     # Current leaves bb through the switch into the zero-volt source at its other end
     gate = data["scale"]
+    stage_s = [(data["i(vnext)"] / 0.01).tolist()] + [(data[name] / 0.01).tolist() for name in names]
     return {"gate_v": gate.tolist(),
             "npath_s": (data["i(vvout)"] / 0.01).tolist(),
-            "first_s": (data["i(vnext)"] / 0.01).tolist(),
-            "pipeline_s": (data["i(vlater)"] / 0.01).tolist()}
+            "first_s": stage_s[0],
+            "pipeline_s": stage_s[1],
+            "stage_s": stage_s}
 
 
 def lo_waveforms(runner, vdd, points=200, periods=4, start=25e-9):
@@ -326,23 +343,26 @@ def _held_gmc(offset, prefix="X"):
 def gmc_gate_offset(runner, vdd):
     """Gate level of the gmc against vmid 20 to 40 ns after the tie switches open.
 
-    The gmc and its bias start with en at 10 ns, fast falls at 90 ns as rx_seq lets it,
-    and each pipeline output is the last stage's capacitor.
+    The gmc and its bias start with en at 10 ns, and fast falls at 70 ns, 12 clk_seq cycles
+    after en as rx_seq lets it. Each pipeline output is the last stage's capacitor, which the
+    pipeline returns to its running DC through the last switch, about 1 / (f_LO C_m). The
+    dummy switches hold that running DC near vss, the clamp level.
     """
     body = [
         f"Vdd vdd 0 {vdd}",
         f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd})",
-        f"Vfast fast 0 pwl(0 {vdd} 90n {vdd} 90.1n 0)",
+        f"Vfast fast 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)",
         *[f"Cpb_{path} pb_{path} 0 8.4f" for path in PATHS],
+        *[f"Rpb_{path} pb_{path} 0 300k" for path in PATHS],
         "Xbias en vreg vmid vdd 0 gmc_bias",
         "Xgmc pb_ip pb_in pb_qp pb_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 gmc",
         *[f"Cload_{path} out_{path} 0 1p" for path in PATHS],
         ".option klu",
         ".control",
         "set num_threads=1",
-        "tran 50p 130n 0 200p",
-        *[f"meas tran level_{path} avg v(xgmc.g_{path}) from=110n to=130n" for path in PATHS],
-        "meas tran level_mid avg v(vmid) from=110n to=130n",
+        "tran 50p 110n 0 200p",
+        *[f"meas tran level_{path} avg v(xgmc.g_{path}) from=90n to=110n" for path in PATHS],
+        "meas tran level_mid avg v(vmid) from=90n to=110n",
         "let offset = (level_ip + level_in + level_qp + level_qn)/4 - level_mid",
         "print offset > offset.txt",
         ".endc",

@@ -365,21 +365,20 @@ class Receiver:
         switches = blocks["switches"]
         lo = blocks["lo"]
 
-        def steps_of(line, kind):
-            return conductance_steps(lo["lo"][int(line[2:]) - 1], switches["gate_v"], switches[kind], self.steps)
+        def steps_of(line, curve):
+            return conductance_steps(lo["lo"][int(line[2:]) - 1], switches["gate_v"], curve, self.steps)
 
-        switched = [(a, b, steps_of(line, "npath_s")) for a, b, line in READ_SWITCHES]
+        switched = [(a, b, steps_of(line, switches["npath_s"])) for a, b, line in READ_SWITCHES]
         for node, _, _, tertiary, line, dummy, dummy_line, _ in UNREAD:
-            switched.append((node, tertiary, steps_of(line, "npath_s")))
-            switched.append((node, dummy, steps_of(dummy_line, "first_s")))
-        # pipe_first has its own switch size, and the later stages share theirs
+            switched.append((node, tertiary, steps_of(line, switches["npath_s"])))
+            switched.append((node, dummy, steps_of(dummy_line, switches["first_s"])))
+        # Each stage's switch as its own block run measured it
         previous = [f"bb_{path}" for path in PATH_NAMES]
         for stage, phases in enumerate(blocks["stages"], start=1):
             following = [f"s{stage}_{path}" if stage < 5 else f"pb_{path}" for path in PATH_NAMES]
-            kind = "first_s" if stage == 1 else "pipeline_s"
             for path, before, after in zip(PATH_NAMES, previous, following):
                 line = phases["lo_i"] if path.startswith("i") else phases["lo_q"]
-                switched.append((before, after, steps_of(line, kind)))
+                switched.append((before, after, steps_of(line, switches["stage_s"][stage - 1])))
             previous = following
 
         return SwitchedNetwork(nodes, capacitance, conductance, branches, inductance, np.array(ohms),

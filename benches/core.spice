@@ -33,7 +33,7 @@ Cpin_clk_seq clk_seq 0 14.3f
 * drawn core
 Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath
 Xtrim vin_p vin_n trim3 trim2 trim1 trim0 0 trim_bank
-Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn 0 pipeline
+Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn 0 vdd pipeline
 
 * load: the gmc and its bias
 Xbias en vreg vmid vdd 0 gmc_bias

@@ -9,7 +9,7 @@ Xseq clk_seq en fast ready vdd vss rx_seq
 * Balun-LNA, trim and pipeline
 Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn vss npath
 Xtrim vin_p vin_n trim3 trim2 trim1 trim0 vss trim_bank
-Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn vss pipeline
+Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn vss vdd pipeline
 
 * Complex Gm-C stage and its bias
 Xbias en vreg vmid vdd vss gmc_bias

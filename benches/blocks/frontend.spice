@@ -32,7 +32,7 @@ Vdd vdd 0 {vdd}
 Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd 0 lo_gen
 Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath
 Xtrim vin_p vin_n trim3 trim2 trim1 trim0 0 trim_bank
-Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn 0 pipeline
+Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn 0 vdd pipeline
 Xbias en vreg vmid vdd 0 gmc_bias
 Xgmc pb_ip pb_in pb_qp pb_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 gmc
 
