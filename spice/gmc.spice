@@ -36,15 +36,15 @@ Cw_pb_qp pb_qp vss 2f $ estimated wiring, pb net inside the block
 Cw_pb_qn pb_qn vss 2f $ estimated wiring, pb net inside the block
 
 * tie the gates to vmid while fast is high
-* Each tie switch has twice the channel of its dummy, so the dummy takes back the half that is injected into the gate.
-XMtie_ip g_ip fast vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ about 10 kohm sets the gate in 1 ns
-XMtie_in g_in fast vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ about 10 kohm sets the gate in 1 ns
-XMtie_qp g_qp fast vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ about 10 kohm sets the gate in 1 ns
-XMtie_qn g_qn fast vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ about 10 kohm sets the gate in 1 ns
-XMdummy_ip g_ip fast_b g_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's channel charge
-XMdummy_in g_in fast_b g_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's channel charge
-XMdummy_qp g_qp fast_b g_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's channel charge
-XMdummy_qn g_qn fast_b g_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's channel charge
+* Each dummy has half the channel of its tie switch and the same overlap, so it takes back the half that is injected into the gate.
+XMtie_ip g_ip fast vmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice the narrowest width, so a dummy of half its channel can match its overlap; about 5 kohm sets the gate in 1 ns
+XMtie_in g_in fast vmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice the narrowest width, so a dummy of half its channel can match its overlap; about 5 kohm sets the gate in 1 ns
+XMtie_qp g_qp fast vmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice the narrowest width, so a dummy of half its channel can match its overlap; about 5 kohm sets the gate in 1 ns
+XMtie_qn g_qn fast vmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ twice the narrowest width, so a dummy of half its channel can match its overlap; about 5 kohm sets the gate in 1 ns
+XMdummy_ip g_ip fast_b g_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's width at its length: half its channel charge and, with both ends on the gate, the same overlap
+XMdummy_in g_in fast_b g_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's width at its length: half its channel charge and, with both ends on the gate, the same overlap
+XMdummy_qp g_qp fast_b g_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's width at its length: half its channel charge and, with both ends on the gate, the same overlap
+XMdummy_qn g_qn fast_b g_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half the tie switch's width at its length: half its channel charge and, with both ends on the gate, the same overlap
 
 * clamp the pipeline outputs while fast is high
 XMclamp_ip pb_ip fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drain on pb, a few kohm still clamps in under 1 ns
