@@ -7,8 +7,8 @@ module rx_seq (
     output logic ready
 );
 
-    localparam logic [5:0] FastCycles  = 6'd10;
-    localparam logic [5:0] ReadyCycles = 6'd36;
+    localparam logic [5:0] FastCycles  = 6'd12;
+    localparam logic [5:0] ReadyCycles = 6'd38;
 
     logic [5:0] count;
 
@@ -20,7 +20,7 @@ module rx_seq (
             count <= count + 6'd1;
     end
 
-    // Release the input clamps once, on the 10th edge
+    // Release the input clamps once, on the 12th edge
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             fast <= 1'b1;
@@ -28,7 +28,7 @@ module rx_seq (
             fast <= 1'b0;
     end
 
-    // Flag the settled output once, on the 36th edge
+    // Flag the settled output once, on the 38th edge
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             ready <= 1'b0;

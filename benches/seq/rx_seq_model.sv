@@ -15,11 +15,11 @@ module rx_seq_model (
     always @(posedge clk or negedge en) begin
         if (en !== 1'b1)
             edges <= 0;
-        else if (edges < 36)
+        else if (edges < 38)
             edges <= edges + 1;
     end
 
-    assign fast  = edges < 10;
-    assign ready = edges >= 36;
+    assign fast  = edges < 12;
+    assign ready = edges >= 38;
 
 endmodule

@@ -22,7 +22,7 @@ module rx_seq_tb;
     bit reset_seen = 0;
     logic last_ready = 1'b0;
     logic [5:0] last_count;
-    int decoded[8] = '{8, 9, 10, 11, 34, 35, 36, 37};
+    int decoded[8] = '{10, 11, 12, 13, 36, 37, 38, 39};
 
     rx_seq dut (.clk(clk), .en(en), .fast(fast), .ready(ready));
     rx_seq_model model (.clk(clk), .en(en), .fast(model_fast), .ready(model_ready));
@@ -170,12 +170,12 @@ module rx_seq_tb;
         repeat (4) @(posedge clk);
 
         // Hold en over every count from none to past ready
-        $display("rx_seq_tb: en high over 0 to 40 edges");
-        for (int edges = 0; edges <= 40; edges++)
+        $display("rx_seq_tb: en high over 0 to 42 edges");
+        for (int edges = 0; edges <= 42; edges++)
             repeat (5) pulse(edges, edges % 3);
 
         // Drop en at and around the two decoded counts
-        $display("rx_seq_tb: en dropped around edges 10 and 36");
+        $display("rx_seq_tb: en dropped around edges 12 and 38");
         foreach (decoded[i])
             repeat (20) pulse(decoded[i], draw(2));
 
@@ -196,8 +196,8 @@ module rx_seq_tb;
             int edges;
             case (draw(4))
                 0: edges = draw(4);
-                1: edges = 8 + draw(4);
-                2: edges = 34 + draw(4);
+                1: edges = 10 + draw(4);
+                2: edges = 36 + draw(4);
                 default: edges = draw(80);
             endcase
             pulse(edges, draw(3));
