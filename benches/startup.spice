@@ -2,9 +2,9 @@
 Vdd vdd 0 {vdd}
 
 * drive en and fast as the sequencer does
-* en rises at 10 ns and drops for 20 ns at 200 ns. fast is high while en is low and for 50 ns after each rise.
+* en rises at 10 ns and drops for 20 ns at 200 ns. fast is high while en is low and for 60 ns after each rise.
 Ven en 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd} 200.1n 0 220n 0 220.1n {vdd})
-Vfast fast 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 200n 0 200.1n {vdd} 270n {vdd} 270.1n 0)
+Vfast fast 0 pwl(0 {vdd} 70n {vdd} 70.1n 0 200n 0 200.1n {vdd} 280n {vdd} 280.1n 0)
 Vpb pb 0 0
 
 Xb en vreg vmid vdd 0 gmc_bias
@@ -48,5 +48,25 @@ echo "vmid_v = $&mid1"
 echo "start1_ns = $&start1"
 echo "start2_ns = $&start2"
 echo "bias_ns = $&worst"
+
+* require a live bias at the end of each start
+* bias_ns alone cannot tell a dead bias from a slow one. vreg and vmid end lowest at ff_hot, near
+* 1.14 V and 0.66 V, so floors of 1.0 V and 0.55 V leave about 0.1 V there.
+let reg_floor = 1.0
+let mid_floor = 0.55
+let level = reg1 - reg_floor
+if reg2 - reg_floor lt level
+  let level = reg2 - reg_floor
+end
+if mid1 - mid_floor lt level
+  let level = mid1 - mid_floor
+end
+if mid2 - mid_floor lt level
+  let level = mid2 - mid_floor
+end
+let level_mv = level*1e3
+echo "vreg_restart_v = $&reg2"
+echo "vmid_restart_v = $&mid2"
+echo "level_margin_mv = $&level_mv"
 .endc
 .end
