@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atrium import blocks, figures, model, noise, trim
+from atrium import blocks, figures, model, noise, periodic_noise, trim
 from atrium.blocks import ROOT, SimulationError
 from atrium.measure import MeasurementError
 
@@ -210,9 +210,9 @@ def bench_core():
     figures.bench_core()
 
 
-def bench_noise():
-    runner, results, result, tones = searched("noise", test_on=0)
-    modelled = tones(result.code)
+def noise_inputs(results, modelled, code, temperature_c):
+    """Inputs of the .noise estimate from the block runs and the model at the chosen code."""
+    network = modelled.receiver.network
     ports = results["ports"]
     nodes = ports["nodes"]
     capacitance = np.array(ports["imag"]) / (2 * np.pi * ports["frequency"])
@@ -220,18 +220,41 @@ def bench_noise():
     def coupling(node_a, node_b):
         return -capacitance[nodes.index(node_a), nodes.index(node_b)]
 
-    # C_m of each stage, from its I node to the RF node under its plate
-    stages = [coupling(f"s{stage}_ip" if stage < 5 else "pb_ip", phases["rf_a"])
-              for stage, phases in enumerate(results["stages"], start=1)]
+    # Each sampled node's whole capacitance, the smallest of its four paths, and how long it holds
+    stages = results["stages"]
+    prefixes = ["bb"] + [f"s{stage}" for stage in range(1, len(stages))] + ["pb"]
+    whole = [min(network.capacitance[network.index(f"{prefix}_{path}"), network.index(f"{prefix}_{path}")]
+                 for path in model.PATH_NAMES)
+             for prefix in prefixes]
+    lo = results["lo"]
+    duty = [model.lo_timing(lo["time_s"], line, lo["vdd"])[0] for line in lo["lo"]]
+    lines = [("lo1", "lo4")] + [(phases["lo_i"], phases["lo_q"]) for phases in stages]
+    holds = [1 - max(duty[int(line[2:]) - 1] for line in pair) for pair in lines]
+    transfers = periodic_noise.node_transfers(network, prefixes)
     gains = modelled.stage_gains_db()
-    inputs = {"ron_ohm": 1 / results["switches"]["npath_s"][-1], "c0_f": coupling("bb_ip", "vin_p"),
-              "stage_c_f": stages, "stage_gain_db": gains, "pb_gain_db": gains[-1], "code": result.code,
-              "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")), "vdd": results["vdd"]}
+    return {"ron_ohm": 1 / results["switches"]["npath_s"][-1], "c0_f": coupling("bb_ip", "vin_p"),
+            "node_c_f": whole, "hold_fraction": holds, "node_gain_db": gains,
+            "node_transfer_db": [20 * math.log10(abs(value)) for value in transfers], "pb_gain_db": gains[-1],
+            "source_c_f": coupling("pb_ip", stages[-1]["rf_a"]), "code": code, "temperature_c": temperature_c,
+            "vdd": results["vdd"]}
+
+
+def bench_noise():
+    runner, results, result, tones = searched("noise", test_on=0)
+    modelled = tones(result.code)
+    temperature_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    inputs = noise_inputs(results, modelled, result.code, temperature_c)
     (runner.folder / "noise_inputs.json").write_text(json.dumps(inputs))
     estimate = noise.estimate(inputs, runner.folder / "noise", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    print("noise: estimate from .noise of the linear equivalent and the model's gains, not a periodic noise analysis")
+    print("noise: nf_db is an estimate from .noise of the linear equivalent and each sampled node's kT/C")
     for line in noise.report(estimate):
         print(line, flush=True)
+
+    analysis = periodic_noise.analyse(modelled.receiver, noise.kelvin(temperature_c), gmc_input=estimate.gmc_input)
+    print("noise: nf_periodic_db is an estimate from the model's periodic noise analysis with the Gm-C stage's .noise")
+    for line in periodic_noise.report(analysis):
+        print(line, flush=True)
+    show("nf_difference_db", analysis.nf_db - estimate.nf_db)
 
 
 BENCHES = {"model": bench_model, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker, "core": bench_core}
@@ -244,7 +267,8 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (SimulationError, MeasurementError, trim.TrimFailure, noise.NoiseError, KeyError, OSError) as error:
+    except (SimulationError, MeasurementError, trim.TrimFailure, noise.NoiseError, periodic_noise.PeriodicNoiseError,
+            KeyError, OSError) as error:
         print(f"benches: {argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -49,12 +49,14 @@ class Transformer:
 def npath_rlc(switch_ohms, c0, source_ohms=SOURCE_OHMS, paths=PATHS, lo=LO):
     """Parallel RLC that the N-path network presents at RF (Shao et al., Section II-B).
 
-    R_p = N^2 sin^2(pi/N) / (pi^2 - N^2 sin^2(pi/N)) (R_S + R_on), C_p = pi^2 / sin^2(pi/4) C0,
-    and L_p resonates with C_p at the LO.
+    R_p = N^2 sin^2(pi/N) / (pi^2 - N^2 sin^2(pi/N)) (R_S + R_on) and C_p = pi^2 C0 / (2 N sin^2(pi/N)),
+    so that R_p || R_S with C_p has about the switched network's bandwidth, 1 / (pi N (R_S + R_on) C0).
+    L_p resonates with C_p at the LO. The paper prints C_p as pi^2 C0 / sin^2(pi/4), eight times
+    larger for N = 4, which would give an eighth of that bandwidth.
     """
     share = paths ** 2 * math.sin(math.pi / paths) ** 2
     resistance = share / (math.pi ** 2 - share) * (source_ohms + switch_ohms)
-    capacitance = math.pi ** 2 / math.sin(math.pi / 4) ** 2 * c0
+    capacitance = math.pi ** 2 * c0 / (2 * paths * math.sin(math.pi / paths) ** 2)
     inductance = 1 / ((2 * math.pi * lo) ** 2 * capacitance)
     return resistance, capacitance, inductance
 
@@ -178,6 +180,10 @@ class SwitchedNetwork:
             step_time = self.period / self.steps
             self._made = systems, source, [linalg.expm(system * step_time) for system in systems]
         return self._made
+
+    def stepped(self):
+        """The system of each step, the source vector and each step's exponential."""
+        return self._propagators()
 
     def response(self, frequency):
         """Steady response to the source exp(j w t): the state at the start of each step of one period.

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from atrium import model
+
 BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "blocks"
@@ -55,6 +57,7 @@ class Estimate:
     shares: dict
     largest: str
     checks: dict = field(default_factory=dict)
+    gmc_input: float = math.nan
 
 
 # Noise arithmetic
@@ -70,11 +73,17 @@ def ktc_rms(capacitance, temperature):
     return math.sqrt(BOLTZMANN * temperature / capacitance)
 
 
-def ktc_density(capacitance, temperature, lo_hz=LO):
-    """One-sided density of one sampled node, its kT/C spread evenly over 0 to f_LO/2."""
+def held_density(capacitance, temperature, hold=1.0, lo_hz=LO):
+    """One-sided density near DC of one node that samples kT/C once a period and holds it for hold x T.
+
+    The samples are taken as independent from one period to the next, and a sample held for
+    hold x T has a spectrum of kT/C (hold T)^2 / T at low frequency, two-sided.
+    """
     if not lo_hz > 0:
         raise NoiseError(f"LO frequency {lo_hz} is not positive")
-    return ktc_rms(capacitance, temperature) / math.sqrt(lo_hz / 2)
+    if not 0 < hold <= 1:
+        raise NoiseError(f"holding fraction {hold} is outside 0 to 1")
+    return ktc_rms(capacitance, temperature) * hold * math.sqrt(2 / lo_hz)
 
 
 def refer(density, gain):
@@ -94,18 +103,13 @@ def source_density(temperature, ohms=SOURCE_OHMS):
 
 
 def npath_equivalent(ron, c0, lo_hz=LO, paths=PATHS, source_ohms=SOURCE_OHMS):
-    """R_p, C_p and L_p of the N-path network's RLC equivalent.
+    """R_p, C_p and L_p of the N-path network's RLC equivalent, as the model takes them.
 
-    R_p takes the source resistance at the harmonics to be the 50 ohm antenna, as the reference
-    does. C_p is pi^2 C0 / (2 N sin^2(pi/N)), which keeps the baseband time constant of
-    N (R_S + R_on) C0 once R_p is in parallel.
+    R_p takes the source resistance at the harmonics to be the 50 ohm antenna, as the reference does.
     """
     if not (ron > 0 and c0 > 0 and lo_hz > 0 and paths >= 2):
         raise NoiseError(f"N-path inputs out of range: ron {ron}, c0 {c0}, lo {lo_hz}, paths {paths}")
-    folded = paths**2 * math.sin(math.pi / paths) ** 2
-    rp = folded / (math.pi**2 - folded) * (source_ohms + ron)
-    cp = math.pi**2 * c0 / (2 * paths * math.sin(math.pi / paths) ** 2)
-    lp = 1 / ((2 * math.pi * lo_hz) ** 2 * cp)
+    rp, cp, lp = model.npath_rlc(ron, c0, source_ohms, paths, lo_hz)
     return {"rp": rp, "cp": cp, "lp": lp}
 
 
@@ -125,26 +129,26 @@ def combine(terms, source):
     return Estimate(nf_db, source, dict(terms), shares, largest)
 
 
-def stage_terms(capacitances, gains_db, temperature, lo_hz=LO, pb_gain_db=None, transfers_db=None):
-    """kT/C of each pipeline stage, differential, referred to the pin.
+def sampled_terms(capacitances, holds, transfers_db, pb_gain_db, temperature, lo_hz=LO):
+    """Each sampled node's kT/C, differential, referred to the pin with the sideband credit.
 
-    Each node's samples are taken as independent from one LO cycle to the next. Without
-    transfers, a stage is referred through the gain from the pin to its own node. With the
-    transfer from each node to pb, it is referred through the gain to pb instead, which gives
-    the stacking after that node its credit.
+    Node 0 is the N-path node, which samples too, because at the IF the coils short the coil ends
+    to the grounded centre taps and C0 sees only its switch and the coil resistance. Each node's
+    noise is taken on its whole capacitance while it holds, for as long as it holds, reaches pb
+    through the transfer from that node to pb, and is referred to the pin through the gain from
+    the pin to pb. The noise is independent on I and Q, so I + jQ carries it at both sidebands
+    while the wanted tone is at one, which halves its power against the wanted signal.
     """
-    if len(capacitances) != len(gains_db):
-        raise NoiseError(f"{len(capacitances)} stage capacitances against {len(gains_db)} gains")
-    if transfers_db is not None and len(transfers_db) != len(capacitances):
-        raise NoiseError(f"{len(transfers_db)} stage transfers against {len(capacitances)} stages")
+    count = len(capacitances)
+    if not (len(holds) == count and len(transfers_db) == count):
+        raise NoiseError(f"{count} node capacitances against {len(holds)} holding fractions "
+                         f"and {len(transfers_db)} transfers")
     terms = {}
     for index, capacitance in enumerate(capacitances):
-        differential = math.sqrt(2) * ktc_density(capacitance, temperature, lo_hz)
-        if transfers_db is None:
-            gain_db = gains_db[index]
-        else:
-            gain_db = pb_gain_db - transfers_db[index]
-        terms[f"stage{index + 1}_ktc"] = refer(differential, from_db(gain_db))
+        differential = math.sqrt(2) * held_density(capacitance, temperature, holds[index], lo_hz)
+        sideband = differential / math.sqrt(2)
+        name = "npath_node_ktc" if index == 0 else f"stage{index}_ktc"
+        terms[name] = refer(sideband, from_db(pb_gain_db - transfers_db[index]))
     return terms
 
 
@@ -278,7 +282,11 @@ def run_frontend(folder, header, netlist, settings, ron, c0, code, lo_hz=LO, ngs
 
 
 def run_gmc(folder, header, netlist, settings, source_capacitance, ngspice="ngspice"):
-    """Gm-C groups referred to the differential pb input at the wanted sideband."""
+    """Gm-C groups at I + jQ, referred to I + jQ at pb through the gain at the wanted sideband.
+
+    Each value is a density as .noise prints it (one-sided), which for a complex output is twice
+    the two-sided density at +IF.
+    """
     parameters = {"csource": source_capacitance, "fif": IF}
     figures, noise = run_deck(DECKS / "noise_gmc.spice", folder, header, netlist, parameters, settings, ngspice)
     offset = figure(figures, "gmc_gate_offset_mv")
@@ -292,25 +300,40 @@ def run_gmc(folder, header, netlist, settings, source_capacitance, ngspice="ngsp
 
 # Estimate
 
-REQUIRED = ("ron_ohm", "c0_f", "stage_c_f", "stage_gain_db", "pb_gain_db")
+REQUIRED = ("ron_ohm", "c0_f", "node_c_f", "node_gain_db", "node_transfer_db", "hold_fraction", "pb_gain_db",
+            "source_c_f")
 
 
 def check_inputs(inputs):
     missing = [key for key in REQUIRED if key not in inputs]
     if missing:
         raise NoiseError(f"inputs missing {missing}")
-    stages = inputs["stage_c_f"]
-    gains = inputs["stage_gain_db"]
-    if len(gains) != len(stages) + 1:
-        raise NoiseError(f"stage_gain_db needs {len(stages) + 1} values (node 0 to {len(stages)}), has {len(gains)}")
-    values = [inputs["ron_ohm"], inputs["c0_f"], inputs["pb_gain_db"], *stages, *gains]
-    values += inputs.get("stage_transfer_db") or []
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    lists = [inputs[key] for key in ("node_c_f", "node_gain_db", "node_transfer_db", "hold_fraction")]
+    if not all(isinstance(values, list) for values in lists):
+        raise NoiseError("node_c_f, node_gain_db, node_transfer_db and hold_fraction must be lists")
+    if len({len(values) for values in lists}) != 1 or len(lists[0]) < 2:
+        raise NoiseError("node_c_f, node_gain_db, node_transfer_db and hold_fraction need one value for each node, "
+                         "the N-path node first, and at least two nodes")
+    values = [inputs["ron_ohm"], inputs["c0_f"], inputs["pb_gain_db"], inputs["source_c_f"]]
+    values += [value for values in lists for value in values]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
         raise NoiseError("inputs hold a value that is not a finite number")
 
 
+def gmc_input_density(gmc):
+    """The Gm-C stage's own noise as I + jQ at its input, two-sided at +IF (V^2/Hz)."""
+    return sum(value ** 2 for value in gmc["pb"].values()) / 2
+
+
 def estimate(inputs, folder, header, netlist, ngspice="ngspice"):
-    """Run the three decks and combine every term at the pin into nf_db."""
+    """Run the three decks and combine every term at the pin into nf_db.
+
+    The front end's terms are noise at the wanted frequency, referred like the signal. The sampled
+    nodes' terms and the Gm-C stage's are baseband noise against the wanted sideband of I + jQ.
+    The N-path switches and the folding stay as RF terms beside the N-path node's kT/C, which stands
+    for the same switches' noise sampled at the IF.
+    """
     check_inputs(inputs)
     settings = {"temperature_c": inputs.get("temperature_c", 27.0), "vdd": inputs.get("vdd", 1.8)}
     temperature = kelvin(settings["temperature_c"])
@@ -323,13 +346,14 @@ def estimate(inputs, folder, header, netlist, ngspice="ngspice"):
 
     frontend = run_frontend(folder, header, netlist, settings, inputs["ron_ohm"], inputs["c0_f"],
                             inputs.get("code", 8), lo_hz, ngspice)
-    gmc = run_gmc(folder, header, netlist, settings, inputs.get("source_c_f", inputs["stage_c_f"][-1]), ngspice)
+    gmc = run_gmc(folder, header, netlist, settings, inputs["source_c_f"], ngspice)
 
     terms = {name: value for name, value in frontend["pin"].items() if name != "source"}
-    terms.update(stage_terms(inputs["stage_c_f"], inputs["stage_gain_db"][1:], temperature, lo_hz,
-                             inputs["pb_gain_db"], inputs.get("stage_transfer_db")))
+    terms.update(sampled_terms(inputs["node_c_f"], inputs["hold_fraction"], inputs["node_transfer_db"],
+                               inputs["pb_gain_db"], temperature, lo_hz))
+    # I + jQ at pb carries a pin tone's positive-frequency half at twice the I gain
     pb_gain = from_db(inputs["pb_gain_db"])
-    terms.update({f"gmc_{name}": refer(value, pb_gain) for name, value in gmc["pb"].items()})
+    terms.update({f"gmc_{name}": refer(value, 2 * pb_gain) for name, value in gmc["pb"].items()})
 
     result = combine(terms, source_density(temperature))
     node_gain = frontend["gain"] * math.pi / (PATHS * math.sin(math.pi / PATHS))
@@ -338,10 +362,11 @@ def estimate(inputs, folder, header, netlist, ngspice="ngspice"):
         "frontend_s11_db": frontend["s11_db"],
         "frontend_source_pin_nv": 1e9 * frontend["pin"]["source"],
         "frontend_node_gain_db": 20 * math.log10(node_gain),
-        "model_node_gain_db": inputs["stage_gain_db"][0],
+        "model_node_gain_db": inputs["node_gain_db"][0],
         "gmc_gain_db": 20 * math.log10(gmc["gain"]),
         "gmc_sideband_db": gmc["sideband_db"],
     }
+    result.gmc_input = gmc_input_density(gmc)
     return result
 
 
@@ -385,7 +410,7 @@ def main(argv=None, inputs=None):
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
-    print("noise: estimate from .noise of the linear equivalent, not a periodic noise analysis")
+    print("noise: estimate from .noise of the linear equivalent and sampled kT/C, not a periodic noise analysis")
     for line in report(result):
         print(line)
     print(f"noise: largest term {result.largest} ({100 * result.shares[result.largest]:.0f}% of the added power)")

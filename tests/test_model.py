@@ -98,8 +98,53 @@ def test_stage_pole_at_the_if():
 def test_npath_rlc_of_four_paths():
     resistance, capacitance, inductance = model.npath_rlc(0.0, 1e-12, source_ohms=50.0)
     assert resistance == pytest.approx(8 / (math.pi ** 2 - 8) * 50, rel=1e-12)
-    assert capacitance == pytest.approx(2 * math.pi ** 2 * 1e-12, rel=1e-12)
+    assert capacitance == pytest.approx(math.pi ** 2 / 4 * 1e-12, rel=1e-12)
     assert 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) == pytest.approx(model.LO, rel=1e-12)
+
+
+def four_path_filter(switch_ohms, c0, steps=200):
+    """50 ohm source, and four 25% switches from the RF node to a C0 each."""
+    nodes = ["rf", "c0", "c1", "c2", "c3"]
+    conductance = np.zeros((5, 5))
+    conductance[0, 0] = 1 / 50
+    switches = []
+    for index in range(4):
+        window = np.zeros(steps)
+        window[index * steps // 4:(index + 1) * steps // 4] = 1 / switch_ohms
+        switches.append(("rf", f"c{index}", window))
+    return model.SwitchedNetwork(nodes, np.diag([1e-15] + [c0] * 4), conductance, [], np.zeros((0, 0)), np.zeros(0),
+                                 np.array([1 / 50, 0, 0, 0, 0]), switches, steps)
+
+
+@pytest.mark.parametrize("switch_ohms", [1.0, 10.0])
+def test_npath_rlc_has_the_switched_network_bandwidth(switch_ohms):
+    print(f"model test: N-path RLC against the switched network, {switch_ohms:g} ohm switches")
+    c0 = 100e-12
+    network = four_path_filter(switch_ohms, c0)
+    resistance, capacitance, inductance = model.npath_rlc(switch_ohms, c0)
+    offsets = np.linspace(0, 20e6, 81)
+
+    def switched(offset):
+        frequency = model.LO + offset
+        return abs(network.harmonic(network.response(frequency)[:, 0], frequency))
+
+    def equivalent(offset, scale=1.0):
+        omega = 2 * math.pi * (model.LO + offset)
+        parallel = 1 / resistance + 1j * omega * capacitance * scale + 1 / (1j * omega * inductance / scale)
+        tank = 1 / parallel + switch_ohms
+        return abs(tank / (50 + tank))
+
+    def bandwidth(response):
+        values = np.array([response(offset) for offset in offsets])
+        return np.interp(values[0] / math.sqrt(2), values[::-1], offsets[::-1]), values[0]
+
+    switched_width, switched_peak = bandwidth(switched)
+    equivalent_width, equivalent_peak = bandwidth(equivalent)
+    assert equivalent_peak == pytest.approx(switched_peak, rel=0.01)
+    assert equivalent_width == pytest.approx(switched_width, rel=0.06)
+    # The paper's printed C_p, eight times larger, gives an eighth of the bandwidth
+    printed_width, _ = bandwidth(lambda offset: equivalent(offset, scale=8.0))
+    assert printed_width == pytest.approx(switched_width / 8, rel=0.06)
 
 
 def test_sidebands_of_a_tone_rotating_up_and_down():

@@ -81,8 +81,14 @@ def test_ktc_of_1_pf_at_300_k():
     assert noise.ktc_rms(1e-12, 300.0) == pytest.approx(64.4e-6, rel=1e-3)
 
 
-def test_ktc_spread_over_half_the_lo():
-    assert noise.ktc_density(1e-12, 300.0, 400e6) == pytest.approx(64.36e-6 / math.sqrt(200e6), rel=1e-3)
+def test_held_ktc_at_low_frequency():
+    # kT/C held for the whole period is kT/C spread white over 0 to f_LO/2, and a 0.75 hold keeps 0.75 of its amplitude
+    assert noise.held_density(1e-12, 300.0, 1.0, 400e6) == pytest.approx(64.36e-6 / math.sqrt(200e6), rel=1e-3)
+    assert noise.held_density(1e-12, 300.0, 0.75, 400e6) == pytest.approx(0.75 * 64.36e-6 / math.sqrt(200e6), rel=1e-3)
+    with pytest.raises(NoiseError):
+        noise.held_density(1e-12, 300.0, 1.5)
+    with pytest.raises(NoiseError):
+        noise.held_density(1e-12, 300.0, 0.0)
 
 
 def test_refer_through_gain_of_10():
@@ -91,17 +97,22 @@ def test_refer_through_gain_of_10():
     assert noise.refer(5e-9, noise.from_db(20.0)) == pytest.approx(5e-10)
 
 
-def test_stage_term_is_differential_and_referred():
-    terms = noise.stage_terms([1e-12], [20.0], 300.0, 400e6)
-    assert terms["stage1_ktc"] == pytest.approx(math.sqrt(2) * 4.551e-9 / 10, rel=1e-3)
+def test_sampled_term_is_differential_with_the_sideband_credit():
+    # Two nodes add in power and I + jQ halves it against the wanted sideband, so one node's density is left
+    terms = noise.sampled_terms([1e-12, 1e-12], [1.0, 1.0], [0.0, 0.0], 20.0, 300.0, 400e6)
+    assert set(terms) == {"npath_node_ktc", "stage1_ktc"}
+    assert terms["stage1_ktc"] == pytest.approx(4.551e-9 / 10, rel=1e-3)
 
 
-def test_stage_term_through_pb_with_transfer():
-    direct = noise.stage_terms([1e-12], [14.0], 300.0)
-    through_pb = noise.stage_terms([1e-12], [14.0], 300.0, pb_gain_db=20.0, transfers_db=[6.0])
-    assert through_pb["stage1_ktc"] == pytest.approx(direct["stage1_ktc"])
-    credited = noise.stage_terms([1e-12], [14.0], 300.0, pb_gain_db=20.0, transfers_db=[0.0])
-    assert credited["stage1_ktc"] == pytest.approx(direct["stage1_ktc"] / 2, rel=3e-3)
+def test_sampled_term_follows_its_transfer_and_hold():
+    plain = noise.sampled_terms([1e-12, 1e-12], [1.0, 1.0], [0.0, 0.0], 20.0, 300.0)
+    through = noise.sampled_terms([1e-12, 1e-12], [1.0, 0.5], [0.0, 6.0206], 20.0, 300.0)
+    assert through["stage1_ktc"] == pytest.approx(plain["stage1_ktc"], rel=1e-4)
+    assert through["npath_node_ktc"] == pytest.approx(plain["npath_node_ktc"])
+    larger = noise.sampled_terms([1e-12, 4e-12], [1.0, 1.0], [0.0, 0.0], 20.0, 300.0)
+    assert larger["stage1_ktc"] == pytest.approx(plain["stage1_ktc"] / 2)
+    with pytest.raises(NoiseError):
+        noise.sampled_terms([1e-12, 1e-12], [1.0], [0.0, 0.0], 20.0, 300.0)
 
 
 def test_npath_equivalent_for_four_paths():
@@ -140,20 +151,23 @@ def test_bad_gain_and_capacitance_fail():
     with pytest.raises(NoiseError):
         noise.ktc_rms(0.0, 300.0)
     with pytest.raises(NoiseError):
-        noise.stage_terms([1e-12, 2e-12], [10.0], 300.0)
+        noise.sampled_terms([1e-12, 2e-12], [1.0, 1.0], [0.0], 20.0, 300.0)
 
 
 def test_inputs_case_reads():
     inputs = json.loads((CASES / "noise_tt.json").read_text())
     noise.check_inputs(inputs)
-    assert len(inputs["stage_gain_db"]) == len(inputs["stage_c_f"]) + 1
+    assert len(inputs["node_c_f"]) == len(inputs["node_gain_db"]) == 6
 
 
 @pytest.mark.parametrize("change", [
     {"ron_ohm": None},
-    {"stage_gain_db": [8.6, 23.9]},
+    {"node_transfer_db": None},
+    {"node_gain_db": [8.6, 23.9]},
+    {"hold_fraction": 0.75},
     {"pb_gain_db": float("nan")},
-    {"stage_c_f": [59e-15, "45f", 25e-15, 15e-15, 8.4e-15]},
+    {"source_c_f": True},
+    {"node_c_f": [2.6e-12, 123e-15, "45f", 28e-15, 18e-15, 36e-15]},
 ])
 def test_bad_inputs_fail(change):
     inputs = json.loads((CASES / "noise_tt.json").read_text())
@@ -231,7 +245,8 @@ def test_estimate_at_tt(kit, tmp_path):
     assert result.source_nv == pytest.approx(0.4552e-9, rel=1e-3)
     assert result.checks["frontend_source_pin_nv"] == pytest.approx(0.455, rel=0.1)
     assert result.checks["frontend_s11_db"] < -15
-    for name in ("coils", "npath_switches", "folding", "gmc_input", "stage5_ktc"):
+    for name in ("coils", "npath_switches", "folding", "gmc_input", "npath_node_ktc", "stage5_ktc"):
         assert result.terms_nv[name] > 0
+    assert result.gmc_input > 0
     assert all(math.isfinite(value) for value in result.terms_nv.values())
     assert math.isfinite(result.nf_db)

@@ -40,6 +40,18 @@ Rdc_in pb_in 0 1e12 noisy=0
 Rdc_qp pb_qp 0 1e12 noisy=0
 Rdc_qn pb_qn 0 1e12 noisy=0
 
+* complex output I + jQ, and input likewise, at fif
+* A transconductance into an inductor turns Q by +90 degrees at fif. All of it is noiseless.
+.param lturn=1u
+Ezi_out zi_out 0 out_ip out_in 1
+Gzq_out 0 zq_out out_qp out_qn {1/(2*3.14159265358979*fif*lturn)}
+Lzq_out zq_out 0 {lturn}
+Ez_out z_out zi_out zq_out 0 1
+Ezi_in zi_in 0 pb_ip pb_in 1
+Gzq_in 0 zq_in pb_qp pb_qn {1/(2*3.14159265358979*fif*lturn)}
+Lzq_in zq_in 0 {lturn}
+Ez_in z_in zi_in zq_in 0 1
+
 * hold each gate at vmid, where the tie switches leave it
 * A DC solution alone puts the gates where gmin and leakage balance, tens of mV off vmid at tt.
 * The holders are noiseless and far above the gate's impedance at 10 MHz, so they change no noise.
@@ -64,28 +76,29 @@ let gate_offset_mv = 1e3*max(max(offset_ip, offset_in), max(offset_qp, offset_qn
 let vreg_v = v(vreg)
 let vmid_v = v(vmid)
 
-* gain from the pb difference to the output difference, for each sense of rotation
-* The larger is the wanted sideband, which the noise at the I output is referred through.
+* gain of the I output with the input turning down (Q leading I), then up
+* I + jQ at the input is zero at +fif while it turns down, so its gain is read turning up alone.
+* The noise at z_out is referred through that gain.
 ac lin 1 $&fif $&fif
-let gain = mag((v(out_ip) - v(out_in))/(v(pb_ip) - v(pb_in)))
+let gain_i = mag((v(out_ip) - v(out_in))/(v(pb_ip) - v(pb_in)))
 alter @vquad[acphase] = -90
 ac lin 1 $&fif $&fif
-let gain = mag((v(out_ip) - v(out_in))/(v(pb_ip) - v(pb_in)))
-let wanted = max(ac1.gain, ac2.gain)
-let image = min(ac1.gain, ac2.gain)
-let gain_db = 20*log10(wanted)
-let sideband_db = 20*log10(wanted/image)
+let gain_i = mag((v(out_ip) - v(out_in))/(v(pb_ip) - v(pb_in)))
+let gain_z = mag(v(z_out)/v(z_in))
+let gain_db = 20*log10(gain_z)
+let sideband_db = 20*log10(gain_i/ac1.gain_i)
 
-* take the noise at the I output, every device listed
-noise v(out_ip, out_in) vdrive lin 1 $&fif $&fif 1
+* take the noise at I + jQ, every device listed
+noise v(z_out) vdrive lin 1 $&fif $&fif 1
 print all
-let total_pb_nv = 1e9*onoise_spectrum/ac2.wanted
+let total_pb_nv = 1e9*onoise_spectrum/ac2.gain_z
 
 echo "gmc_gate_offset_mv = $&op1.gate_offset_mv"
 echo "gmc_vreg_v = $&op1.vreg_v"
 echo "gmc_vmid_v = $&op1.vmid_v"
-echo "gmc_gain = $&ac2.wanted"
+echo "gmc_gain = $&ac2.gain_z"
 echo "gmc_gain_db = $&ac2.gain_db"
+echo "gmc_gain_i = $&ac2.gain_i"
 echo "gmc_sideband_db = $&ac2.sideband_db"
 echo "gmc_total_pb_nv = $&total_pb_nv"
 .endc
