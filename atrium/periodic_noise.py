@@ -256,12 +256,22 @@ def switch_group(node_a, node_b, stages):
     raise PeriodicNoiseError(f"switch {node_a} to {node_b} belongs to no group")
 
 
+def passive_part(conductance):
+    """The positive semidefinite part of a symmetric conductance, and the largest negative eigenvalue dropped."""
+    values, vectors = np.linalg.eigh(conductance)
+    kept = vectors @ np.diag(np.clip(values, 0, None)) @ vectors.T
+    return 0.5 * (kept + kept.T), max(0.0, -values.min())
+
+
 def receiver_groups(receiver):
     """Noise groups of a model.Receiver: its switches by group, the source, the coils, the trim bank and the ports.
 
     The trim bank and the ports are their measured admittances' real parts (symmetric part), as the
     model uses them, and the ports are what is left of the network's conductance after the source and
-    the bank, so the groups together are exactly the network's losses.
+    the bank. The ports hold the Gm-C stage's input, whose real part is active and at the ss corners
+    negative in the differential mode at pb. Its own noise is the Gm-C term, so only the passive
+    part of the ports counts as thermal noise here, and the largest negative eigenvalue dropped is
+    returned with the groups.
     """
     network = receiver.network
     nodes, size = len(network.nodes), len(network.nodes) + len(network.branches)
@@ -286,20 +296,19 @@ def receiver_groups(receiver):
     trim = np.zeros((size, size))
     ends = [network.index("vin_p"), network.index("vin_n")]
     trim[np.ix_(ends, ends)] = (bank + bank.T) / 2
+    if np.linalg.eigvalsh(trim).min() < -TOLERANCE * max(np.abs(trim).max(), 1e-30):
+        raise PeriodicNoiseError("the trim bank's conductance is not passive")
     ports = np.zeros((size, size))
     ports[:nodes, :nodes] = network.conductance
     ports -= source + trim
-    for name, matrix in (("trim", trim), ("ports", ports)):
-        lowest = np.linalg.eigvalsh(matrix).min()
-        if lowest < -TOLERANCE * max(np.abs(matrix).max(), 1e-30):
-            raise PeriodicNoiseError(f"the {name} conductance is not passive (eigenvalue {lowest:.3g} S)")
+    ports, active = passive_part(ports)
 
     # Coil series resistors
     coils = np.zeros((size, size))
     coils[nodes:, nodes:] = np.diag(network.branch_ohms)
 
     groups.update({"source": source, "coils": coils, "trim": trim, "ports": ports})
-    return groups
+    return groups, active
 
 
 def complex_row(transfer):
@@ -323,6 +332,7 @@ class Analysis:
     wanted: float
     gmc_gain: float
     signal: np.ndarray
+    active_ports: float = 0.0
 
     @property
     def total(self):
@@ -354,7 +364,7 @@ def analyse(receiver, temperature, gmc_input=None, frequency=model.IF):
     and it comes back to the output through the model's measured transfer.
     """
     network = receiver.network
-    groups = receiver_groups(receiver)
+    groups, active = receiver_groups(receiver)
     noise = PeriodicNoise(network, groups, temperature)
     rows = pipeline_rows(network)
     pipeline = noise.spectrum(rows, frequency)
@@ -375,7 +385,7 @@ def analyse(receiver, temperature, gmc_input=None, frequency=model.IF):
             raise PeriodicNoiseError(f"noise term {name} is negative ({value:.3g})")
     if not terms["source"] >= wanted * (1 - 1e-6):
         raise PeriodicNoiseError(f"the source's whole noise {terms['source']:.4g} is below its wanted sideband's {wanted:.4g}")
-    return Analysis(frequency, temperature, pipeline, terms, wanted, gain, signal)
+    return Analysis(frequency, temperature, pipeline, terms, wanted, gain, signal, active)
 
 
 def report(analysis, largest=3):
@@ -397,6 +407,7 @@ def report(analysis, largest=3):
     lines.append(f"periodic_pb_iq_coherence = {abs(coherence):.4f}")
     lines.append(f"periodic_pb_iq_phase_deg = {math.degrees(np.angle(coherence)):.2f}")
     lines.append(f"periodic_gmc_complex_gain_db = {20 * math.log10(analysis.gmc_gain):.3f}")
+    lines.append(f"periodic_ports_active_ns = {1e9 * analysis.active_ports:.4f}")
     order = sorted(added, key=lambda name: -added[name])[:largest]
     lines.append("noise: largest periodic terms " + ", ".join(f"{name} ({100 * added[name] / total:.0f}%)"
                                                               for name in order))

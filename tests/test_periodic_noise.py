@@ -241,7 +241,8 @@ def analysed(receiver):
 
 def test_receiver_groups_are_the_network_losses(receiver):
     network = receiver.network
-    groups = pn.receiver_groups(receiver)
+    groups, active = pn.receiver_groups(receiver)
+    assert active == 0.0
     count = len(network.nodes)
     for step in (0, 37, 80):
         total = sum(matrices[step] if matrices.ndim == 3 else matrices for matrices in groups.values())
@@ -294,11 +295,29 @@ def test_receiver_terms_are_named_in_the_report(analysed):
     assert lines[-1].startswith("noise: largest periodic terms ")
 
 
-def test_receiver_with_active_ports_fails():
+def test_receiver_counts_only_the_passive_part_of_the_ports():
+    # -1 uS between pb_ip and pb_in and 1 uS from each to ground: -0.942 uS in the differential mode
     active = receiver_case.synthetic_blocks()
     real = np.array(active["ports"]["real"])
-    real[5, 5] = -1e-6
+    nodes = active["ports"]["nodes"]
+    positive, negative = nodes.index("pb_ip"), nodes.index("pb_in")
+    real[positive, negative] += 1e-6
+    real[negative, positive] += 1e-6
     active["ports"]["real"] = real.tolist()
+    receiver = model.Receiver(active, 7)
+    groups, dropped = pn.receiver_groups(receiver)
+    assert dropped == pytest.approx(1e-6 - 5.8e-8, rel=1e-6)
+    pair = [receiver.network.index("pb_ip"), receiver.network.index("pb_in")]
+    kept = groups["ports"][np.ix_(pair, pair)]
+    assert np.linalg.eigvalsh(kept).min() >= -1e-15
+    assert kept.sum() == pytest.approx(2 * (1e-6 + 5.8e-8), rel=1e-6)
+    assert kept[0, 0] - kept[0, 1] == pytest.approx(0.0, abs=1e-15)
+    assert "periodic_ports_active_ns = 942.0000" in pn.report(pn.analyse(receiver, 300.0))
+
+
+def test_receiver_with_an_active_bank_fails():
+    active = receiver_case.synthetic_blocks()
+    active["bank"]["codes"][7]["real"] = [[-1e-3, 0.0], [0.0, 1e-3]]
     with pytest.raises(pn.PeriodicNoiseError, match="not passive"):
         pn.analyse(model.Receiver(active, 7), 300.0)
 
