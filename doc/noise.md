@@ -1,101 +1,113 @@
 # Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the receiver's noise figure is an estimate. It comes from .noise of a linear equivalent of each part, with the sampled noise of the pipeline added by hand, and every figure here and printed by `atrium/noise.py` is that estimate.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the receiver's noise figure is an estimate, and the noise testbench gives it two ways side by side. `nf_db`, the figure of the stretch row `noise_figure`, comes from .noise of a linear equivalent of each part, with the sampled noise of the N-path and pipeline nodes added by hand. `nf_periodic_db` comes from a periodic noise analysis of the model's switched network. The testbench prints both, their difference `nf_difference_db`, and the terms of each.
 
-Every term is a noise voltage density at the RF pin at a 10 MHz IF, added in power and compared with the matched 50 ohm source, whose density at the pin is sqrt(kT R_S) = 0.455 nV/rtHz at 27 C:
+Both are single-sideband figures at the complex output I + jQ at +10 MHz: all the noise there, over the part of it that the 50 ohm source puts in at the wanted sideband (410 MHz). The source's own noise at the image and at the LO harmonics counts as added noise. Every term is at the corner's temperature, the source's included. A term is quoted as a noise density at the RF pin, against the matched source's sqrt(kT R_S), 0.455 nV/rtHz at 27 C, so that
 
-nf_db = 10 log10(1 + sum of e_k^2 / (kT R_S))
+nf = 10 log10(1 + sum of e_k^2 / (kT R_S))
 
-An NF of 8 dB, the stretch row `noise_figure`, therefore allows 1.05 nV/rtHz of added noise at the pin.
+and an NF of 8 dB allows 1.05 nV/rtHz of added noise at the pin.
 
-## Decks
+## Periodic noise analysis
+
+`atrium/periodic_noise.py` takes the network that `atrium/model.py` builds from the block runs at one corner and code: the balun's coupled coils with their series resistors, the front end's and pipeline's measured capacitance and conductance, the trim bank at the code, the 50 ohm source, and every switch's conductance over one LO period in 100 steps, from its measured conductance curve and lo_gen's loaded LO lines.
+
+| Noise group | Source of noise |
+|---|---|
+| npath_switches | The eight N-path switches |
+| dummy_switches | The four switches to the dummy stages on the unread N-path branches |
+| stage1_switches to stage5_switches | The four switches of each pipeline stage |
+| source | The 50 ohm source, its part at the wanted sideband as the reference and the rest (source_other_sidebands) as added noise |
+| coils | The balun's series resistors, as voltage noise in each coil branch |
+| trim | The real part of the bank's admittance at the code |
+| ports | The passive part of the real part of the front end's and pipeline's admittance (wiring, junctions, the Gm-C input and the test buffers) |
+| gmc | The Gm-C stage's own noise from `benches/blocks/noise_gmc.spice`, referred to its input |
+
+Each switch is a white current noise of 4kT g(t) (one-sided) between its nodes, stepwise as its conductance, and each other conductance is 4kT Re(Y) from its symmetric part. The Gm-C input's real part is active, and at ss_cold and ss_hot it is negative in the differential mode at pb (-8.9 and -10.2 nS). Its own noise is the gmc term, so only the positive semidefinite part of the ports is counted, and the testbench prints what is left out as `periodic_ports_active_ns`. The analysis fails on a trim bank that is not passive.
+
+Over a step the network is a fixed linear system x' = A x + B n(t), so the state maps as x(t + h) = e^{Ah} x(t) + w with Cov(w) = int_0^h e^{As} Q e^{A^T s} ds. Van Loan's block exponential would give this in one call, but e^{-Ah} overflows on the stiff nodes (the coupled coil halves give ||A h|| near 25,000), so each step is halved until ||A h|| is below 0.5, summed there by its Taylor series, and joined again with W(2h) = W(h) + e^{Ah} W(h) e^{A^T h}. The output's time-averaged spectrum is found through its response to an impulse, G(s) = int_0^inf c Phi(s + u, s) e^{-jwu} du, which is solved backwards over each step in closed form and closed over the period with (I - e^{-jwT} F)^{-1}. The spectrum is then (1/T) times the sum over the steps of int G Q G^H, which also covers the output between the step boundaries. The output is continuous in time, so the noise folded from every LO harmonic is included and nothing aliases at the step rate.
+
+The outputs are the I and Q differences at the pipeline outputs (pb_ip - pb_in and pb_qp - pb_qn) with their cross-spectrum at 10 MHz. They reach the I/Q outputs through the Gm-C stage's measured 2 x 2 transfer, and I + jQ at +10 MHz takes the wanted sideband. The source's part at 410 MHz comes from the exact transfer of the same system, which agrees with the model's tone response within 0.01% at tt. One hundred steps a period are enough: against 100, 50 and 200 steps move the figure at tt by 0.02 dB and 0.005 dB (without the Gm-C term).
+
+`tests/test_periodic_noise.py` checks the analysis against known answers:
+
+- An RC alone gives kT/C at every step and 4kTR |H|^2 at 1 MHz, its pole and 3 GHz, for a pole slower and faster than the step.
+- A capacitor sampled through a switch for a quarter of each period matches a closed form worked by hand, and when it settles it is a kT/C held for 0.75 T plus 2kT d/g while the switch is on, which is also the .noise estimate's held kT/C.
+- A seeded time-domain run of a network of two switches and two resistors (1,500 runs of 64 periods, each sub-step drawn exactly) agrees with the analysis at eight frequencies from 6.25 to 50 MHz within four standard errors and 1%.
+- On a receiver built from synthetic block results, the groups add up to the network's losses, the wanted sideband matches the model's tone, the image reaches I + jQ at +10 MHz more than 20 dB below it, and an active port and an active bank are handled as above.
+
+## Linear equivalent
+
+`atrium/noise.py` runs three decks and adds the sampled nodes by hand.
 
 | Deck | What it runs | What it gives |
 |---|---|---|
 | `benches/blocks/noise_poly.spice` | A kit res_high_po (w = 0.35, l = 1.5) beside an ideal resistor set to its value | poly_noise_ratio, the ratio of their densities at 10 MHz |
 | `benches/blocks/noise_frontend.spice` | 50 ohm source, balun, trim_bank at a static code and the N-path networks as their RLC equivalent, at 410 MHz | The gain from the pin to the RF equivalent node, S11, and every device's noise at that node |
-| `benches/blocks/noise_gmc.spice` | gmc and gmc_bias at their operating point (en high, fast low), driven in quadrature at pb through the last stage's C_m, 1 pF pads, at 10 MHz | The gain at the wanted sideband, and every device's noise at the I output |
+| `benches/blocks/noise_gmc.spice` | gmc and gmc_bias at their operating point (en high, fast low), driven in quadrature at pb through the last stage's C_m, 1 pF pads, at 10 MHz | The gain of I + jQ at the wanted sideband, the I output's sideband ratio, and every device's noise at I + jQ |
 
-All three use the default sparse solver, because KLU breaks .noise, and `atrium/noise.py` fails a run that used KLU. Each deck also runs alone through `benches/corners.toml` (for example `signoff sim benches/corners.toml noise_gmc --corner tt`) with its default parameters.
+All three use the default sparse solver, because KLU breaks .noise, and `atrium/noise.py` fails a run that used KLU. Each deck also runs alone through `benches/corners.toml` (for example `signoff sim benches/corners.toml noise_gmc --corner tt`) with its default parameters. The kit's poly resistor is noisy in .noise (poly_noise_ratio 1.000 at tt), and the script stops if the ratio leaves 0.95 to 1.05.
 
-The kit's poly resistor is noisy in .noise (poly_noise_ratio 1.000 at tt), so the gmc's sense resistors and the bias resistors need no noise added by hand. The script stops if the ratio leaves 0.95 to 1.05.
+The terms and what each assumes:
 
-### Front end
-
-Each N-path network is replaced by Z_NP = R_on + R_p || L_p || C_p between a secondary end and the opposite tertiary end, following H. Shao et al., "A 266-uW Bluetooth Low-Energy Receiver Featuring an N-Path Passive Balun-LNA and a Pipeline Down-Mixing BB-Extraction Scheme", IEEE JSSC 2022, Section II-B:
-
-- R_p = N^2 sin^2(pi/N) / (pi^2 - N^2 sin^2(pi/N)) x (R_S + R_on), with R_S the 50 ohm source, which is 4.28 (R_S + R_on) for N = 4.
-- C_p = pi^2 C0 / (2 N sin^2(pi/N)), 2.47 C0 for N = 4, which keeps the baseband time constant N (R_S + R_on) C0 of the switched network once R_p is in parallel.
-- L_p resonates with C_p at f_LO.
-
-R_p stands for the power that harmonic folding takes, so its thermal noise stands for the folded noise. The balun, the trim bank with its static switches and the routing capacitance are the real cells. At tt and code 8 the equivalent gives S11 of -26.1 dB against -24.2 dB from the transient front-end sweep (`doc/trim_sweep.md`), which supports the choice of R_S in R_p. The pipeline's load on the N-path nodes is left out.
-
-### Pipeline
-
-The pipeline switches settle within a few tens of picoseconds of a 625 ps phase, so each stage node samples. Its noise is taken as kT/C_m per node, sampled once per LO cycle with independent samples, so it spreads evenly over 0 to f_LO/2. The two nodes of a differential pair add in power. Each stage is referred to the pin through the gain from the pin to its own node. If the transfer from each node to pb is given, it is referred through the gain to pb less that transfer instead, which credits the signal that the later stages stack on top.
-
-Two effects are left out. The charge-sharing memory correlates the samples from one cycle to the next and raises the density at 10 MHz, and the image rejection of the gmc halves the baseband noise that reaches the output against the wanted sideband. The N-path node gets no kT/C term of its own, because its RC of about 1 ns is longer than the 625 ps phase, so it filters rather than samples, and the front-end deck already carries that noise.
-
-### Gm-C stage
-
-The source impedance at pb is the last stage's C_m (8.4 fF) with its RF plate at AC ground. The gmc brings its own 25 fF of input load, so it is not added again. The gates are held at vmid by noiseless 1 Gohm resistors, because a DC solution alone leaves them tens of millivolts off at tt. The noise at the I output is referred to pb through the gain at the wanted sideband (I and Q driven in quadrature), then to the pin through the gain from the pin to pb.
+- Front end (coils, npath_switches, folding, trim). Each N-path network is Z_NP = R_on + R_p || L_p || C_p between a secondary end and the opposite tertiary end (Shao et al., Section II-B), with R_p = N^2 sin^2(pi/N) / (pi^2 - N^2 sin^2(pi/N)) (R_S + R_on) and C_p = pi^2 C0 / (2 N sin^2(pi/N)), 4.28 (R_S + R_on) and 2.47 C0 for N = 4. `model.npath_rlc` holds the one closed form that the model and the deck use, and `tests/test_model.py` checks it against the bandwidth of a switched four-path filter (within 6%). The paper prints C_p as pi^2 C0 / sin^2(pi/4), eight times larger, which gives an eighth of that bandwidth. R_p stands for the power that harmonic folding takes, so its thermal noise stands for the folded noise. These terms are RF noise at the wanted frequency and are referred to the pin like the signal.
+- Sampled nodes (npath_node_ktc, stage1_ktc to stage5_ktc). Each node samples kT/C once a period on its whole capacitance while it holds (pb carries 8.4 fF of C_m and 28 fF of Gm-C input and test buffer), the samples are independent from one period to the next, and a sample held for a fraction h of the period gives a one-sided density of 2kT h^2 / (C f_LO) near DC. The holding fraction is 1 less the duty of the node's input switch, 0.77 at tt. The N-path node samples too, because at the IF the coils short the coil ends to the grounded centre taps and C0 sees only its switch and the coil resistance, about 0.2 ns. Each node's noise reaches pb through the model's transfer from that node to pb at 10 MHz for a current injected at the node, and is referred to the pin through the gain from the pin to pb. I and Q carry independent noise, so I + jQ holds it at both sidebands while the wanted tone is at one, which halves its power against the signal.
+- Gm-C stage (gmc_*). The deck forms I + jQ at its inputs and outputs with noiseless sources, a transconductance into an inductor turning Q by 90 degrees at 10 MHz. Each device's noise at the output is referred to the input through the gain of I + jQ at the wanted sideband, and then to the pin through twice the gain from the pin to pb, because I + jQ at pb carries a pin tone's positive-frequency half at twice the I gain. The gates are held at vmid by noiseless 1 Gohm resistors, because a DC solution alone leaves them tens of millivolts off at tt. The same input-referred density, as I + jQ, is the periodic analysis' gmc term.
 
 ## Running it
+
+The noise testbench (`noise` in `signoff/atrium.toml`, `python -m atrium.benches noise`) runs the block runs and the trim search on the model, then both estimates at the code the search picks, and prints nf_db, nf_periodic_db, nf_difference_db and every term. It takes about 70 s of one core at each corner, of which the periodic analysis and the transfers take about 3 s. `atrium/noise.py` also runs alone on a file of inputs:
 
 ```
 build/venv/bin/python -m atrium.noise INPUTS.json --header MODELS --netlist CELLS --out FOLDER
 ```
 
-The header holds the corner's models, and the netlist the cells balun, trim_bank, gmc and gmc_bias. Under a signoff command bench they default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the folder to $SIGNOFF_DIR. The script writes `.temp` and `.param vdd` from the inputs after the header, runs each deck with one ngspice thread, and prints `nf_db`, each term as `noise_<term>_nv` and `noise_<term>_share`, and the checks below. It exits non-zero on any failed run, missing figure, device outside the groups, or device sum that misses onoise_spectrum by more than 1%.
+The header holds the corner's models, and the netlist the cells balun, trim_bank, gmc and gmc_bias. Under a signoff command bench they default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the folder to $SIGNOFF_DIR. The script exits non-zero on any failed run, missing figure, device outside the groups, or device sum that misses onoise_spectrum by more than 1%. The testbench writes its inputs to `blocks/noise_inputs.json` in its run folder, and `tests/cases/noise_tt.json` holds the tt inputs of the run below.
 
 | Key | Unit | Meaning |
 |---|---|---|
 | ron_ohm | ohm | N-path switch resistance |
 | c0_f | F | N-path capacitor C0 |
-| stage_c_f | F | C_m of stages 1 to 5 |
-| stage_gain_db | dB | Gain from the pin to node m at 10 MHz, m = 0 (N-path node) to 5 |
+| node_c_f | F | Whole capacitance of each sampled node, the N-path node first and pb last |
+| hold_fraction | | Fraction of the period each node holds |
+| node_gain_db | dB | Gain from the pin to each node at 10 MHz |
+| node_transfer_db | dB | Transfer from each node to pb at 10 MHz |
 | pb_gain_db | dB | Gain from the pin to pb at 10 MHz |
-| stage_transfer_db | dB | Optional. Transfer from node m to pb, m = 1 to 5 |
+| source_c_f | F | Source capacitance at pb for the Gm-C deck, the last stage's C_m |
 | code | | Trim code, 8 if absent |
 | temperature_c, vdd | C, V | 27 and 1.8 if absent |
 | lo_hz | Hz | 400e6 if absent |
-| source_c_f | F | Source capacitance at pb, the last C_m if absent |
 
-| Check | Meaning |
-|---|---|
-| poly_noise_ratio | Kit poly resistor against an ideal one |
-| frontend_s11_db | S11 of the linear equivalent at 410 MHz |
-| frontend_source_pin_nv | The source's own density at the pin in the front-end deck, 0.455 when matched |
-| frontend_node_gain_db, model_node_gain_db | Gain to the N-path node from the equivalent (the RF node gain times pi / (N sin(pi/N))) and from the inputs |
-| gmc_gain_db, gmc_sideband_db | gmc gain at the wanted sideband, and its ratio to the other sideband |
+## Estimates at the four corners
 
-`tests/test_noise.py` checks the arithmetic against known answers and runs the poly deck and the whole estimate at tt.
+The runs below are `signoff sim signoff/atrium.toml noise --corner CORNER --out build/signoff/noise_CORNER` on commit 3f18fe2. The block runs are transistor runs of the schematic with the drawn core (npath, trim_bank, pipe_first) extracted, and both figures come from the model built on them and from the .noise decks on the schematic cells, at the code that the trim search picks on the model.
 
-## Estimate at tt
+| Corner | Code | nf_db (.noise equivalent) | nf_periodic_db (periodic analysis) | nf_difference_db |
+|---|---|---|---|---|
+| tt | 7 | 16.34 | 17.05 | 0.70 |
+| ss_cold | 4 | 15.57 | 16.07 | 0.51 |
+| ss_hot | 3 | 15.91 | 15.99 | 0.08 |
+| ff_hot | 10 | 17.46 | 17.94 | 0.49 |
 
-The noise testbench (`noise` in `signoff/atrium.toml`) takes its inputs from the model at each corner: the N-path switch resistance and C0 from the block runs, each stage's C_m from the front end's capacitance, the model's gain from the pin to every pipeline node, and the code that the trim search picks. The run below is `make test` on commit 168515c at tt (code 7, schematic with the drawn core extracted).
+Both miss the 8 dB stretch row, by 7.6 to 9.9 dB. The terms at tt, at the pin (nV/rtHz), with the share of the added power:
 
-| Term | Density at the pin (nV/rtHz) | Share of the added power |
-|---|---|---|
-| Pipeline stage 5, kT/C of 8.4 fF | 4.20 | 30.9% |
-| Pipeline stage 4, kT/C of 15 fF | 3.44 | 20.7% |
-| Pipeline stage 3, kT/C of 25 fF | 3.14 | 17.2% |
-| Pipeline stage 2, kT/C of 45 fF | 2.97 | 15.4% |
-| Pipeline stage 1, kT/C of 118 fF | 2.78 | 13.5% |
-| gmc input transconductors | 0.79 | 1.1% |
-| Folding (R_p) | 0.49 | 0.4% |
-| gmc common-mode control | 0.33 | 0.2% |
-| Balun coil losses | 0.32 | 0.2% |
-| N-path switches (R_on) | 0.31 | 0.2% |
-| gmc cross-coupled pairs | 0.31 | 0.2% |
-| gmc loads | 0.12 | |
-| Trim bank switches | 0.10 | |
-| gmc gate bias pseudo-resistors | 0.011 | |
-| gmc tie, dummy and clamp switches | 0.004 | |
-| Source (reference) | 0.455 | |
+| Term | Periodic analysis | Share | .noise equivalent | Share |
+|---|---|---|---|---|
+| Pipeline stage 4 (15 fF) | 1.72 | 28.7% | 1.74 | 34.6% |
+| Pipeline stage 5 (pb, 8.4 fF and the Gm-C load) | 1.62 | 25.7% | 1.10 | 14.0% |
+| Pipeline stage 3 (25 fF) | 1.28 | 15.9% | 1.33 | 20.3% |
+| N-path switches, with their sampling of C0 and the folding | 0.90 | 7.9% | 0.31, 0.24 and 0.49 | 1.1%, 0.7% and 2.7% |
+| Gm-C stage | 0.90 | 7.8% | 0.91 | 9.4% |
+| Pipeline stage 2 (45 fF) | 0.89 | 7.7% | 0.98 | 11.0% |
+| Balun coil resistance | 0.53 | 2.7% | 0.32 | 1.2% |
+| Pipeline stage 1 (118 fF) | 0.50 | 2.5% | 0.66 | 5.0% |
+| Source at the image and the LO harmonics | 0.26 | 0.7% | | |
+| Dummy-stage switches | 0.22 | 0.5% | | |
+| Trim bank | 0.12 | 0.1% | 0.10 | 0.1% |
+| Ports | 0.02 | | | |
 
-The estimate is an NF of 24.4 dB at tt, 23.5 dB at ss_cold, 23.8 dB at ss_hot and 25.5 dB at ff_hot, against the 8 dB stretch row. The kT/C of the five pipeline stages makes 98% of the added noise. Without it the front end and the Gm-C stage add 1.14 nV/rtHz, an NF of 8.6 dB, mainly through the gmc input transconductors and the folding term. The pseudo-resistor gate bias adds 0.011 nV/rtHz, so the gate bias is no longer a term to size.
+In the periodic analysis the stages' terms are their switches' noise, which is what samples each node. The three largest terms are the switches of stages 4, 5 and 3 at every corner (28 to 29%, 24 to 27% and 15 to 16%), and the last four pipeline nodes make 78% of the added noise at tt.
 
-Each stage is referred through the gain from the pin to its own node, which gives no credit for the signal that later stages stack on top of its noise, so the estimate is on the high side. `doc/noise_sizing.md` sizes the pipeline against it on the model: four times every C_m gives 17.6 dB and sixteen times 14.4 dB, while S11 at the same code falls to -12.0 and -7.5 dB and the charge sharing slows. The stretch figure is therefore out of reach by sizing the pipeline in this architecture at a 400 MHz LO.
+The periodic analysis reads 0.1 to 0.7 dB above the .noise equivalent at every corner. The two split the pipeline differently: the periodic analysis puts 2.2 times the power on pb that a held kT/C on its whole 36 fF gives, and 7 to 43% less power on stages 3 to 1. It also puts more on the N-path switches (0.90 nV/rtHz against 0.63 for the three .noise terms together) and on the coils (0.53 against 0.32). Their noise in the periodic analysis is folded from every LO harmonic and sampled onto C0 and the pipeline, while the equivalent keeps the RF band, R_p for the folding, and a held kT/C on the N-path node. Neither sees the Gm-C stage's noise change with its source impedance, which the deck fixes at the last stage's C_m.
 
-An earlier run of the same decks by hand (commit 7337e0e, inputs in `tests/cases/noise_tt.json`, with the 59 fF first stage and gains spaced evenly in dB from 8.6 to 23.9 dB) gave 28.6 dB.
+Before this correction, nf_db took each node's kT/C on C_m alone, referred it through the gain to its own node, gave no credit for the sideband selection and left out the N-path node, and read 24.4 dB at tt, 23.5 dB at ss_cold, 23.8 dB at ss_hot and 25.5 dB at ff_hot (`make test` on commit 168515c). Its sizing conclusion, drawn at a fixed code, is withdrawn with it.
