@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimsweep trimsweep-slow blocker450 curves test clean
+.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimsweep trimsweep-slow blocker450 curves noisestudy test clean
 
 all: venv logic layout main
 
@@ -123,6 +123,11 @@ CURVES_DIR := build/signoff/curves
 curves: venv logic layout
 	CURVES_JOBS=$(CURVES_JOBS) signoff sim signoff/atrium.toml curves --corner tt --samples 0 --out $(CURVES_DIR)
 	$(PY) scripts/datasheet_plots.py $(CURVES_DIR)/spec/curves/tt/curves.json doc
+
+# Noise architecture study on the model, outside CI. It runs the noise testbench at each locked corner
+# that has no run yet, measures the power at tt, and judges its candidates two at a time.
+noisestudy: venv logic layout
+	$(PY) scripts/noise_study.py
 
 # Python tests, then every signoff configuration side by side
 test: venv logic layout

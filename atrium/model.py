@@ -378,11 +378,13 @@ class Receiver:
         for node, _, _, tertiary, line, dummy, dummy_line, _ in UNREAD:
             switched.append((node, tertiary, steps_of(line, "npath_s")))
             switched.append((node, dummy, steps_of(dummy_line, "first_s")))
-        # pipe_first has its own switch size, and the later stages share theirs
+        # pipe_first has its own switch size, and the later stages share theirs unless a stage has its own curve
         previous = [f"bb_{path}" for path in PATH_NAMES]
+        count = len(blocks["stages"])
         for stage, phases in enumerate(blocks["stages"], start=1):
-            following = [f"s{stage}_{path}" if stage < 5 else f"pb_{path}" for path in PATH_NAMES]
+            following = [f"s{stage}_{path}" if stage < count else f"pb_{path}" for path in PATH_NAMES]
             kind = "first_s" if stage == 1 else "pipeline_s"
+            kind = f"stage{stage}_s" if f"stage{stage}_s" in switches else kind
             for path, before, after in zip(PATH_NAMES, previous, following):
                 line = phases["lo_i"] if path.startswith("i") else phases["lo_q"]
                 switched.append((before, after, steps_of(line, kind)))
@@ -469,5 +471,5 @@ class Figures:
         """Gain from the pin to each pipeline node, the N-path node first, smaller of I and Q."""
         pin = abs(self.upper["pin"])
         phasors = self.upper["phasors"]
-        names = ["bb"] + [f"s{stage}" for stage in range(1, 5)] + ["pb"]
+        names = ["bb"] + [f"s{stage}" for stage in range(1, len(self.receiver.blocks["stages"]))] + ["pb"]
         return [min(db20(value / pin) for value in differential(phasors, name)) for name in names]
