@@ -34,9 +34,9 @@ FIGURE = re.compile(r"^noise_gmc_(\w+)_nv = (\S+)$", re.M)
 MARGINS = {"gain_db": 34.0, "bandwidth_db": 3.0, "s11_db": -12.0, "balance_db": 0.7, "load_ff": 30.0, "power_mw": 4.0}
 SPECIFICATION = {"gain_db": 30.0, "s11_db": -10.0, "balance_db": 1.0, "power_mw": 6.0}
 
-# Candidates: C_m profiles for five stages, of which the first M are used
+# Candidates: stage 1 stays as today, and the later stages take a profile at a scale, cut to the stage count
 PROFILES = {"taper": (118.0, 45.0, 25.0, 15.0, 8.4), "flat": (118.0, 70.0, 50.0, 40.0, 30.0)}
-SCALES = [(1.0, False), (2.0, True), (4.0, True)]
+SCALES = [(1.0, False), (2.0, False), (4.0, True)]
 STAGE_COUNTS = [3, 4, 5]
 C0_PF = [0.8, 1.25, 2.5]
 TURNS = [5.0, 7.0, 9.0]
@@ -161,12 +161,12 @@ def measure_power(corner="tt", extra_um=10.0):
 # Candidates
 
 def candidates():
-    """The first pass: stage count, C_m profile and scale, switch widths, C0 and L3/L2."""
+    """The first pass: stage count, the later stages' C_m profile and scale, their switches, C0 and L3/L2."""
     chosen = []
     for stages, (profile, values), (scale, widen), c0, turns in itertools.product(
             STAGE_COUNTS, PROFILES.items(), SCALES, C0_PF, TURNS):
-        capacitors = tuple(round(value * scale, 2) for value in values[:stages])
-        widths = tuple(width * (scale if widen else 1.0) for width in REFERENCE_WIDTHS[:stages])
+        capacitors = (values[0],) + tuple(round(value * scale, 2) for value in values[1:stages])
+        widths = (REFERENCE_WIDTHS[0],) + tuple(width * (scale if widen else 1.0) for width in REFERENCE_WIDTHS[1:stages])
         chosen.append((f"{profile} x{scale:g}{' wide' if widen else ''}",
                        sizing.Sizing(capacitors, widths, c0_pf=c0, turns=turns)))
     return chosen
@@ -184,40 +184,55 @@ def differential_bank(bank):
     return per_end(values[0]), (per_end(values[-1]) - per_end(values[0])) / (len(values) - 1)
 
 
-def match_centre(results, candidate):
-    """The code, interpolated, at which S11 at LO + IF is smallest."""
+def window_centre(results, candidate):
+    """The code, interpolated, halfway between the match's centre and the tester's balance zero at LO +/- IF.
+
+    The match centres where S11 is smallest, and the tester's balance (both tones at equal available
+    power) falls through zero some codes higher. The window where both are small lies between.
+    """
     scaled = sizing.candidate_blocks(results, candidate)
-    reflection = []
+    reflection, balance = [], []
     for code in trim.CODES:
-        receiver = model.Receiver(scaled, code)
-        reflection.append(abs(receiver.tone(model.LO + model.IF)["s11"]) ** 2)
+        figures = model.Figures(model.Receiver(scaled, code))
+        reflection.append(abs(figures.upper["s11"]) ** 2)
+        plus, _ = model.sidebands(*figures.pipeline(figures.upper))
+        _, minus = model.sidebands(*figures.pipeline(figures.lower))
+        balance.append(model.db20(abs(plus) / abs(minus)))
+
+    # Match centre by a parabola through the smallest |S11|^2 and its neighbours
     best = int(np.argmin(reflection))
-    low, high = max(best - 1, 0), min(best + 1, len(reflection) - 1)
-    if high - low < 2:
-        return float(best)
-    a, b, c = reflection[low], reflection[low + 1], reflection[high]
-    curvature = a - 2 * b + c
-    return low + 1 + (0.5 * (a - c) / curvature if curvature > 0 else 0.0)
+    centre = float(best)
+    if 0 < best < len(reflection) - 1:
+        a, b, c = reflection[best - 1], reflection[best], reflection[best + 1]
+        if a - 2 * b + c > 0:
+            centre = best + 0.5 * (a - c) / (a - 2 * b + c)
+
+    # Balance zero by a straight line through the two codes about it, or the two nearest at an end
+    codes = np.arange(len(balance))
+    crossing = [code for code in codes[:-1] if balance[code] >= 0 > balance[code + 1]]
+    first = crossing[0] if crossing else (len(balance) - 2 if balance[-1] > 0 else 0)
+    slope = balance[first + 1] - balance[first]
+    zero = first - balance[first] / slope if slope < 0 else float(first)
+    return (centre + zero) / 2, centre, zero
 
 
 def centred(results, candidate, target, fraction):
-    """The candidate with its bank's fixed part set so that the match centres on the target code at tt.
+    """The candidate with its bank's fixed part set so that its trim window centres on the target code at tt.
 
     The step is the same fraction of the centring capacitance as today's, times fraction.
     """
     fixed_ref, step_ref = differential_bank(results["bank"])
     centring_ref = fixed_ref + target * step_ref
     candidate = sizing.with_bank(candidate, 1.0, fraction)
-    centre = target
     for _ in range(4):
-        centre = match_centre(results, candidate)
-        if abs(centre - target) < 0.25:
+        middle, _, _ = window_centre(results, candidate)
+        if abs(middle - target) < 0.25:
             break
-        wanted = candidate.bank_fixed * fixed_ref + centre * candidate.bank_lsb * step_ref
+        wanted = candidate.bank_fixed * fixed_ref + middle * candidate.bank_lsb * step_ref
         step = fraction * wanted / centring_ref
         fixed = max(wanted - target * step * step_ref, 0.05 * fixed_ref)
         candidate = sizing.with_bank(candidate, fixed / fixed_ref, step)
-    return candidate, centre
+    return candidate
 
 
 def tester_gain_db(results, candidate, code=8):
@@ -294,7 +309,7 @@ def evaluate(job):
     datas = {corner: corner_data(corner) for corner in corners}
     tt = datas.get("tt") or corner_data("tt")
     if centre_bank:
-        candidate, _ = centred(tt["blocks"], candidate, target, fraction)
+        candidate = centred(tt["blocks"], candidate, target, fraction)
     expected = tester_gain_db(tt["blocks"], candidate)
     rows = [judge(datas[corner], candidate, expected, power) for corner in corners]
     return label, candidate, rows
@@ -405,8 +420,9 @@ def write_report(first, full, power, reference_row, commit_name, results, target
         "with the Gm-C stage's own noise from the same runs' .noise, scaled with its input. The .noise equivalent was "
         "not evaluated for the candidates, because its front-end deck would need a netlist of each sizing.",
         "",
-        "Each candidate's bank is re-centred at tt so that its match centres on code "
-        f"{target:.1f}, as today's does, with its step the same fraction of the centring capacitance as today's "
+        "Each candidate's bank is re-centred at tt so that the code halfway between its match's centre (smallest "
+        "S11) and its tester's balance zero is "
+        f"{target:.1f}, as today's is, with its step the same fraction of the centring capacitance as today's "
         "(or 0.75 of it). The tester's expected gain is the candidate's own at code 8 at tt. The code at each corner is "
         "the one that `atrium.benches.model_trim` picks. Power is at tt: the LO drive "
         f"({power['lo_mw']:.2f} mW today) grows by {power['lo_mw_per_um'] * 1e3:.2f} uW for each um of switch gate on "
@@ -422,10 +438,11 @@ def write_report(first, full, power, reference_row, commit_name, results, target
         "most 6 mW. The window column says whether at every corner some code keeps the S11 and balance margins, "
         "which a guard band in the procedure could pick.",
         "",
-        f"The first pass judged {counts[0]} candidates at tt: three to five stages, C_m in two profiles (today's "
-        "taper, and a flatter one of 118, 70, 50, 40 and 30 fF, each cut to the stage count) at one, two and four "
-        "times, the switches as today or, at two and four times, widened with C_m, C0 of 0.8, 1.25 and 2.5 pF, and "
-        "L3/L2 of 5, 7 and 9. Every C_m and switch is varied with its profile, not one by one. The candidates "
+        f"The first pass judged {counts[0]} candidates at tt: three to five stages, stage 1 as today (118 fF, 2 um) "
+        "and the later stages' C_m in two profiles (today's taper, and a flatter one of 70, 50, 40 and 30 fF, each "
+        "cut to the stage count) at one, two and four times, their switches as today or, at four times, four times "
+        "wider, C0 of 0.8, 1.25 and 2.5 pF, and L3/L2 of 5, 7 and 9. Every C_m and switch is varied with its "
+        "profile, not one by one. The candidates "
         "with the lowest noise figure at tt among those with a window there, and among those that met the "
         f"specification there, {counts[1] // len(LSB_FRACTIONS)} in all, were judged at every corner with each bank "
         f"step ({counts[1]} runs), and the best {counts[2] // (len(GMC) - 1)} of those again with each larger Gm-C "
@@ -478,8 +495,8 @@ def main():
     say(f"power at tt: LO {power['lo_mw']:.3f} mW, {power['lo_mw_per_um'] * 1e3:.3f} uW/um, Gm-C core "
         f"{power['gmc_core_mw']:.3f} mW, bias {power['gmc_bias_mw']:.3f} mW")
     tt = corner_data("tt")
-    target = match_centre(tt["blocks"], sizing.REFERENCE)
-    say(f"today's match centres on code {target:.2f} at tt")
+    target, centre, zero = window_centre(tt["blocks"], sizing.REFERENCE)
+    say(f"today's match centres on code {centre:.2f} at tt and the tester's balance is zero at {zero:.2f}")
 
     # Today's sizing as it stands, bank and all
     _, _, reference_rows = evaluate(("today", sizing.REFERENCE, CORNERS, target, 1.0, power, False))
