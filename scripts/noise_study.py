@@ -44,7 +44,7 @@ GMC = [(1.0, 42.0), (1.5, 42.0), (2.0, 42.0), (1.5, 56.0), (2.0, 56.0)]
 LSB_FRACTIONS = [0.75, 1.0]
 REFERENCE_WIDTHS = (2.0, 1.0, 1.0, 1.0, 1.0)
 ALL_CORNERS_COUNT = 24
-REFINED_COUNT = 5
+REFINED_COUNT = 3
 
 
 def say(text):
@@ -284,9 +284,12 @@ def judge(data, candidate, expected_db, power):
 
 
 def verdicts(row):
-    """Whether a corner's figures keep the margins and the specification, and the criterion nearest its limit."""
+    """Whether a corner's figures keep the margins, the margins apart from S11 and balance, and the specification.
+
+    The last item is the criterion nearest its margin.
+    """
     if "trim" in row:
-        return False, False, "trim fails"
+        return False, False, False, "trim fails"
     balance = max(row["tester_balance_db"], row["pin_balance_db"])
     margins = {
         "gain": row["gain_db"] - MARGINS["gain_db"],
@@ -296,11 +299,12 @@ def verdicts(row):
         "load": (MARGINS["load_ff"] - row["load_ff"]) / 10,
         "power": MARGINS["power_mw"] - row["power_mw"] if row["corner"] == "tt" else math.inf,
     }
+    others = all(value >= 0 for name, value in margins.items() if name not in ("S11", "balance"))
     specification = (row["gain_db"] >= SPECIFICATION["gain_db"] and row["s11_db"] <= SPECIFICATION["s11_db"]
                      and balance <= SPECIFICATION["balance_db"]
                      and (row["corner"] != "tt" or row["power_mw"] <= SPECIFICATION["power_mw"]))
     nearest = min(margins, key=margins.get)
-    return all(value >= 0 for value in margins.values()), specification, nearest
+    return all(value >= 0 for value in margins.values()), others, specification, nearest
 
 
 def evaluate(job):
@@ -338,17 +342,17 @@ def describe(candidate, results):
 
 
 def summary(rows):
-    """Worst figures over the corners judged, and the verdicts over all of them."""
+    """Worst figures over the corners judged, and the verdicts over all of them.
+
+    keeps: every margin at the picked code. window: at every corner a code keeps the S11 and balance
+    margins, and the picked code keeps the others. meets: the specification's limits at the picked code.
+    """
     judged = [row for row in rows if "trim" not in row]
-    keeps, meets, nearest = True, True, []
-    for row in rows:
-        margin, specification, limit = verdicts(row)
-        keeps &= margin
-        meets &= specification
-        nearest.append(limit)
-    window = all(row.get("window") for row in rows)
     if not judged:
         return {"keeps": False, "meets": False, "window": False, "limit": "trim fails"}
+    results = [verdicts(row) for row in rows]
+    complete = len(judged) == len(rows)
+    nearest = [result[3] for result in results]
     worst = {
         "gain_db": min(row["gain_db"] for row in judged),
         "bandwidth_db": max(row["bandwidth_db"] for row in judged),
@@ -357,9 +361,11 @@ def summary(rows):
         "nf_db": max(row["nf_db"] for row in judged),
         "power_mw": judged[0]["power_mw"],
     }
-    limit = "trim fails" if len(judged) < len(rows) else max(set(nearest), key=nearest.count)
-    return {**worst, "keeps": keeps and len(judged) == len(rows), "meets": meets and len(judged) == len(rows),
-            "window": window, "limit": limit}
+    return {**worst,
+            "keeps": complete and all(result[0] for result in results),
+            "window": complete and all(result[1] for result in results) and all(row["window"] for row in judged),
+            "meets": complete and all(result[2] for result in results),
+            "limit": max(set(nearest), key=nearest.count) if complete else "trim fails"}
 
 
 def table_rows(done, results):
@@ -389,7 +395,7 @@ def corner_table(label, candidate, rows):
         if "trim" in row:
             lines.append(f"| {row['corner']} | | | | | | | | | | | | trim fails: {row['trim']} |")
             continue
-        _, _, nearest = verdicts(row)
+        nearest = verdicts(row)[3]
         window = ", ".join(str(code) for code in row["window"]) or "none"
         power = f"{row['power_mw']:.2f}" if row["corner"] == "tt" else ""
         lines.append(f"| {row['corner']} | {row['code']} | {row['gain_db']:.1f} | {-row['bandwidth_db']:.1f} | "
@@ -436,7 +442,7 @@ def write_report(first, full, power, reference_row, commit_name, results, target
         "balances at most 0.7 dB, at most 30 fF of load on each pipeline output, and at most 4 mW at tt. The "
         "specification alone asks S11 at most -10 dB, both balances at most 1 dB, a gain of at least 30 dB and at "
         "most 6 mW. The window column says whether at every corner some code keeps the S11 and balance margins, "
-        "which a guard band in the procedure could pick.",
+        "which a guard band in the procedure could pick, while the picked code keeps the other margins.",
         "",
         f"The first pass judged {counts[0]} candidates at tt: three to five stages, stage 1 as today (118 fF, 2 um) "
         "and the later stages' C_m in two profiles (today's taper, and a flatter one of 70, 50, 40 and 30 fF, each "
@@ -445,8 +451,8 @@ def write_report(first, full, power, reference_row, commit_name, results, target
         "profile, not one by one. The candidates "
         "with the lowest noise figure at tt among those with a window there, and among those that met the "
         f"specification there, {counts[1] // len(LSB_FRACTIONS)} in all, were judged at every corner with each bank "
-        f"step ({counts[1]} runs), and the best {counts[2] // (len(GMC) - 1)} of those again with each larger Gm-C "
-        f"input ({counts[2]} runs).",
+        f"step ({counts[1]} runs), and the best {counts[2] // (len(GMC) - 1)} of those (the lowest with a window and "
+        f"the lowest that met the specification) again with each larger Gm-C input ({counts[2]} runs).",
         "",
         "## Today's sizing",
         "",
@@ -520,10 +526,15 @@ def main():
     say(f"every corner: {len(full_jobs)} candidates")
     full = run_jobs(full_jobs, options.workers)
 
-    # The best again with each Gm-C input
-    best = sorted(full, key=lambda entry: (not summary(entry[2]).get("meets"), summary(entry[2]).get("nf_db", 99)))
+    # The best with a window and the best that meet the specification, again with each Gm-C input
+    def best(flag, count):
+        entries = [entry for entry in full if summary(entry[2]).get(flag)]
+        return sorted(entries, key=lambda entry: summary(entry[2])["nf_db"])[:count]
+
+    chosen = best("window", options.refined)
+    chosen += [entry for entry in best("meets", 2 * options.refined) if entry not in chosen][:options.refined]
     refined_jobs = []
-    for label, candidate, _ in best[:options.refined]:
+    for label, candidate, _ in chosen:
         for gm, coupling in GMC[1:]:
             refined_jobs.append((f"{label}, Gm-C x{gm:g} {coupling:g} fF", replace(candidate, gm=gm, coupling_ff=coupling),
                                  CORNERS, target, 1.0, power, False))
@@ -531,7 +542,8 @@ def main():
     full += run_jobs(refined_jobs, options.workers)
 
     (STUDY / "study.json").write_text(json.dumps(
-        [{"label": label, "sizing": asdict(candidate), "rows": rows} for label, candidate, rows in first + full]))
+        [{"label": label, "sizing": asdict(candidate), "rows": rows}
+         for label, candidate, rows in [("today", sizing.REFERENCE, reference_rows)] + first + full]))
     write_report(first, full, power, reference_rows, commit(), tt["blocks"], target,
                  (len(first_jobs), len(full_jobs), len(refined_jobs)))
 
