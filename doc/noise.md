@@ -110,4 +110,49 @@ In the periodic analysis the stages' terms are their switches' noise, which is w
 
 The periodic analysis reads 0.1 to 0.7 dB above the .noise equivalent at every corner. The two split the pipeline differently: the periodic analysis puts 2.2 times the power on pb that a held kT/C on its whole 36 fF gives, and 7 to 43% less power on stages 3 to 1. It also puts more on the N-path switches (0.90 nV/rtHz against 0.63 for the three .noise terms together) and on the coils (0.53 against 0.32). Their noise in the periodic analysis is folded from every LO harmonic and sampled onto C0 and the pipeline, while the equivalent keeps the RF band, R_p for the folding, and a held kT/C on the N-path node. Neither sees the Gm-C stage's noise change with its source impedance, which the deck fixes at the last stage's C_m.
 
-Before this correction, nf_db took each node's kT/C on C_m alone, referred it through the gain to its own node, gave no credit for the sideband selection and left out the N-path node, and read 24.4 dB at tt, 23.5 dB at ss_cold, 23.8 dB at ss_hot and 25.5 dB at ff_hot (`make test` on commit 168515c). Its sizing conclusion, drawn at a fixed code, is withdrawn with it.
+Before this correction, nf_db took each node's kT/C on C_m alone, referred it through the gain to its own node, gave no credit for the sideband selection and left out the N-path node, and read 24.4 dB at tt, 23.5 dB at ss_cold, 23.8 dB at ss_hot and 25.5 dB at ff_hot (`make test` on commit 168515c). The pipeline sizing drawn from it at a fixed code is replaced by the study below.
+
+## Noise architecture study
+
+`make noisestudy` runs `scripts/noise_study.py`, which writes `doc/noise_study.md`. It runs the noise testbench at each locked corner that has no run yet, measures the LO drive's and the Gm-C stage's power at tt, and judges sizings on the model with the periodic analysis, two at a time on one thread each. `atrium/sizing.py` scales the measured block runs of each corner to a sizing:
+
+- C_m from the MIM density (1.985 fF/um2 and 0.16 fF/um of perimeter, fitted to the drawn sizes) with the bottom-plate parasitic that `spice/pipe_stage.spice` carries, each scaled from the measured coupling so that the MIM corner stays.
+- A switch's conductance curve scaled by its width from the measured switch of its class, and 0.94 fF of junction and overlap on each node it touches for each um.
+- Three to five stages, the removed stages' nodes and capacitors taken out of the port admittance, and pb on the last stage's plate.
+- C0 scaled with its bottom plates on the coil ends.
+- The bank's fixed part (its code 0) and its step (each code less code 0) scaled apart.
+- The tertiary's coils and resistors scaled with L3/L2, so that Q and every coupling stay.
+- The Gm-C transfer scaled with its input transconductance and the share of pb that reaches the gate (36 fF of gate behind 42 fF today, 30 fF of it the input inverters'), its load on pb as the coupling capacitor in series with the gate, and its noise with the input inverters' going as 1/gm and the rest as 1/gm^2, both through the gate share.
+
+`tests/test_sizing.py` checks that today's sizing reproduces the model's figures and noise figure exactly, and that each change moves only its own entries. The LO lines keep today's waveforms, as if lo_gen's buffers grew with their load, and the LO drive's power grows with the switch gate it drives (1.67 uW/um, measured at tt). The study's power for today's sizing, 2.27 mW, agrees with main's 2.25 mW at tt (`make test` on commit 168515c).
+
+The study judged 162 sizings at tt and then 72 at every corner, each at the code that `atrium.benches.model_trim` picks with its bank re-centred on its trim window at tt. Today's sizing reads an NF of 16.0 to 17.9 dB on the periodic analysis, and its pipeline outputs lose 3.2 to 3.6 dB from 1 to 10 MHz, just outside the 3 dB margin. No sizing keeps the margins at the code the procedure picks today, because it picks the code with the largest summed magnitude whose tester's balance is within 1 dB, at the edge of the window, and every sizing judged at every corner reads a tester's balance above 0.7 dB at one corner or more. Larger later stages and fewer stages lower the noise, but the match then narrows and its tester's balance zero moves away from the match's centre, so the lowest figures (about 12 dB at tt) come with S11 near -10 dB and no window.
+
+## Proposed sizing
+
+The proposal is the sizing with the lowest noise figure that keeps every margin with a window at every corner: three stages, the later two twice today's C_m, a smaller C0 and a lower step-up ratio, with the bank re-centred. The figures below are from the model and the periodic analysis (`make noisestudy` on commit 444a6f4, `doc/noise_study.md`), not from transistors, and the .noise equivalent was not evaluated on it.
+
+| Part | Today | Proposed |
+|---|---|---|
+| Pipeline stages | 5 | 3 |
+| C_m | 118, 45, 25, 15, 8.4 fF | 118, 90, 50 fF |
+| Pipeline switches | 2, 1, 1, 1, 1 um | 2, 1, 1 um |
+| C0 | 2.5 pF | 1.25 pF |
+| L3/L2 (L1 = L2 = 5 nH) | 7 | 5 |
+| Bank fixed part and step | 21.7 pF across, 1.81 pF a code | both 1.042 times today's |
+| Gm-C input | as today | as today |
+
+| Corner | Code picked | Gain (dB) | 10 against 1 MHz at pb (dB) | S11 (dB) | Tester's balance (dB) | Pin balance (dB) | pb load (fF) | Power (mW) | NF, periodic (dB) | Codes in the window |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 42.2 | -0.8 | -14.6 | 0.74 | 0.03 | 26.8 | 2.26 | 14.40 | 8 |
+| ss_cold | 3 | 44.2 | -0.8 | -13.6 | 0.99 | 0.07 | 26.8 | | 13.26 | 4 |
+| ss_hot | 3 | 42.9 | -0.8 | -13.8 | 0.87 | 0.06 | 28.1 | | 13.67 | 4 |
+| ff_hot | 10 | 39.7 | -0.8 | -17.8 | 0.87 | 0.00 | 25.9 | | 15.37 | 11, 12 |
+
+Against today's sizing it lowers the noise figure by 2.3 to 2.8 dB at every corner and keeps the pipeline's gain flat to 10 MHz, at 1.8 to 2.4 dB less gain to the outputs (22.3 to 22.5 dB at pb, against the 20 dB row). What limits it:
+
+- The trim window is one code wide at tt, ss_cold and ss_hot and two at ff_hot. The procedure as it stands picks the code below it at every corner, so the proposal needs the guard band that keeps the pick inside the window, and its margins must be checked again once that procedure is in place.
+- The noise is set by the switches of stages 3 and 2 (29% and 27% of the added noise at tt) and by the Gm-C stage (21% at tt, 30% at ff_hot). A larger Gm-C input lowers its share, but 1.5 times today's with 42 fF of coupling loads pb with 31.7 fF, over the 30 fF budget.
+- The step-up ratio of 5 is a different balun from today's 7.
+
+The lowest noise figure with the specification's limits alone is 12.5 dB at tt and 13.3 dB at ff_hot: four stages of 118, 180, 100 and 60 fF with 2, 4, 4 and 4 um switches, C0 1.25 pF, L3/L2 of 7, and a Gm-C input 1.5 times today's behind 56 fF. It reads S11 of -10.0 dB at ss_cold, has no window at any corner, and loads pb with 33 to 36 fF. Neither reaches the 8 dB stretch figure, and no sizing studied comes within 3 dB of it.
