@@ -2,7 +2,7 @@
 
 import copy
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -102,7 +102,6 @@ class Ports:
     nodes: list
     capacitance: np.ndarray
     conductance: np.ndarray
-    touched: dict = field(default_factory=dict)
 
     def index(self, node):
         return self.nodes.index(node)
