@@ -31,7 +31,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - S11 at 10 MHz offset is x/sqrt(4 + x^2) with x = 20 MHz / f_BB, so a 15 MHz baseband pole gives -5 dB, which trim cannot recover.
      - serious
      - C0 is 2.5 pF, so eq. 12 puts f_BB near 20 MHz rather than 35 MHz. With the tapered pipeline the match still meets S11 at the code that centres it, so S11 is measured directly instead of bounding f_BB, and the trim bank is centred on the match (DR14).
-     - trim prints ``s11_db`` at every corner, and ``make trimsweep`` records S11 against code at every locked and crossed corner.
+     - trim prints ``s11_db`` at every corner, and ``make trimwindow`` records S11 against code on the model at every locked and crossed corner and in five mismatch samples (``doc/trim_window.md``).
    * - DR5
      - About 40 whole-circuit transients per CI run at 5 CPU-minutes each take 25 to 45 minutes on 8 cores.
      - serious
@@ -80,8 +80,8 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
    * - DR14
      - The trim bank was centred on the image balance, which moves about 0.01 dB per LSB, rather than on the match. At code 8 S11 was -23.1 dB at ff_hot, -11.3 dB at tt and -6.3 dB at ss, and the best-match code lay near 1 at tt and below 0 at the high capacitance corner.
      - serious
-     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure (``atrium/trim.py``) maximises the summed reading among the codes within 1 dB of balance, and the trim testbench runs it on the model at every corner and sample. It picks 7 at tt, 4 at ss_cold, 3 at ss_hot and 10 at ff_hot on the extracted core, whose extraction adds about 4.5% to every MIM unit (``doc/failures.md``).
-     - ``make trimsweep`` writes ``doc/trim_sweep.md``, the 16 codes at every locked and crossed corner and in five mismatch samples, and ``make trimsweep-slow`` writes ``doc/trim_sweep_ff_cold_highv.md`` for the crossed corner whose operating point is slow and ``doc/trim_sweep_crossed_extracted.md`` for the crossed corners at the capacitor extremes, both on the extracted front end. trim prints ``code`` and ``s11_db`` at the chosen code at every corner and sample, and ``tests/test_trim.py`` has a case with flat balance.
+     - The fixed centring capacitance is 12 units of 1.81 pF across the coil ends, and the four bits are 1, 2, 4 and 8 units on each end, so the LSB is 2.8% of the 64.6 pF that centres the match. The MIM corners then move the best code by about 4 codes down and 5 up from 7 at tt. The trim procedure (``atrium/trim.py``) maximises the summed reading among the codes whose tester balance lies within a guard band (DR20), and the trim testbench runs it on the model at every corner and sample.
+     - ``make trimwindow`` writes ``doc/trim_window.md``, the 16 codes on the model at every locked and crossed corner and in five mismatch samples, with the window, the pick and its margins. trim prints ``code`` and ``s11_db`` at the chosen code at every corner and sample, and ``tests/test_trim.py`` has cases with flat balance and with a tilt of 0.3 dB per code.
    * - DR15
      - Each 0.6 Mohm poly gate bias resistor of the gmc gives about 26 nV/rtHz at its gate at 10 MHz, an NF above 20 dB from the four alone.
      - serious
@@ -107,3 +107,93 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
      - moderate
      - Every MIM unit is its own instance, with no ``m``, ``mult`` or ``mf``. Note that the continuous models that signoff loads read ``mult`` while the kit's libs.ref model reads ``mf``, so separate instances are the form that is right for both.
      - image_balance_mismatch and image_rejection in five mismatch samples, and the trim sweep's samples.
+
+Review of the signed-off receiver
+---------------------------------
+
+The signed-off receiver was reviewed again by reading its netlists, measurements, trim procedure, model and waveforms, with a periodic noise analysis of the model's switched network, and the revised plan was reviewed by a reviewer who had only the specification and the plan. DR32 to DR34 concern the gain steps, which are not built yet, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - DR20
+     - The trim row read the image balance over the pin voltage at each tone, which moves about 0.01 dB per code, while a tester drives both tones at equal available power and so reads the input match's tilt as well (0.2 to 0.4 dB per code). The search picked the code with the largest summed reading among the codes within 1 dB, which lands on the edge of the tester's window. At ff_hot it signed off code 10, where the tester's balance read 1.12 dB on transistors.
+     - serious
+     - The trim and core testbenches print ``balance_pin_db`` and ``balance_tester_db`` (over the source's open-circuit voltage) and judge ``balance_db``, the larger magnitude. The procedure picks the largest summed reading among the codes whose tester balance lies within a 0.65 dB guard band, takes the code nearest balance where none does, and fails a part with no code within 1 dB.
+     - trim at every corner and mismatch sample and core at every corner print both readings. ``tests/test_trim.py`` has a part with a tilt of 0.3 dB per code whose known code the old rule missed. ``make trimwindow`` (``doc/trim_window.md``).
+   * - DR21
+     - A coherent capture of N samples whose length N T_s is a whole number of IF periods (400 samples at 1 ns, 4096 samples at 409.6 MS/s) was rejected as truncated, because the procedure wanted the last sample on a whole period.
+     - serious
+     - Both forms are accepted: N samples over whole periods with equal weights, and the form with a repeated end point with the trapezoid rule. Any other length fails as a truncated capture.
+     - ``tests/test_trim.py`` reads both captures exactly and still fails a truncated one.
+   * - DR22
+     - After the clamps released, the pipeline outputs settled about 34 mV below vss, the switches' charge injection accumulated along the chain, so the Gm-C gates ended 10 to 14 mV below vmid and the gain grew 0.6 to 0.7 dB after the run.
+     - serious
+     - Each later pipeline stage has half-size dummy switches on both sides of each switch, driven by a local inverter of its LO line, so the pipeline outputs run within a few mV of vss. The middle switches are 0.42/0.3 um and the last 1.1/0.15 um, which balances the injection's trend over the corners. The Gm-C tie dummies carry half the tie's channel with the same overlap. main prints ``gate_offset_mv`` with the IF tone taken out, held at 3 mV by the project's row ``gate_offset``.
+     - main at every corner (``gate_offset_mv``, ``settle_ns``, ``ready_margin_ns``), and model_agreement, which fell from 0.57 to 0.11 dB at tt.
+   * - DR23
+     - The noise estimate took each node's kT/C on C_m alone, spread it white to f_LO/2, referred it through the gain to its own node, gave no sideband credit and left out the N-path node, which samples. Its sizing conclusion held the trim code fixed.
+     - serious
+     - ``atrium/periodic_noise.py`` analyses the model's switched network with every switch's noise over the LO period, the source, the coils, the bank and the ports, with the exact covariance of each step and folding from every LO harmonic. The .noise estimate takes each sampled node on its whole capacitance and holding time, the N-path node among them, and credits the sideband selection. ``doc/noise_sizing.md`` is withdrawn.
+     - noise at every corner prints ``nf_db``, ``nf_periodic_db`` and ``nf_difference_db``. ``tests/test_periodic_noise.py``: an RC alone, a switched RC against its closed form, and a seeded time-domain run.
+   * - DR24
+     - main, blocker and pd ran at code 8 while the datasheet said its figures were at the trimmed code.
+     - moderate
+     - Every figure in the README and the datasheet states its code, and trim prints ``gain_db``, the transistor gain at the chosen code.
+     - README and datasheet tables.
+   * - DR25
+     - With the start-up kick open, vreg ended at 25 uV and vmid at -6.4 mV, and startup read the window length because a final value near zero has no 1% band to enter.
+     - moderate
+     - startup also holds vreg above 1.0 V and vmid above 0.55 V at the end of each start and prints ``level_margin_mv``, held at 0 or more by the project's row ``bias_level``.
+     - The planted kick fault fails ``bias_level``.
+   * - DR26
+     - The gain window of +/-6 dB around one expected gain rejected valid low readings at far codes, which read up to 4.4 dB low on the model.
+     - moderate
+     - A reading fails when it lies more than 12 dB under the part's own largest reading or under a 10 dB floor.
+     - ``tests/test_trim.py`` with a far code 5 dB low, and the window and floor in both orders.
+   * - DR27
+     - The planted pipeline fault, meant to move a figure of the model, was judged only by a transistor row, and the configuration called its capacitor ten times too large where the patch makes it a hundred times.
+     - moderate
+     - The project's row ``model_pipeline_gain`` holds the model's gain to the pipeline outputs at 20 dB, the fault is aimed at it, and the comments say what the patch does.
+     - The fault check on ``model_pipeline_gain``.
+   * - DR28
+     - The model's closed form for the N-path's parallel capacitance (2 pi^2 C0) and the noise equivalent's (pi^2 C0 / 4) differed by a factor of 8.
+     - moderate
+     - One closed form, pi^2 C0 / (2 N sin^2(pi/N)), in ``model.npath_rlc``, used by both.
+     - ``tests/test_model.py`` against the bandwidth of a switched four-path filter.
+   * - DR29
+     - A guard band can push the pick out of the S11 window: at ss_cold only codes 4 and 5 meet both limits.
+     - serious
+     - The guard band of 0.65 dB is the one that keeps 2 dB of S11 margin at ss_cold and ff_cold_highv while 0.3 dB of balance margin needs 0.7 dB or less. The procedure is run again with the source tilted by 0.2 dB both ways.
+     - ``make trimwindow`` (``doc/trim_window.md``) records window, pick, margins and the tilted picks at every locked and crossed corner and sample.
+   * - DR30
+     - Releasing the gate ties after the clamps could not reach 3 mV within the settling limit, because the pipeline output's DC drifts with a time constant near 25 ns.
+     - serious
+     - One release. The pipeline outputs' running DC equals the clamp level (DR22), and rx_seq releases on its 12th clk_seq edge, once vmid has settled within about 2 mV, with ready on the 38th.
+     - main at every corner (``gate_offset_mv``, ``settle_ns``, ``ready_margin_ns``), seq_sim and seqcycle.
+   * - DR31
+     - Every C_m four or eight times larger leaves no code that meets both S11 and the tester's balance, so a sizing study held at one code finds nothing.
+     - serious
+     - ``scripts/noise_study.py`` judges each candidate at the code the procedure picks at tt, ss_cold, ss_hot and ff_hot, and widens the match with C0, the bank and the balun ratio. Its outcome is the proposal in ``doc/noise.md``. No circuit changes for noise before that proposal is reviewed.
+     - ``make noisestudy`` (``doc/noise_study.md``).
+   * - DR32
+     - A gain change while en is high gets no clamp, because rx_seq cannot re-arm.
+     - serious
+     - The gain steps are not built. rx_seq will re-arm on a synchronised gain change.
+     - Not built: ``signoff/pending`` (``gain_steps``).
+   * - DR33
+     - The gain steps' runs would add about 40 CPU-minutes to CI.
+     - serious
+     - Step rows at tt in CI and the other corners by a make target, each added run's CPU time stated.
+     - Not built: ``signoff/pending`` (``gain_steps``). The CI wall time is in every closing note and in ``doc/runs.md``.
+   * - DR34
+     - The node gains give steps of 4.3, 3.6 and 8.0 dB, and a three-stage pipeline leaves no four taps that meet 3 to 8 dB.
+     - moderate
+     - The step rows hold where the chosen pipeline allows, otherwise the span it allows is stated.
+     - Not built: ``signoff/pending`` (``gain_steps``).
