@@ -10,9 +10,9 @@ from atrium.measure import MeasurementError
 IF_HZ = 10e6
 CODES = range(16)
 BALANCE_LIMIT_DB = 1.0
-# On the model, ss_cold and ff_cold_highv keep 2 dB of S11 margin only at codes whose tester
-# balance reads 0.64 and 0.63 dB, and 0.7 dB is the most that keeps 0.3 dB of balance margin.
-GUARD_DB = 0.65
+# On the model, ff_cold_highv keeps 2 dB of S11 margin only at a code whose tester balance reads
+# 0.66 dB, and 0.7 dB is the most that keeps 0.3 dB of balance margin, so the guard sits between.
+GUARD_DB = 0.68
 # The model's readings of one part span up to 6 dB over the 16 codes and both tones
 GAIN_WINDOW_DB = 12.0
 GAIN_FLOOR_DB = 10.0

@@ -205,7 +205,7 @@ def test_tilted_part_picks_known_code():
     assert run(part, guard_db=1.0).code == 9
 
 
-@pytest.mark.parametrize("tilt_db, expected", [(0.2, 7), (-0.2, 8), (0.0, 8)])
+@pytest.mark.parametrize("tilt_db, expected", [(0.2, 7), (-0.2, 9), (0.0, 8)])
 def test_source_tilt_keeps_pick_in_window(tilt_db, expected):
     balances = tilted(6.1)
     result = run(Part(resonance(10), balances, tilt_db=tilt_db))
@@ -286,17 +286,18 @@ def test_exact_tie_goes_to_lower_code(codes):
     assert result.code == 3
 
 
-@pytest.mark.parametrize("near, far, expected", [(-0.68, 0.74, 3), (-0.74, 0.68, 9)])
+@pytest.mark.parametrize("outside, expected", [((0.03, 0.09), 3), ((0.09, 0.03), 9)])
 @pytest.mark.parametrize("order", [1, -1])
-def test_guard_fallback_takes_smallest_balance(near, far, expected, order):
+def test_guard_fallback_takes_smallest_balance(outside, expected, order):
+    # Codes 3 and 9 lie just outside the guard band, on either side of balance
     balances = {code: 1.5 for code in range(16)}
-    balances[3] = near
-    balances[9] = far
+    balances[3] = -trim.GUARD_DB - outside[0]
+    balances[9] = trim.GUARD_DB + outside[1]
     # Code 9 sits at the match peak, so the summed magnitude alone would take it
     result = run(Part(resonance(9), balances), codes=list(range(16))[::order])
     assert result.rule == "closest"
     assert result.code == expected
-    assert abs(result.balance_db()) == pytest.approx(0.68, abs=1e-9)
+    assert abs(result.balance_db()) == pytest.approx(trim.GUARD_DB + 0.03, abs=1e-9)
 
 
 def test_no_code_within_limit():
