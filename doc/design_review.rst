@@ -125,7 +125,7 @@ The signed-off receiver was reviewed again by reading its netlists, measurements
    * - DR20
      - The trim row read the image balance over the pin voltage at each tone, which moves about 0.01 dB per code, while a tester drives both tones at equal available power and so reads the input match's tilt as well (0.2 to 0.4 dB per code). The search picked the code with the largest summed reading among the codes within 1 dB, which lands on the edge of the tester's window. At ff_hot it signed off code 10, where the tester's balance read 1.12 dB on transistors.
      - serious
-     - The trim and core testbenches print ``balance_pin_db`` and ``balance_tester_db`` (over the source's open-circuit voltage) and judge ``balance_db``, the larger magnitude. The procedure picks the largest summed reading among the codes whose tester balance lies within a 0.65 dB guard band, takes the code nearest balance where none does, and fails a part with no code within 1 dB.
+     - The trim and core testbenches print ``balance_pin_db`` and ``balance_tester_db`` (over the source's open-circuit voltage) and judge ``balance_db``, the larger magnitude. The procedure picks the largest summed reading among the codes whose tester balance lies within a 0.68 dB guard band, takes the code nearest balance where none does, and fails a part with no code within 1 dB.
      - trim at every corner and mismatch sample and core at every corner print both readings. ``tests/test_trim.py`` has a part with a tilt of 0.3 dB per code whose known code the old rule missed. ``make trimwindow`` (``doc/trim_window.md``).
    * - DR21
      - A coherent capture of N samples whose length N T_s is a whole number of IF periods (400 samples at 1 ns, 4096 samples at 409.6 MS/s) was rejected as truncated, because the procedure wanted the last sample on a whole period.
@@ -170,7 +170,7 @@ The signed-off receiver was reviewed again by reading its netlists, measurements
    * - DR29
      - A guard band can push the pick out of the S11 window: at ss_cold only codes 4 and 5 meet both limits.
      - serious
-     - The guard band of 0.65 dB is the one that keeps 2 dB of S11 margin at ss_cold and ff_cold_highv while 0.3 dB of balance margin needs 0.7 dB or less. The procedure is run again with the source tilted by 0.2 dB both ways.
+     - The guard band is 0.68 dB. ff_cold_highv keeps 2 dB of S11 margin only at a code whose tester balance reads 0.66 dB on the model, and 0.3 dB of balance margin needs 0.7 dB or less. The procedure is run again with the source tilted by 0.2 dB both ways.
      - ``make trimwindow`` (``doc/trim_window.md``) records window, pick, margins and the tilted picks at every locked and crossed corner and sample.
    * - DR30
      - Releasing the gate ties after the clamps could not reach 3 mV within the settling limit, because the pipeline output's DC drifts with a time constant near 25 ns.

@@ -61,7 +61,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Core balance over 1 dB at code 8.** The extracted core's first-stage balance at code 8 was 0.89 dB at tt, 1.10 dB at ss_cold, 1.14 dB at ss_hot and 1.23 dB at ff_hot (CI on commit 195431b), and with the shielded npath and the 30 um trim fingers 0.78, 1.14, 1.16 and 1.21 dB (CI on commit 3be0501), where the match-centring code of the extracted core is 6, 2, 2 and 10. The first stage sees the passband's offset more than the pipeline outputs do. The figure also moves with the simulator's step cap: the same core testbench at tt read 1.33 dB with a 200 ps cap, and 0.88 dB at reltol=1e-4, trtol=1 and a 50 ps cap (2351 s of CPU). It waits for the trim search, which picks the code per part, and stays in `signoff/pending` until then.
 - **S11 row left stale on the open list.** Once the receiver ran the drawn leaves as schematics, S11 at code 8 met -10 dB at both ss corners (-10.56 and -10.43 dB), so its open-list row had nothing under it and was removed before the final CI.
 - **Extracted trim switches cost CPU.** The trim bank's 180 switch fingers of 10 um extracted as 180 transistors where the schematic had eight with a multiplier, and with the whole core extracted one main run took 310 s of user CPU at tt and 421 s at ss_cold (`make cputime`, commit 26bbca5, on a machine running two other simulations). With the same extracted netlist but its fingers merged by hand into eight devices, main at tt took 233 s against 320 s, so the fingers cost about 90 s. The trim switches gate a static code, so their poly length costs nothing: they are now 30 um fingers, 60 in all, and the bank grew from 64,798 to 79,118 um2.
-- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`doc/trim_sweep.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance scales with each capacitor's area (about 0.09 fF/um2 on both unit sizes), as metal4 over the metal3 bottom plate would, and is likely an extraction artefact, though it was not checked against another extractor; S11 at code 8 is on the open list until the trim search picks the code for each part. The best codes stay within 2 to 13 at the locked corners either way, and on the extracted front end at the crossed corners ff_cold_highv (9), ss_cold_rclow (10) and ff_hot_lowv_rchigh (2, at the edge).
+- **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`make trimsweep` on 23c88f9, a table since replaced by `doc/trim_window.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance scales with each capacitor's area (about 0.09 fF/um2 on both unit sizes), as metal4 over the metal3 bottom plate would, and is likely an extraction artefact, though it was not checked against another extractor; S11 at code 8 is on the open list until the trim search picks the code for each part. The best codes stay within 2 to 13 at the locked corners either way, and on the extracted front end at the crossed corners ff_cold_highv (9), ss_cold_rclow (10) and ff_hot_lowv_rchigh (2, at the edge).
 - **Receiver run over 3 CPU-minutes with the extracted core.** With the 30 um trim fingers main at tt still took 216 s of user CPU (ngspice's own count, five runs side by side). About 6 Newton iterations per time point and a 100 ps step cap set the cost. A charge tolerance of 1e-13 C removed nearly every rejected time point, and a 150 ps step cap brings one run at tt to 162 s on an otherwise idle machine. A 200 ps cap gave 160 to 170 s at tt, but at ss_cold it needed more iterations per point (275 s against 201 s with a 100 ps cap) and read settle_ns 173 ns where a run at reltol=1e-4, trtol=1 and a 50 ps cap read 166.5 ns, so it was not kept. `signoff/atrium.toml` gives the accuracy of the kept tolerances against those tight runs.
 - **CI at the edge of its 30 minutes.** With the extracted core `bash .ci/run` took 1791 s on 8 cores (fresh clone of commit 3be0501), and 1507 s on commit 83b2195 with the same testbenches. The blocker testbench's two transients with the sequencer as transistors were tried as one 760 ns co-simulated run with the blocker starting at 410 ns: it took 677 s of user CPU at ss_cold, not clearly less than the two runs (818 s of wall time in that CI, on a machine that both configurations shared; their CPU time alone was not measured), and read -0.46 dB against -0.52 dB, so it was not kept.
 
@@ -73,7 +73,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 ## Model and trim
 
 - **Gm-C gates off vmid in an operating point.** The model's first Gm-C block run took the AC transfer at a DC solution, in which junction leakage set the floating gates 78 mV below vmid at tt, and it gave 14.9 dB at +10 MHz against 19.4 dB from main at tt. In the receiver the tie switches set each gate and the pseudo-resistor holds it far longer than a run. The block runs now hold each gate at vmid plus the offset that a short transient of the gmc measures after fast falls, through an inductor that is open at any signal frequency, and the transfer reads 19.8 dB.
-- **Model gain 0.4 dB high.** In the receiver the pipeline outputs sit about 34 mV below vss after the clamps release (main at tt), which pulls each gmc gate 6 to 14 mV below vmid through the coupling capacitor, while the gmc's own block run leaves it 2.5 mV below. The model therefore reads the Gm-C stage's gain a little high: model_gain_db exceeded gain_db by 0.42 dB at tt and 0.37 dB at ff_hot in the first model runs, inside the 1 dB of model_agreement, and the gain to the pipeline outputs agreed within 0.03 and 0.30 dB. This is left as it is.
+- **Model gain 0.4 dB high** (mended later, see "Gm-C gates below vmid after release"). In the receiver the pipeline outputs sit about 34 mV below vss after the clamps release (main at tt), which pulls each gmc gate 6 to 14 mV below vmid through the coupling capacitor, while the gmc's own block run leaves it 2.5 mV below. The model therefore reads the Gm-C stage's gain a little high: model_gain_db exceeded gain_db by 0.42 dB at tt and 0.37 dB at ff_hot in the first model runs, inside the 1 dB of model_agreement, and the gain to the pipeline outputs agreed within 0.03 and 0.30 dB. It was left as it was until the gate offset was mended.
 - **Model harmonics demodulated at the wrong frequency.** The first switched-network solver took the IF coefficient of each node at the shift alone instead of at the tone plus the shift, and read S11 as -0.2 dB. The 25% duty test with a known sinc(pi/4) answer caught it.
 - **Planted pipeline fault caught by a hair.** The first planted slip typed only the width of the last stage's capacitor as 19 um, ten times its area. The model's gain to the pipeline outputs fell to 19.3 dB at tt with the 59 fF first stage, and with the 118 fF first stage to 19.7 dB at ff_hot and about 20 dB elsewhere, so the pipeline_gain row would have caught it at one corner by a few tenths of a dB. The planted slip now types both sides as 19 um, and the model reads 5.0 dB at tt.
 - **Co-simulated sequencer missing in a fault's copy.** rx_seq named its compiled netlist by a path relative to a run folder six levels below the project's root, and in the copy where signoff plants a fault the run folder sits deeper, so the planted pipeline fault's four main runs could not open the netlist and gave no figure (`make test` on commit dfb2478). The decks that run the sequencer now define its d_cosim model with the netlist under $ROOT, which signoff links into each run folder, and the command testbenches link it the same way.
@@ -82,8 +82,8 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 
 ## Passive front end
 
-- **Trim sweep at ff_cold_highv did not finish.** At ff, 1.98 V and -20 C every code's operating point needed dynamic gmin stepping, and the sweep, whose sixteen codes run one after another in one ngspice run, took about 7 CPU-minutes a code; it was stopped after about 13 CPU-minutes (`make trimsweep`, circuits of 23c88f9). `frontend.spice` now takes `only_code`, and `make trimsweep-slow` runs the sixteen codes as separate runs side by side and forms the summary in `scripts/trimsweep.py`: on the front end with the three drawn leaves extracted the best code there is 9, with S11 -27.4 dB and balance 0.29 dB, and code 8 gives -20.5 dB (`doc/trim_sweep_ff_cold_highv.md`, commit 9aeea87). The same target ran the crossed corners at the capacitor extremes on the extracted front end: best code 10 at ss_cold_rclow and 2 at ff_hot_lowv_rchigh, S11 -18.3 dB at both (`doc/trim_sweep_crossed_extracted.md`).
-- **Trim bank centred on balance, not on the match.** The fixed centring capacitance put the best-match code near 1 at tt and below 0 at the high capacitance corner, so S11 at code 8 was -6.3 dB at ss. The bank now holds 12 fixed units across the coil ends and binary bits of 1, 2, 4 and 8 units of 1.81 pF on each end, and `make trimsweep` finds the best code at 7 at tt and between 3 and 12 at every corner swept (`doc/trim_sweep.md`).
+- **Trim sweep at ff_cold_highv did not finish.** At ff, 1.98 V and -20 C every code's operating point needed dynamic gmin stepping, and the sweep, whose sixteen codes run one after another in one ngspice run, took about 7 CPU-minutes a code; it was stopped after about 13 CPU-minutes (`make trimsweep`, circuits of 23c88f9). `frontend.spice` now takes `only_code`, and `make trimsweep-slow` runs the sixteen codes as separate runs side by side and forms the summary in `scripts/trimsweep.py`: on the front end with the three drawn leaves extracted the best code there is 9, with S11 -27.4 dB and balance 0.29 dB, and code 8 gives -20.5 dB (commit 9aeea87, a table since replaced by `doc/trim_window.md`). The same target ran the crossed corners at the capacitor extremes on the extracted front end: best code 10 at ss_cold_rclow and 2 at ff_hot_lowv_rchigh, S11 -18.3 dB at both. Those code sweeps on transistors were replaced by the trim window on the model (`make trimwindow`), which sweeps every corner and sample in a few minutes.
+- **Trim bank centred on balance, not on the match.** The fixed centring capacitance put the best-match code near 1 at tt and below 0 at the high capacitance corner, so S11 at code 8 was -6.3 dB at ss. The bank now holds 12 fixed units across the coil ends and binary bits of 1, 2, 4 and 8 units of 1.81 pF on each end, and the code sweep of that time (`make trimsweep`, since replaced by `make trimwindow`) found the best code at 7 at tt and between 3 and 12 at every corner swept.
 - **First re-centred unit too small.** With a 1.77 pF unit code 8 was best at tt but ff_hot needed code 13, on the edge of the range, because the low capacitance corner scales the whole 64.6 pF, C0 included, and moves the best code by about 4.7 codes. The 1.81 pF unit, the largest that the kit's generator draws as one 30 um square, moves tt to code 7 and leaves about one code of margin at both capacitance corners.
 - **Front-end testbench read 6 dB low.** A real tone's integral holds half its amplitude. It was caught against the receiver's gain_bb_db and fixed in the deck.
 - **C0 too large for the generator.** A 35.2 um C0 exceeds the 30 um limit of the kit's MIM generator, so each C0 is two 24.84 um units.
@@ -93,3 +93,21 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Balanced code far from the S11 centre.** With C0 = 1 pF and a 150 fF first stage, S11 at 410 MHz was -8.6 dB at the code that balances the image, because balance is almost flat in code and the uneven input tank offset it by about 1 dB. C0 = 2.5 pF and a 59 fF first stage give -12 dB at that code on the front-end testbench.
 - **Fast pipeline switches lost gain.** 2.5 um switches (0.3 kohm) cost 0.4 to 0.5 dB at the pipeline outputs, because they track the moving RF plate and keep its value at the end of the window instead of its average. The switches are now 1 um wide (0.8 kohm).
 - **Echo of a parameter voided a run.** Echoing a .param with `$&` inside .control voided the ngspice run under signoff. The trim testbench now reads the code through `.csparam`.
+
+## Production trim, gate offset and noise
+
+- **Trim signed off a code that a tester would refuse.** The trim row read the image balance over the pin voltage at each tone, about 0.01 dB per code, while the procedure's own readings, taken at equal available power like a tester's, carry the match's tilt of 0.2 to 0.4 dB per code. Maximising the summed reading within 1 dB put the pick on the edge of the tester's window: code 10 at ff_hot, where the transistor run read the tester's balance as 1.12 dB. The trim testbench now judges the larger of both readings, and the procedure picks within a guard band of the tester's balance. A first guard of 0.6 dB picked code 5 at ss_cold (S11 -11.5 dB) and code 14 at ff_cold_highv (-11.75 dB), under the 2 dB S11 margin, and 0.65 dB was chosen on the circuits of commit cdd2af5. Once the pipeline's dummy switches were in, 0.65 dB picked code 14 at ff_cold_highv (S11 -11.7 dB on the model) where code 13 reads 0.66 dB and keeps both margins, so the guard is now 0.68 dB, below the 0.7 dB that keeps 0.3 dB of balance margin (`make trimwindow` on commit 2f293d6).
+- **A coherent capture failed every part.** The procedure wanted the last sample on a whole number of IF periods, so 400 samples at 1 ns or 4096 samples at 409.6 MS/s read as truncated. Both capture forms are accepted now.
+- **Far codes failed the gain window.** A window of +/-6 dB around one expected gain rejected ss_hot code 15, 4.4 dB low on the model. Each reading is now judged against the part's own largest reading, with a 10 dB floor.
+- **Window bench tilted the source one way only.** `math.copysign` applied +0.2 dB for both tilts, which the identical tilted picks at tt and ss_cold showed before anything was committed.
+- **First-stage balance over 1 dB as the tester reads it.** With core.balance_db taken as the larger of the pin and the tester reading, the drawn core read 1.30 dB at tt (code 8) and at ff_hot (code 12) on the circuits of commit ca82aa3 (`signoff sim signoff/core.toml core`), while the pin reading was 0.50 and 0.52 dB. On the model the first stage alone reads 0.5 to 0.7 dB over the pin, the whole chain -0.25 to -0.44 dB, so at the code where trim centres the chain's tester reading the first stage sits about 0.85 dB above it. Three guard bands were tried on the model: 0.65 dB (1.26 to 1.56 dB at every corner and sample), 0.3 dB (0.98 to 1.19 dB, with S11 at -11.5 dB at ss_cold) and 0.1 dB (ss_cold moves to code 6, where S11 misses at -9.85 dB). No guard meets the core row and S11 together at ss_cold. With the dummy switches in the later stages the model puts the first stage at 0.89 to 1.14 dB at the picks (`doc/trim_window.md`). Closing it takes a change of the first stage or of the match's tilt, which belongs with the noise architecture's redraw of the core, and the row stays in `signoff/pending` with its figures.
+- **Gm-C gates below vmid after release.** The pipeline outputs ran 34.6 mV (I) and 27.2 mV (Q) below vss after the clamps released (main at tt, commit c46cb95), because each switch's charge injection is a DC current into its nodes that flows back along the switched chain. The node DCs built up along the chain, -2.8 mV at the N-path node, -13.8, -22.7, -30.2 and -40 mV at stages 1 to 4, so most of it came from stages 2 to 5. Dummy switches on an inverted LO line in each later stage take the charge back. Attempts on scratch runs of 210 ns: half-size dummies with the 1 um switches left pb at -19.9 mV at tt and +0.5 mV at ff_hot; a wider stage-2 dummy reached 0 mV at tt but +27 mV at ff_hot; slow-falling switch drivers cost 1.4 dB of gain; 0.42/0.3 um switches with 0.42 um dummies left about 10 mV of spread between corners; a 1.5 um last switch reversed the spread. The channel charge splits differently by corner, so no set of dummies nulled every corner until a 1.1 um last switch balanced the trend of the narrow stages (pb at -1.0 mV at tt, -3.7 mV at ss_cold, +1.8 mV at ff_hot).
+- **Bias still moving at release.** With fast falling 50 ns after en, vmid was still up to 12.7 mV above its final value at ss_cold, so even a pipeline output at vss left the gates 9 to 10 mV high. rx_seq releases on its 12th edge now, which leaves 1.2 to 1.8 mV, and ready moved from the 36th to the 38th edge because at the 36th the ready margin at ss_cold was 3.0 ns.
+- **Gm-C tie dummy over-corrected.** The dummy had the tie's width at half its length, twice the tie's overlap, and left about 1.5 mV on each gate. The tie is now 0.84/0.3 um and the dummy 0.42/0.3 um.
+- **Start-up slower at ff_hot.** The wider ties dip vmid by 6.8 mV (1.04%) when they open, so bias_ns at ff_hot grew from 47.7 to 60.1 ns, within the 100 ns row and over the plan's 55 ns.
+- **Main run dearer.** The 48 devices of the dummy switches and inverters cost about 5% of CPU. One main run at tt took 188.6 s of user CPU alone and 187.1 and 175.1 s side by side with the previous commit's 178.1 and 166.4 s, on a machine whose load moves single runs by about 10% (`doc/runs.md`).
+- **Model misses the dummies.** The model's pipeline gain error at tt grew from 0.07 to 0.26 dB, because the AC block run sees every dummy on and the model does not switch them. The output gain error fell from 0.57 to 0.11 dB, because the block run and the receiver now share the gate bias.
+- **Periodic noise analysis rejected the ports at the ss corners.** The Gm-C input's differential conductance at pb is negative there (-8.9 and -10.2 nS), so the port admittance is not passive. Only its passive part counts as thermal noise, the rest is printed as periodic_ports_active_ns, and the Gm-C stage's own noise is its own term.
+- **Van Loan's exponential overflowed.** The coupled coil halves give ||A h|| near 25,000 in one step, so e^{-Ah} overflows. Each step is halved until ||A h|| is below 0.5, summed by its Taylor series and joined by doubling.
+- **Time-domain check read low.** A rectangular window biased the periodogram by -2.5 to -5% at the lowest bins. A Hann window fixed it.
+- **First noise studies misled.** Centring each candidate's bank on its S11 minimum left 22 of 162 candidates with the tester's balance zero above code 15, and the lowest-noise ones at S11 of -6 to -9 dB. Scaling the first stage with the rest closed the match. A window that counted only S11 and balance let a candidate lose 4.1 to 4.4 dB from 1 to 10 MHz. The study now centres the bank on the trim window, keeps stage 1, and counts a window only where the picked code keeps every other margin.
