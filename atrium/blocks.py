@@ -180,10 +180,9 @@ wrdata switches.dat i(vvout) i(vnext) {currents}
             "stage_s": stage_s}
 
 
-def lo_waveforms(runner, vdd, points=200, periods=4, start=25e-9):
-    """LO phase lines of lo_gen over one period, loaded by the N-path and the pipeline."""
-    stop = start + periods * PERIOD
-    body = "\n".join([
+def loaded_lo(vdd):
+    """lo_gen clocked and enabled as in the receiver, loaded by the N-path, the pipeline and the macro's LO routing."""
+    return [
         f"Vdd vdd 0 {vdd}",
         f"Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 525p 1250p)",
         "Rclk clk_src clk 50",
@@ -192,7 +191,15 @@ def lo_waveforms(runner, vdd, points=200, periods=4, start=25e-9):
         "Cpin_clk_seq clk_seq 0 14.3f",
         "Xnpath 0 0 0 0 lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath",
         *[line.replace(" vout_n ", " 0 ").replace(" vout_p ", " 0 ") for line in _pipeline_lines()],
-        *[line for line in _macro_lo_loads()],
+        *_macro_lo_loads(),
+    ]
+
+
+def lo_waveforms(runner, vdd, points=200, periods=4, start=25e-9):
+    """LO phase lines of lo_gen over one period, loaded by the N-path and the pipeline."""
+    stop = start + periods * PERIOD
+    body = "\n".join([
+        *loaded_lo(vdd),
         ".option klu",
         ".control",
         "set num_threads=1",

@@ -36,7 +36,9 @@ SPECIFICATION = {"gain_db": 30.0, "s11_db": -10.0, "balance_db": 1.0, "power_mw"
 
 # Candidates: stage 1 stays as today, and the later stages take a profile at a scale, cut to the stage count
 PROFILES = {"taper": (118.0, 45.0, 25.0, 15.0, 8.4), "flat": (118.0, 70.0, 50.0, 40.0, 30.0)}
-SCALES = [(1.0, False), (2.0, False), (4.0, True)]
+# Each pair scales the later stages' C_m and their switch widths. Today's middle switches are 0.42/0.3 um
+# (about 3.6 kohm), so the wider switches give larger C_m the settling that they need.
+SCALES = [(1.0, 1.0), (1.0, 4.0), (2.0, 1.0), (2.0, 4.0), (4.0, 4.0)]
 STAGE_COUNTS = [3, 4, 5]
 C0_PF = [0.8, 1.25, 2.5]
 TURNS = [5.0, 7.0, 9.0]
@@ -111,15 +113,7 @@ def measure_power(corner="tt", extra_um=10.0):
                  f"as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g} nf=1"
                  for line in range(1, 5)] if width else []
         body = "\n".join([
-            f"Vdd vdd 0 {vdd}",
-            f"Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 525p 1250p)",
-            "Rclk clk_src clk 50",
-            f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd})",
-            "Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd 0 lo_gen",
-            "Cpin_clk_seq clk_seq 0 14.3f",
-            "Xnpath 0 0 0 0 lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath",
-            *[line.replace(" vout_n ", " 0 ").replace(" vout_p ", " 0 ") for line in blocks._pipeline_lines()],
-            *blocks._macro_lo_loads(),
+            *blocks.loaded_lo(vdd),
             *extra,
             ".option klu",
             ".control",
@@ -163,11 +157,11 @@ def measure_power(corner="tt", extra_um=10.0):
 def candidates():
     """The first pass: stage count, the later stages' C_m profile and scale, their switches, C0 and L3/L2."""
     chosen = []
-    for stages, (profile, values), (scale, widen), c0, turns in itertools.product(
+    for stages, (profile, values), (scale, wider), c0, turns in itertools.product(
             STAGE_COUNTS, PROFILES.items(), SCALES, C0_PF, TURNS):
         capacitors = (values[0],) + tuple(round(value * scale, 2) for value in values[1:stages])
-        widths = (REFERENCE_WIDTHS[0],) + tuple(width * (scale if widen else 1.0) for width in REFERENCE_WIDTHS[1:stages])
-        chosen.append((f"{profile} x{scale:g}{' wide' if widen else ''}",
+        widths = (REFERENCE_WIDTHS[0],) + tuple(width * wider for width in REFERENCE_WIDTHS[1:stages])
+        chosen.append((f"{profile} x{scale:g}{f', switches x{wider:g}' if wider != 1.0 else ''}",
                        sizing.Sizing(capacitors, widths, c0_pf=c0, turns=turns)))
     return chosen
 
@@ -435,8 +429,8 @@ def write_report(first, full, power, reference_row, commit_name, results, target
         "",
         f"The first pass judged {counts[0]} candidates at tt: three to five stages, stage 1 as today (118 fF, 2 um) "
         "and the later stages' C_m in two profiles (today's taper, and a flatter one of 70, 50, 40 and 30 fF, each "
-        "cut to the stage count) at one, two and four times, their switches as today or, at four times, four times "
-        "wider, C0 of 0.8, 1.25 and 2.5 pF, and L3/L2 of 5, 7 and 9. Every C_m and switch is varied with its "
+        "cut to the stage count) at today's C_m with today's or four times wider switches, at twice today's C_m with "
+        "either, and at four times with four times wider switches, C0 of 0.8, 1.25 and 2.5 pF, and L3/L2 of 5, 7 and 9. Every C_m and switch is varied with its "
         "profile, not one by one. The candidates "
         "with the lowest noise figure at tt among those with a window there, and among those that met the "
         f"specification there, {counts[1] // len(LSB_FRACTIONS)} in all, were judged at every corner with each bank "
@@ -473,7 +467,7 @@ def write_report(first, full, power, reference_row, commit_name, results, target
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workers", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--workers", type=int, default=2, choices=[1, 2, 3, 4])
     parser.add_argument("--first", type=int, default=None, help="judge only this many first-pass candidates")
     parser.add_argument("--full", type=int, default=ALL_CORNERS_COUNT, help="candidates judged at every corner")
     parser.add_argument("--refined", type=int, default=REFINED_COUNT, help="best candidates tried with each Gm-C input")

@@ -4,9 +4,9 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 Each figure in this datasheet says where it comes from:
 
-- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `make test` on commit 168515c.
+- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `signoff run signoff/atrium.toml --only spec` and `signoff sim signoff/core.toml core` on commit fb6eb10 (core on a961f98).
 - **model**: `atrium/model.py`, whose parameters come from block runs at the same corner (README, "Model").
-- **estimate**: the noise figure, from .noise of the linear equivalent (`doc/noise.md`).
+- **estimate**: a noise figure, from .noise of the linear equivalent or from the model's periodic noise analysis (`doc/noise.md`).
 
 ## Operating conditions
 
@@ -33,60 +33,64 @@ Each figure in this datasheet says where it comes from:
 | test_en | input | Turns the test buffers on while en is high |
 | out_ip, out_in, out_qp, out_qn | output | Differential I and Q at the IF |
 | tb_ip, tb_in, tb_qp, tb_qn | output | Pipeline outputs buffered to the analog test bus, held at vss unless test_en and en are high |
-| ready | output | Asserted 36 clk_seq cycles after en rises, once the output has settled |
+| ready | output | Asserted 38 clk_seq cycles after en rises, once the output has settled |
 | vdd, vss | supply | Supply and ground |
 
 ## Starting the receiver
 
-Hold the trim code and start the clock, then raise en. The LO lines start on whole phase pulses within a few nanoseconds, the Gm-C bias reaches 1% of its final value within 53 ns at the locked corners, and the sequencer releases the Gm-C clamps on the 10th clk_seq edge (about 50 ns). ready rises on the 36th edge, about 180 ns after en, and the output has then settled within 1 dB at every corner (ready_margin_ns below). When en falls every block turns off, and the LO lines stay low while the clock runs.
+Hold the trim code and start the clock, then raise en. The LO lines start on whole phase pulses within a few nanoseconds, the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners, and the sequencer releases the Gm-C gate ties and the pipeline-output clamps together on the 12th clk_seq edge (about 60 ns). The pipeline's dummy switches hold the outputs' running DC at the clamp level, so the Gm-C gates stay within 3 mV of vmid (gate offset below) and the gain does not drift after the run. ready rises on the 38th edge, about 190 ns after en, and the output has then settled within 1 dB at every corner (ready_margin_ns below). When en falls every block turns off, and the LO lines stay low while the clock runs.
 
 ## Performance
 
-Transistors unless the source column says otherwise, at the code that the trim search chose.
+Transistors unless the source column says otherwise. The code column gives the trim code at which each figure was taken: main, blocker and pd run at code 8, and the trim, core and noise testbenches at the code that the trim procedure picks at that corner (the trim code row).
 
-| Figure | Source | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| Gain, RF pin voltage to each I/Q output, smaller of I and Q (dB) | transistors | at least 30 | 43.7 | 46.4 | 45.0 | 41.1 |
-| Gain to the pipeline outputs (dB) | transistors | at least 20 | 24.6 | 24.8 | 24.5 | 23.8 |
-| Sideband, I + jQ at +10 over -10 MHz (dB) | transistors | | 38.2 | 64.6 | 52.4 | 50.9 |
-| Settling from en to within 1 dB (ns) | transistors | at most 200 | 149.0 | 166.0 | 165.5 | 142.5 |
-| ready after settling (ns) | transistors | at least 0 | 30.5 | 14.0 | 14.5 | 36.6 |
-| Power, LO running (mW) | transistors | at most 6 at tt | 2.25 | 1.69 | 1.79 | 3.02 |
-| Power-down current, clock running (uA) | transistors | at most 5 at ff_hot | | | | 1.02 |
-| S11 at 410 MHz, trimmed (dB) | transistors | at most -10 | -16.6 | -12.8 | -14.8 | -22.0 |
-| Image balance, trimmed (dB) | transistors | at most 1 | 0.19 | 0.24 | 0.31 | 0.11 |
-| Image rejection, trimmed (dB) | transistors | | 37.0 | 45.2 | 41.9 | 26.2 |
-| Gain change under -25 dBm at 370 MHz (dB) | transistors | at least -1 | -0.09 | -0.39 | -0.22 | -0.15 |
-| Gain change under -25 dBm at 450 MHz (dB) | transistors, `make blocker450` | at least -1 | -0.02 | +0.10 | -0.06 | -0.03 |
-| Phase margin of the bias and common-mode loops (deg) | transistors | at least 45 | 58.5 | 65.1 | 62.7 | 65.3 |
-| Bias start-up, worse of two starts (ns) | transistors | at most 100 | 46.0 | 51.0 | 52.6 | 47.7 |
-| First-stage image balance of the extracted core alone (dB) | transistors | at most 1 | 0.49 | 0.64 | 0.63 | 0.50 |
-| Model gain at code 8 (dB) | model | | 44.3 | 46.6 | 45.2 | 41.5 |
-| Transistor gain at code 8 (dB) | transistors | | 43.7 | 46.4 | 45.0 | 41.1 |
-| Model against transistor gain (dB) | model | at most 1 | 0.57 | 0.26 | 0.18 | 0.40 |
-| Noise figure (dB) | estimate | at most 8 (stretch) | 24.4 | 23.5 | 23.8 | 25.5 |
+| Figure | Source | Code | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | transistors | 8 | at least 30 dB | 43.8 | 45.7 | 44.0 | 40.8 |
+| Gain to the pipeline outputs (main.gain_bb_db) | transistors | 8 | at least 20 dB (own row) | 24.1 | 24.1 | 23.4 | 23.3 |
+| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | transistors | 8 | printed | 46.2 | 54.4 | 52.3 | 55.3 |
+| Settling after enable (main.settle_ns) | transistors | 8 | at most 200 ns | 164.5 | 177.0 | 174.5 | 152.0 |
+| ready after settling (main.ready_margin_ns) | transistors | 8 | at least 0 ns (own row) | 25.0 | 13.0 | 15.5 | 37.1 |
+| Gm-C gate offset from vmid, last 20 ns (main.gate_offset_mv) | transistors | 8 | at most 3 mV (own row) | 2.22 | 0.87 | 2.13 | 1.47 |
+| Power, LO running (main.power_mw) | transistors | 8 | at most 6 mW at tt | 2.32 | 1.75 | 1.85 | 3.11 |
+| Power-down current, clock running (pd.idd_ua) | transistors | 8 | at most 5 uA at ff_hot |  |  |  | 1.02 |
+| Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | 8 | at least -1 dB | -0.01 | -0.18 | 0.05 | -0.10 |
+| Gain change under -25 dBm at 450 MHz (dB), `make blocker450` on commit 92b87d1 | transistors | 8 | at least -1 dB | -0.02 | +0.10 | -0.06 | -0.03 |
+| Trim code picked (trim.code) | model | picked | 0 to 15 | 8 | 4 | 4 | 12 |
+| S11 at 410 MHz (trim.s11_db) | transistors | picked | at most -10 dB | -13.6 | -13.0 | -13.2 | -14.4 |
+| Image balance over the pin voltage (trim.balance_pin_signed_db) | transistors | picked | printed | -0.17 | -0.16 | -0.26 | -0.18 |
+| Image balance as the tester reads it (trim.balance_tester_signed_db) | transistors | picked | printed | 0.54 | 0.44 | 0.17 | 0.38 |
+| Image balance, the larger magnitude (trim.balance_db) | transistors | picked | at most 1 dB | 0.54 | 0.44 | 0.26 | 0.38 |
+| Image rejection (trim.irr_db) | transistors | picked | printed | 45.3 | 49.5 | 36.1 | 31.1 |
+| Gain at the picked code (trim.gain_db) | transistors | picked | printed | 43.8 | 45.6 | 43.9 | 40.8 |
+| Model against transistor gain at 10 MHz IF (model.error_db) | model and transistors | 8 | at most 1 dB | 0.11 | 0.19 | 0.12 | 0.24 |
+| Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | transistors | none (Gm-C and bias alone) | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.2 |
+| Bias start-up, worse of two starts (startup.bias_ns) | transistors | none (Gm-C and bias alone) | at most 100 ns | 46.0 | 51.2 | 52.4 | 60.1 |
+| Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch) | 16.4 (missed) | 15.8 (missed) | 16.4 (missed) | 17.5 (missed) |
+| Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.6 | 16.5 | 17.0 | 18.6 |
+| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.02 (missed) | 1.09 (missed) | 0.88 | 1.03 (missed) |
 
-The 450 MHz row comes from `make blocker450` on commit 92b87d1, a run of the blocker testbench with the blocker moved to 450 MHz, 40 MHz above the wanted tone. The noise figure misses its stretch figure at every corner (see "Noise" below). Every other figure meets its limit.
+The 450 MHz row comes from `make blocker450` on commit 92b87d1, before the pipeline's dummy switches, and was not run again. The first-stage balance of the extracted core alone misses its 1 dB by 0.02 to 0.09 dB at three corners when read as a tester reads it, and the noise figure misses its stretch figure. Every other figure meets its limit.
 
 ## Trim
 
-The input match must be centred on the LO for each part, because the MIM capacitors move by -11% to +12% over the corners. You trim with `atrium/trim.py` on the tester: for every code it applies a tone at 410 MHz and one at 390 MHz at -50 dBm available with test_en high, reads I and Q on the test bus, checks every reading, and picks the code with the largest summed reading among the codes whose image balance is within 1 dB. A part fails trim on any invalid reading or when no code meets the balance (README, "Production trim"). Keep the code static while en is high.
+The input match must be centred on the LO for each part, because the MIM capacitors move by -11% to +12% over the corners. You trim with `atrium/trim.py` on the tester: for every code it applies a tone at 410 MHz and one at 390 MHz at -50 dBm available with test_en high, reads I and Q on the test bus, checks every reading, and picks the code with the largest summed reading among the codes whose tester balance (the two tones at equal available power) is within 0.68 dB. A part fails trim on any invalid reading or when no code lies within 1 dB of balance (README, "Production trim"). Keep the code static while en is high.
 
-In CI the readings come from the model, whose parameters come from the block runs of each corner or mismatch sample, and the chosen code is then run on transistors. Before trim every part runs at code 8.
+In CI the readings come from the model, whose parameters come from the block runs of each corner or mismatch sample, and the chosen code is then run on transistors, where the balance is read both over the pin voltage at each tone and over the source as a tester reads it. Before trim every part runs at code 8.
 
-| Corner or sample | Code before | Code after | S11 before, model (dB) | S11 after, transistors (dB) | Balance before, model (dB) | Balance after, transistors (dB) | Image rejection after, transistors (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 8 | 7 | -14.6 | -16.6 | 0.32 | 0.19 | 37.0 |
-| ss_cold | 8 | 4 | -7.5 | -12.8 | 0.26 | 0.24 | 45.2 |
-| ss_hot | 8 | 3 | -7.6 | -14.8 | 0.33 | 0.31 | 41.9 |
-| ff_hot | 8 | 10 | -19.7 | -22.0 | 0.37 | 0.11 | 26.2 |
-| tt, sample 1 | 8 | 7 | -14.6 | -16.7 | 0.33 | 0.19 | 43.4 |
-| tt, sample 2 | 8 | 7 | -14.7 | -16.6 | 0.31 | 0.18 | 28.7 |
-| tt, sample 3 | 8 | 7 | -14.7 | -16.6 | 0.31 | 0.19 | 35.7 |
-| tt, sample 4 | 8 | 7 | -14.6 | -16.6 | 0.33 | 0.19 | 41.0 |
-| tt, sample 5 | 8 | 7 | -14.6 | -16.6 | 0.31 | 0.19 | 42.6 |
+| Corner or sample | Code before | Code after | S11 before, model (dB) | S11 after (dB) | Balance before, model, the larger (dB) | Balance after over the pin (dB) | Balance after as the tester reads it (dB) | Image rejection after (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.17 | +0.54 | 45.3 |
+| ss_cold | 8 | 4 | -7.6 | -13.0 | 0.97 | -0.16 | +0.44 | 49.5 |
+| ss_hot | 8 | 4 | -7.8 | -13.2 | 1.16 | -0.26 | +0.17 | 36.1 |
+| ff_hot | 8 | 12 | -20.0 | -14.4 | 1.38 | -0.18 | +0.38 | 31.1 |
+| tt, sample 1 | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.18 | +0.52 | 34.4 |
+| tt, sample 2 | 8 | 8 | -14.7 | -13.6 | 0.46 | -0.16 | +0.53 | 32.3 |
+| tt, sample 3 | 8 | 8 | -14.7 | -13.6 | 0.47 | -0.17 | +0.54 | 34.7 |
+| tt, sample 4 | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.18 | +0.53 | 33.1 |
+| tt, sample 5 | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.17 | +0.54 | 54.1 |
 
-Without trim, code 8 leaves S11 at -7.5 dB at the ss corners, which misses -10 dB. The balance before trim is the model's at code 8. Where the model and the transistors were both run at one code, on the earlier 59 fF first stage, they read 0.37 and 0.34 dB at tt and code 8, and 0.34 and 0.29 dB at ss_cold and code 3. The front-end sweeps in `doc/trim_sweep.md` and its companions record S11 against every code at the locked and crossed corners on the circuits before the first stage grew to 118 fF, with the best code between 2 and 13 everywhere.
+The figures before trim are the model's at code 8. Without trim, code 8 leaves S11 near -7.5 dB at the ss corners, which misses -10 dB. `doc/trim_window.md` gives the window, pick and margins on the model at every locked and crossed corner and in five mismatch samples.
 
 ## Curves
 
@@ -120,11 +124,20 @@ The output envelope at +10 MHz from en, transistors at tt, with the 1 dB band, t
 
 ## Noise
 
-The noise figure is an estimate from .noise of the receiver's linear equivalent and the model's gains, because ngspice has no periodic noise analysis. At tt it is 24.4 dB against the 8 dB stretch figure. The kT/C of the five pipeline stages makes almost all of it (2.8 to 4.2 nV/rtHz each at the pin, against 0.46 nV/rtHz from the matched source), and the front end and the Gm-C stage together add 1.1 nV/rtHz. Sizing every pipeline capacitor up sixteen times brings the estimate only to 14.4 dB on the model (`doc/noise_sizing.md`), so this architecture at a 400 MHz LO does not reach 8 dB. `doc/noise.md` gives every term and its assumptions.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Two estimates are printed side by side at the code the trim procedure picks, both single-sideband at I + jQ at +10 MHz: nf_db from .noise of the linear equivalent with each sampled node's kT/C added, which the stretch row reads, and nf_periodic_db from a periodic noise analysis of the model's switched network.
+
+| Corner | Code | nf_db, .noise equivalent (dB) | nf_periodic_db, periodic analysis (dB) | Difference (dB) |
+|---|---|---|---|---|
+| tt | 8 | 16.4 | 17.6 | +1.17 |
+| ss_cold | 4 | 15.8 | 16.5 | +0.68 |
+| ss_hot | 4 | 16.4 | 17.0 | +0.65 |
+| ff_hot | 12 | 17.5 | 18.6 | +1.09 |
+
+Both miss the 8 dB stretch figure. The switches of pipeline stages 3 to 5, which sample their small nodes, make most of the added noise. The noise architecture study on the model (`doc/noise_study.md`) proposes a sizing, given in `doc/noise.md`, which is not yet on transistors.
 
 ## Logic
 
-rx_seq, the wake sequencer, passes its self-checking testbench on RTL and gate netlist with no failure and no unknown output after reset. The stock OpenROAD flow routes it with no violation, and its worst slacks over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate are 0.957 ns setup and 0.289 ns hold.
+rx_seq, the wake sequencer, passes its self-checking testbench on RTL and gate netlist with 0 failures and 0 unknown outputs after reset. The stock OpenROAD flow routes it with 0 violations, and its worst slacks over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate are 0.9022 ns setup and 0.2789 ns hold.
 
 ## Layout
 

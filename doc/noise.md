@@ -62,7 +62,7 @@ The noise testbench (`noise` in `signoff/atrium.toml`, `python -m atrium.benches
 build/venv/bin/python -m atrium.noise INPUTS.json --header MODELS --netlist CELLS --out FOLDER
 ```
 
-The header holds the corner's models, and the netlist the cells balun, trim_bank, gmc and gmc_bias. Under a signoff command bench they default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the folder to $SIGNOFF_DIR. The script exits non-zero on any failed run, missing figure, device outside the groups, or device sum that misses onoise_spectrum by more than 1%. The testbench writes its inputs to `blocks/noise_inputs.json` in its run folder, and `tests/cases/noise_tt.json` holds the tt inputs of the run below.
+The header holds the corner's models, and the netlist the cells balun, trim_bank, gmc and gmc_bias. Under a signoff command bench they default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the folder to $SIGNOFF_DIR. The script exits non-zero on any failed run, missing figure, device outside the groups, or device sum that misses onoise_spectrum by more than 1%. The testbench writes its inputs to `blocks/noise_inputs.json` in its run folder, and `tests/cases/noise_tt.json` holds the tt inputs of a run on commit 3f18fe2, before the pipeline's dummy switches.
 
 | Key | Unit | Meaning |
 |---|---|---|
@@ -80,35 +80,35 @@ The header holds the corner's models, and the netlist the cells balun, trim_bank
 
 ## Estimates at the four corners
 
-The runs below are `signoff sim signoff/atrium.toml noise --corner CORNER --out build/signoff/noise_CORNER` on commit 3f18fe2. The block runs are transistor runs of the schematic with the drawn core (npath, trim_bank, pipe_first) extracted, and both figures come from the model built on them and from the .noise decks on the schematic cells, at the code that the trim search picks on the model.
+The runs below are the noise testbench of `signoff run signoff/atrium.toml --only spec`, started on commit fb6eb10, with the pipeline's dummy switches and its 0.42/0.3 um middle switches. The block runs are transistor runs of the schematic with the drawn core (npath, trim_bank, pipe_first) extracted, and both figures come from the model built on them and from the .noise decks on the schematic cells, at the code that the trim procedure picks on the model.
 
 | Corner | Code | nf_db (.noise equivalent) | nf_periodic_db (periodic analysis) | nf_difference_db |
 |---|---|---|---|---|
-| tt | 7 | 16.34 | 17.05 | 0.70 |
-| ss_cold | 4 | 15.57 | 16.07 | 0.51 |
-| ss_hot | 3 | 15.91 | 15.99 | 0.08 |
-| ff_hot | 10 | 17.46 | 17.94 | 0.49 |
+| tt | 8 | 16.45 | 17.61 | 1.17 |
+| ss_cold | 4 | 15.82 | 16.50 | 0.68 |
+| ss_hot | 4 | 16.39 | 17.03 | 0.65 |
+| ff_hot | 12 | 17.53 | 18.62 | 1.09 |
 
-Both miss the 8 dB stretch row, by 7.6 to 9.9 dB. The terms at tt, at the pin (nV/rtHz), with the share of the added power:
+Both miss the 8 dB stretch row, by 7.8 to 10.6 dB. The terms at tt, at the pin (nV/rtHz), with the share of the added power:
 
 | Term | Periodic analysis | Share | .noise equivalent | Share |
 |---|---|---|---|---|
-| Pipeline stage 4 (15 fF) | 1.72 | 28.7% | 1.74 | 34.6% |
-| Pipeline stage 5 (pb, 8.4 fF and the Gm-C load) | 1.62 | 25.7% | 1.10 | 14.0% |
-| Pipeline stage 3 (25 fF) | 1.28 | 15.9% | 1.33 | 20.3% |
-| N-path switches, with their sampling of C0 and the folding | 0.90 | 7.9% | 0.31, 0.24 and 0.49 | 1.1%, 0.7% and 2.7% |
-| Gm-C stage | 0.90 | 7.8% | 0.91 | 9.4% |
-| Pipeline stage 2 (45 fF) | 0.89 | 7.7% | 0.98 | 11.0% |
-| Balun coil resistance | 0.53 | 2.7% | 0.32 | 1.2% |
-| Pipeline stage 1 (118 fF) | 0.50 | 2.5% | 0.66 | 5.0% |
-| Source at the image and the LO harmonics | 0.26 | 0.7% | | |
-| Dummy-stage switches | 0.22 | 0.5% | | |
-| Trim bank | 0.12 | 0.1% | 0.10 | 0.1% |
-| Ports | 0.02 | | | |
+| Pipeline stage 4 (15 fF) | 1.87 | 29.9% | 1.71 | 32.8% |
+| Pipeline stage 5 (pb, 8.4 fF and the Gm-C load) | 1.74 | 25.6% | 1.15 | 14.9% |
+| Pipeline stage 3 (25 fF) | 1.46 | 18.2% | 1.35 | 20.5% |
+| Pipeline stage 2 (45 fF) | 1.07 | 9.7% | 0.95 | 10.2% |
+| Gm-C stage | 1.01 | 8.7% | 0.85, 0.35, 0.33 and 0.13 (input, common mode, cross, loads) | 10.8% together |
+| N-path switches, with their sampling of C0 and the folding | 0.58 | 2.9% | 0.31, 0.27 and 0.48 (switches, node kT/C, folding) | 4.4% together |
+| Pipeline stage 1 (118 fF) | 0.54 | 2.5% | 0.68 | 5.1% |
+| Balun coil resistance | 0.49 | 2.0% | 0.32 | 1.2% |
+| Source at the image and the LO harmonics | 0.17 | 0.2% | | |
+| Trim bank | 0.13 | 0.1% | 0.11 | 0.1% |
+| Dummy-stage switches | 0.11 | 0.1% | | |
+| Ports | 0.005 | | | |
 
-In the periodic analysis the stages' terms are their switches' noise, which is what samples each node. The three largest terms are the switches of stages 4, 5 and 3 at every corner (28 to 29%, 24 to 27% and 15 to 16%), and the last four pipeline nodes make 78% of the added noise at tt.
+In the periodic analysis the stages' terms are their switches' noise, which is what samples each node. The three largest terms are the switches of stages 4, 5 and 3 at every corner (28 to 30%, 24 to 27% and 18%), and the last four pipeline nodes make 83% of the added noise at tt. The dummy switches that hold the pipeline outputs' DC at the clamp level (README) have source and drain on one node, so they pass no current between nodes and add no term of their own.
 
-The periodic analysis reads 0.1 to 0.7 dB above the .noise equivalent at every corner. The two split the pipeline differently: the periodic analysis puts 2.2 times the power on pb that a held kT/C on its whole 36 fF gives, and 7 to 43% less power on stages 3 to 1. It also puts more on the N-path switches (0.90 nV/rtHz against 0.63 for the three .noise terms together) and on the coils (0.53 against 0.32). Their noise in the periodic analysis is folded from every LO harmonic and sampled onto C0 and the pipeline, while the equivalent keeps the RF band, R_p for the folding, and a held kT/C on the N-path node. Neither sees the Gm-C stage's noise change with its source impedance, which the deck fixes at the last stage's C_m.
+The periodic analysis reads 0.65 to 1.17 dB above the .noise equivalent at every corner. The two split the pipeline differently: the periodic analysis puts more power on pb than a held kT/C on its whole 36 fF gives, and on the N-path switches and the coils, whose noise it folds from every LO harmonic and samples onto C0 and the pipeline, while the equivalent keeps the RF band, R_p for the folding, and a held kT/C on the N-path node. Neither sees the Gm-C stage's noise change with its source impedance, which the deck fixes at the last stage's C_m. On the circuits of commit 3f18fe2, before the dummy switches, the two read 16.34 and 17.05 dB at tt, 15.57 and 16.07 dB at ss_cold, 15.91 and 15.99 dB at ss_hot and 17.46 and 17.94 dB at ff_hot, at codes 7, 4, 3 and 10.
 
 Before this correction, nf_db took each node's kT/C on C_m alone, referred it through the gain to its own node, gave no credit for the sideband selection and left out the N-path node, and read 24.4 dB at tt, 23.5 dB at ss_cold, 23.8 dB at ss_hot and 25.5 dB at ff_hot (`make test` on commit 168515c). The pipeline sizing drawn from it at a fixed code is replaced by the study below.
 
