@@ -94,15 +94,15 @@ The figures before trim are the model's at code 8. Without trim, code 8 leaves S
 
 ## Curves
 
-The curves are drawn by `scripts/datasheet_plots.py` from the curves testbench, which `make curves` ran at tt on commit 168515c. The model is solved at code 8 and at the trimmed code, and the points are whole-receiver runs at code 8.
+The curves are drawn by `scripts/datasheet_plots.py` from the curves testbench, which `make curves` ran at tt on commit 2a48753. The model is solved at code 8 and at the trimmed code, and the points are whole-receiver runs at code 8.
 
 | Tone (MHz) | Output gain, model / transistors (dB) | Pipeline gain, model / transistors (dB) | S11, model / transistors (dB) |
 |---|---|---|---|
-| 395 (image) | 34.5 / 33.9 | 27.0 / 26.9 | -13.9 / -14.3 |
-| 405 | 41.7 / 41.1 | 26.8 / 26.8 | -25.8 / -21.1 |
-| 410 | 44.3 / 43.7 | 24.5 / 24.6 | -14.6 / -13.7 |
-| 415 | 38.6 / 38.7 | 22.0 / 22.2 | -10.6 / -10.1 |
-| 420 | 31.5 / 31.7 | 19.8 / 19.9 | -8.3 / -8.0 |
+| 395 (image) | 33.9 / 34.0 | 26.3 / 26.5 | -13.8 / -14.3 |
+| 405 | 41.2 / 41.3 | 26.2 / 26.4 | -25.3 / -20.9 |
+| 410 | 43.7 / 43.8 | 23.8 / 24.1 | -14.7 / -13.6 |
+| 415 | 37.8 / 38.1 | 21.4 / 21.7 | -10.7 / -10.2 |
+| 420 | 30.7 / 31.0 | 19.1 / 19.3 | -8.4 / -8.0 |
 
 The points are at code 8. Near 405 MHz S11 passes through a sharp minimum, so a small shift of the match between model and transistors reads as several dB there. The S11 limit applies only at 410 MHz and at the trimmed code.
 
