@@ -114,29 +114,29 @@ Before this correction, nf_db took each node's kT/C on C_m alone, referred it th
 
 ## Noise architecture study
 
-`make noisestudy` runs `scripts/noise_study.py`, which writes `doc/noise_study.md`. It runs the noise testbench at each locked corner that has no run yet, measures the LO drive's and the Gm-C stage's power at tt, and judges sizings on the model with the periodic analysis, two at a time on one thread each. `atrium/sizing.py` scales the measured block runs of each corner to a sizing:
+`make noisestudy` runs `scripts/noise_study.py`, which writes `doc/noise_study.md`. It runs the noise testbench at each locked corner that has no run yet, measures the LO drive's and the Gm-C stage's power at tt, and judges sizings on the model with the periodic analysis, two at a time on one thread each (`--workers` takes up to four). `atrium/sizing.py` scales the measured block runs of each corner to a sizing:
 
 - C_m from the MIM density (1.985 fF/um2 and 0.16 fF/um of perimeter, fitted to the drawn sizes) with the bottom-plate parasitic that `spice/pipe_stage.spice` carries, each scaled from the measured coupling so that the MIM corner stays.
-- A switch's conductance curve scaled by its width from the measured switch of its class, and 0.94 fF of junction and overlap on each node it touches for each um.
+- A switch's conductance curve scaled by its width from the measured switch of its own stage, and 0.94 fF of junction and overlap on each node it touches for each um.
 - Three to five stages, the removed stages' nodes and capacitors taken out of the port admittance, and pb on the last stage's plate.
 - C0 scaled with its bottom plates on the coil ends.
 - The bank's fixed part (its code 0) and its step (each code less code 0) scaled apart.
 - The tertiary's coils and resistors scaled with L3/L2, so that Q and every coupling stay.
 - The Gm-C transfer scaled with its input transconductance and the share of pb that reaches the gate (36 fF of gate behind 42 fF today, 30 fF of it the input inverters'), its load on pb as the coupling capacitor in series with the gate, and its noise with the input inverters' going as 1/gm and the rest as 1/gm^2, both through the gate share.
 
-`tests/test_sizing.py` checks that today's sizing reproduces the model's figures and noise figure exactly, and that each change moves only its own entries. The LO lines keep today's waveforms, as if lo_gen's buffers grew with their load, and the LO drive's power grows with the switch gate it drives (1.67 uW/um, measured at tt). The study's power for today's sizing, 2.27 mW, agrees with main's 2.25 mW at tt (`make test` on commit 168515c).
+`tests/test_sizing.py` checks that today's sizing reproduces the model's figures and noise figure exactly, and that each change moves only its own entries. The LO lines keep today's waveforms, as if lo_gen's buffers grew with their load, and the LO drive's power grows with the switch gate it drives (1.66 uW/um, measured at tt). The study's power for today's sizing, 2.35 mW, lies within 0.03 mW of main's 2.32 mW at tt (the run on fb6eb10).
 
-The study judged 162 sizings at tt and then 72 at every corner, each at the code that `atrium.benches.model_trim` picks with its bank re-centred on its trim window at tt. Today's sizing reads an NF of 16.0 to 17.9 dB on the periodic analysis, and its pipeline outputs lose 3.2 to 3.6 dB from 1 to 10 MHz, just outside the 3 dB margin. No sizing keeps the margins at the code the procedure picks today, because it picks the code with the largest summed magnitude whose tester's balance is within 1 dB, at the edge of the window, and every sizing judged at every corner reads a tester's balance above 0.7 dB at one corner or more. Larger later stages and fewer stages lower the noise, but the match then narrows and its tester's balance zero moves away from the match's centre, so the lowest figures (about 12 dB at tt) come with S11 near -10 dB and no window.
+The study judged 270 sizings at tt, then the 30 best at every corner with two bank steps (60 runs), each at the code that `atrium.benches.model_trim` picks with the 0.68 dB guard band and its bank re-centred on its trim window at tt (`make noisestudy` on the circuits of commit a961f98, with the wider switch choices of 2a48753, `doc/noise_study.md`). Today's sizing reads an NF of 16.5 to 18.6 dB on the periodic analysis, and its pipeline outputs lose 3.3 to 3.8 dB from 1 to 10 MHz, just outside the 3 dB margin. Every sizing, today's included, loads pb with 30.2 fF at ss_hot on the model, 0.2 fF over the 30 fF budget, because the last stage's dummy switches sit on pb, so the study's strict margin test finds no sizing that keeps every margin, and the proposal below is judged with that load taken as today's.
 
 ## Proposed sizing
 
-The proposal is the sizing with the lowest noise figure that keeps every margin with a window at every corner: three stages, the later two twice today's C_m, a smaller C0 and a lower step-up ratio, with the bank re-centred. The figures below are from the model and the periodic analysis (`make noisestudy` on commit 444a6f4, `doc/noise_study.md`), not from transistors, and the .noise equivalent was not evaluated on it.
+The proposal is the sizing with the lowest noise figure that keeps every other margin of the trim window at every corner at the code the procedure picks: three stages with 118, 70 and 50 fF and middle switches four times today's width, half today's C0, a lower step-up ratio, and the bank re-centred. The figures are from the model and the periodic analysis, not from transistors, and the .noise equivalent was not evaluated on it.
 
 | Part | Today | Proposed |
 |---|---|---|
 | Pipeline stages | 5 | 3 |
-| C_m | 118, 45, 25, 15, 8.4 fF | 118, 90, 50 fF |
-| Pipeline switches | 2, 1, 1, 1, 1 um | 2, 1, 1 um |
+| C_m | 118, 45, 25, 15, 8.4 fF | 118, 70, 50 fF |
+| Pipeline switches | 2/0.15, 0.42/0.3, 0.42/0.3, 0.42/0.3, 1.1/0.15 um | 2/0.15, 1.68/0.3, 1.68/0.3 um |
 | C0 | 2.5 pF | 1.25 pF |
 | L3/L2 (L1 = L2 = 5 nH) | 7 | 5 |
 | Bank fixed part and step | 21.7 pF across, 1.81 pF a code | both 1.042 times today's |
@@ -144,15 +144,16 @@ The proposal is the sizing with the lowest noise figure that keeps every margin 
 
 | Corner | Code picked | Gain (dB) | 10 against 1 MHz at pb (dB) | S11 (dB) | Tester's balance (dB) | Pin balance (dB) | pb load (fF) | Power (mW) | NF, periodic (dB) | Codes in the window |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 42.2 | -0.8 | -14.6 | 0.74 | 0.03 | 26.8 | 2.26 | 14.40 | 8 |
-| ss_cold | 3 | 44.2 | -0.8 | -13.6 | 0.99 | 0.07 | 26.8 | | 13.26 | 4 |
-| ss_hot | 3 | 42.9 | -0.8 | -13.8 | 0.87 | 0.06 | 28.1 | | 13.67 | 4 |
-| ff_hot | 10 | 39.7 | -0.8 | -17.8 | 0.87 | 0.00 | 25.9 | | 15.37 | 11, 12 |
+| tt | 7 | 42.0 | -0.8 | -14.5 | 0.68 | 0.02 | 28.7 | 2.36 | 14.9 | 7, 8 |
+| ss_cold | 4 | 44.0 | -0.8 | -12.0 | 0.55 | 0.06 | 28.9 | | 14.1 | 4 |
+| ss_hot | 4 | 42.7 | -0.8 | -12.3 | 0.44 | 0.06 | 30.2 | | 14.5 | 4 |
+| ff_hot | 11 | 39.5 | -0.8 | -15.7 | 0.60 | 0.00 | 27.7 | | 16.1 | 11, 12 |
 
-Against today's sizing it lowers the noise figure by 2.3 to 2.8 dB at every corner and keeps the pipeline's gain flat to 10 MHz, at 1.8 to 2.4 dB less gain to the outputs (22.3 to 22.5 dB at pb, against the 20 dB row). What limits it:
+Against today's sizing it lowers the noise figure by 1.9 to 2.7 dB at every corner and keeps the pipeline's gain flat to 10 MHz, at 1.5 to 1.8 dB less gain to the outputs (22.0 to 22.2 dB at pb, against the 20 dB row). What limits it:
 
-- The trim window is one code wide at tt, ss_cold and ss_hot and two at ff_hot. The procedure as it stands picks the code below it at every corner, so the proposal needs the guard band that keeps the pick inside the window, and its margins must be checked again once that procedure is in place.
-- The noise is set by the switches of stages 3 and 2 (29% and 27% of the added noise at tt) and by the Gm-C stage (21% at tt, 30% at ff_hot). A larger Gm-C input lowers its share, but 1.5 times today's with 42 fF of coupling loads pb with 31.7 fF, over the 30 fF budget.
+- The noise is set by the switches of stages 3 and 2 (30% and 28% of the added noise at tt) and by the Gm-C stage (21% at tt, 29% at ff_hot). A larger Gm-C input lowers its share but loads pb over the budget: twice today's behind 56 fF gives the lowest figure that meets the specification's limits alone (12.2 to 13.8 dB, five stages of 118, 280, 200, 160 and 120 fF), with 40 to 41 fF on pb and 5.7 to 6.5 dB lost from 1 to 10 MHz.
+- The trim window is one code wide at ss_cold and ss_hot, so the pick depends on the guard band, and S11 sits 2.0 to 2.3 dB inside its margin there. The transistor runs read S11 about 1 dB worse than the model today.
+- The four times wider middle switches inject four times the charge, so the dummy switches that keep the pipeline outputs at their clamp level must be sized again, and the first-stage balance that the core row reads has not been evaluated on it.
 - The step-up ratio of 5 is a different balun from today's 7.
 
-The lowest noise figure with the specification's limits alone is 12.5 dB at tt and 13.3 dB at ff_hot: four stages of 118, 180, 100 and 60 fF with 2, 4, 4 and 4 um switches, C0 1.25 pF, L3/L2 of 7, and a Gm-C input 1.5 times today's behind 56 fF. It reads S11 of -10.0 dB at ss_cold, has no window at any corner, and loads pb with 33 to 36 fF. Neither reaches the 8 dB stretch figure, and no sizing studied comes within 3 dB of it.
+No sizing studied comes within 4 dB of the 8 dB stretch figure: the lowest noise figure seen at any corner is 12.2 dB. These figures are the recorded attempts on the model for the noise_figure row (`doc/failures.md`). No circuit changes for noise until the proposal is reviewed.
