@@ -28,6 +28,8 @@ The budget is 3 minutes of one core for one whole-circuit transient at tt. `make
 | 26bbca5 | Core extracted, 180 trim fingers | 310 | 421 | `make cputime`, two other simulations running |
 | 3be0501 | Core extracted, 60 trim fingers, chgtol and 150 ps cap | 161.9 | 204.1 | one at a time |
 | 92b87d1 | The same circuits | 103.3 | 102.6 | side by side, nothing else running |
+| ad73e32 | Dummy switches in the later pipeline stages | 188.6 | | alone; 187.1 and 175.1 s side by side with c46cb95's 178.1 and 166.4 s |
+| 7ba143b | The same circuits | 156.5 | 137.9 | `make cputime`, one after the other, with the noise study running three workers beside them |
 
 ## CI wall time
 
