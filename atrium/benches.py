@@ -159,18 +159,28 @@ def model_trim(results, code_range=trim.CODES, tilt_db=0.0, tones=None, guard_db
     return result, tones
 
 
-def bench_model():
-    runner = blocks.runner_from_environment("model")
+def modelled_at_code8(name):
+    """Block runs and the model's figures at code 8, printed."""
+    runner = blocks.runner_from_environment(name)
     results = measure_blocks(runner, test_on=0)
     show_blocks(results)
     figures_at = model.Figures(model.Receiver(results, UNTRIMMED_CODE))
-    modelled = figures_at.gain_db()
-    show("model_gain_db", modelled)
+    show("model_gain_db", figures_at.gain_db())
     show("model_gain_bb_db", figures_at.pipeline_gain_db())
     show("model_s11_db", figures_at.s11_db())
     show("model_balance_db", figures_at.balance_db())
     for stage, gain in enumerate(figures_at.stage_gains_db()):
         show(f"model_stage{stage}_db", gain)
+    return figures_at
+
+
+def bench_pipeline():
+    modelled_at_code8("pipeline")
+
+
+def bench_model():
+    figures_at = modelled_at_code8("model")
+    modelled = figures_at.gain_db()
 
     receiver_deck("main", "benches/main.spice", {"code": UNTRIMMED_CODE})
     data = figures.load("main.dat", ["v(rf)", "v(src)"] + figures.OUTPUTS + figures.PIPELINE)
@@ -343,7 +353,7 @@ def bench_noise():
     show("nf_difference_db", analysis.nf_db - estimate.nf_db)
 
 
-BENCHES = {"model": bench_model, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker,
+BENCHES = {"model": bench_model, "pipeline": bench_pipeline, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker,
            "core": bench_core}
 
 

@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/atrium.toml --only spec`, start
 | Image rejection (trim.irr_db) | transistors | picked | printed | 45.3 | 49.5 | 36.1 | 31.1 |
 | Gain at the picked code (trim.gain_db) | transistors | picked | printed | 43.8 | 45.6 | 43.9 | 40.8 |
 | Model against transistor gain at 10 MHz IF (model.error_db) | model and transistors | 8 | at most 1 dB | 0.11 | 0.19 | 0.12 | 0.24 |
-| Model gain to the pipeline outputs (model.model_gain_bb_db) | model | 8 | at least 20 dB (own row) | 23.8 | 24.1 | 23.4 | 23.5 |
+| Model gain to the pipeline outputs (pipeline.model_gain_bb_db, read here from the model testbench, which forms it from the same block runs) | model | 8 | at least 20 dB (own row) | 23.8 | 24.1 | 23.4 | 23.5 |
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | transistors | none (Gm-C and bias alone) | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.2 |
 | Bias start-up, worse of two starts (startup.bias_ns) | transistors | none (Gm-C and bias alone) | at most 100 ns | 46.0 | 51.2 | 52.4 | 60.1 |
 | Bias level over its floor at the end (startup.level_margin_mv) | transistors | none (Gm-C and bias alone) | at least 0 mV (own row) | 131 | 153 | 136 | 108 |
@@ -175,6 +175,7 @@ Each whole-circuit testbench drives the balun from a 50 ohm source with levels i
 | blocker | gain_change_db, the larger drop of I and Q under a -25 dBm tone at 370 MHz |
 | trim | code, s11_db, balance_pin_db, balance_tester_db, balance_db (the larger), balance_tb_db, irr_db and gain_db on transistors at the chosen code; the model's figures at the chosen code and at code 8 |
 | model | model_gain_db, model_gain_bb_db, gain_db, error_db |
+| pipeline | model_gain_bb_db and the model's other figures at code 8, from block runs alone, which the planted pipeline fault reruns |
 | noise | nf_db, nf_periodic_db, nf_difference_db and every term, estimates |
 | stab | phase_margin_deg, the smallest of the regulator and both common-mode loops |
 | startup | bias_ns, the later of two starts of vreg and vmid to within 1%, and level_margin_mv, their margin over 1.0 V and 0.55 V at the end of each start |

@@ -113,3 +113,4 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **First noise studies misled.** Centring each candidate's bank on its S11 minimum left 22 of 162 candidates with the tester's balance zero above code 15, and the lowest-noise ones at S11 of -6 to -9 dB. Scaling the first stage with the rest closed the match. A window that counted only S11 and balance let a candidate lose 4.1 to 4.4 dB from 1 to 10 MHz. The study now centres the bank on the trim window, keeps stage 1, and counts a window only where the picked code keeps every other margin.
 - **Noise figure out of reach by sizing alone.** The noise architecture study (`make noisestudy` on the circuits of commit a961f98, `doc/noise_study.md`) stands as the recorded attempts for the noise_figure row: 270 sizings at tt and 60 at every corner, each at the code the procedure picks. Today's sizing reads 16.5 to 18.6 dB on the periodic analysis. The proposal (`doc/noise.md`), three stages of 118, 70 and 50 fF with 1.68/0.3 um middle switches, C0 of 1.25 pF and L3/L2 of 5, reads 14.1 to 16.1 dB with every trim-window margin kept. Five stages of 118, 280, 200, 160 and 120 fF with a Gm-C input twice today's read 12.2 to 13.8 dB but lose 5.7 to 6.5 dB from 1 to 10 MHz and load pb with 40 fF. The first study on the circuits before the dummy switches (commit 444a6f4) proposed three stages of 118, 90 and 50 fF with 1 um switches at 13.3 to 15.4 dB. No sizing came within 4 dB of 8 dB.
 - **Every sizing over the pb load budget.** The last stage's dummy switches sit on pb, and the model puts the load there at 30.2 fF at ss_hot for today's sizing and every candidate, 0.2 fF over the 30 fF budget, so the study's strict margin test passes none. The proposal is judged with that load taken as today's.
+- **CI over its 30 minutes.** `bash .ci/run` on a fresh clone of commit 2230c5c passed in 1907 s, of which the planted faults took 435 s, because the pipeline fault reran the model testbench (block runs and a whole-receiver run) at every corner. The row model_pipeline_gain now reads the same figure from a testbench of block runs and the model alone, which the fault reruns in about a minute a corner.

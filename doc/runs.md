@@ -42,3 +42,4 @@ The budget is 30 minutes on 8 cores. Each figure is `bash .ci/run` on a fresh cl
 | 19a6314 | 1384 s | Model, trim search, noise, logic flow |
 | 168515c | 1862 s | `make test`, with `make curves` running beside it for 9 minutes |
 | c46cb95 | 1590 s | |
+| 2230c5c | 1907 s | Over the budget: the planted pipeline fault reran the model testbench, block runs and a transistor run, at every corner (faults 435 s) |
