@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimwindow blocker450 curves noisestudy test clean
+.PHONY: all venv logic seq-sim seq-flow layout picture main bench cputime crossed trimwindow blocker450 curves noisestudy gainsteps gainchange test clean
 
 all: venv logic layout main
 
@@ -122,6 +122,17 @@ curves: venv logic layout
 # that has no run yet, measures the power at tt, and judges its candidates two at a time.
 noisestudy: venv logic layout
 	$(PY) scripts/noise_study.py
+
+# Gain steps at every locked corner, transistors and model, outside CI. Each step testbench runs
+# five simulations side by side, so GAIN_JOBS of them at once.
+GAIN_JOBS ?= 1
+
+gainsteps: venv logic layout
+	$(PY) scripts/gain_steps.py steps --jobs $(GAIN_JOBS)
+
+# Gain pins changed from step 0 to step 3 and back while en is high, at tt and ss_cold, outside CI
+gainchange: venv logic layout
+	$(PY) scripts/gain_steps.py change --jobs 2
 
 # Python tests, then every signoff configuration side by side
 test: venv logic layout

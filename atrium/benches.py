@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atrium import blocks, figures, model, noise, periodic_noise, trim
+from atrium import blocks, figures, model, noise, periodic_noise, sizing, trim
 from atrium.blocks import ROOT, SimulationError
 from atrium.measure import MeasurementError
 
@@ -47,9 +47,9 @@ def error_db(modelled, measured):
     return abs(modelled - measured)
 
 
-def measure_blocks(runner, test_on):
+def measure_blocks(runner, test_on, steps=False):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    results = plain(blocks.measure_blocks(runner, vdd, test_on))
+    results = plain(blocks.measure_blocks(runner, vdd, test_on, steps=steps))
     (runner.folder / "blocks.json").write_text(json.dumps(results))
     return results
 
@@ -124,6 +124,30 @@ def receiver_deck(name, deck, settings, data=None):
     return log
 
 
+def receiver_decks(runs):
+    """Run several whole-receiver decks side by side, one ngspice process each, and fail on any ngspice error.
+
+    runs holds (name, deck, settings, data) as receiver_deck takes them.
+    """
+    started = []
+    for name, deck, settings, data in runs:
+        path = compose_deck(name, deck, settings, data)
+        print(f"benches: starting {name} on transistors", flush=True)
+        started.append((name, path, subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent,
+                                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+    failures = []
+    for name, path, process in started:
+        log, _ = process.communicate()
+        (path.parent / f"{name}.log").write_text(log)
+        found = blocks.ERROR.search(log)
+        if process.returncode != 0 or found:
+            failures.append(f"{name} failed: {found.group(0).strip() if found else 'exit ' + str(process.returncode)}")
+        else:
+            print(f"benches: {name} finished", flush=True)
+    if failures:
+        raise SimulationError("; ".join(failures))
+
+
 # Trim search on the model
 
 def model_tones(results):
@@ -159,10 +183,10 @@ def model_trim(results, code_range=trim.CODES, tilt_db=0.0, tones=None, guard_db
     return result, tones
 
 
-def modelled_at_code8(name):
+def modelled_at_code8(name, steps=False):
     """Block runs and the model's figures at code 8, printed."""
     runner = blocks.runner_from_environment(name)
-    results = measure_blocks(runner, test_on=0)
+    results = measure_blocks(runner, test_on=0, steps=steps)
     show_blocks(results)
     figures_at = model.Figures(model.Receiver(results, UNTRIMMED_CODE))
     show("model_gain_db", figures_at.gain_db())
@@ -174,8 +198,39 @@ def modelled_at_code8(name):
     return figures_at
 
 
+def tap_capacitance_ff(results, step, tap):
+    """Whole capacitance of a tap node, the smallest of its four paths, with the Gm-C stage on a step's tap."""
+    ports = results["step_ports"][step - 1] if step else results["ports"]
+    capacitance = np.array(ports["imag"]) / (2 * np.pi * ports["frequency"])
+    nodes = ports["nodes"]
+    return min(capacitance[nodes.index(f"{tap}_{path}"), nodes.index(f"{tap}_{path}")] for path in model.PATH_NAMES) * 1e15
+
+
+def show_steps(results, code=UNTRIMMED_CODE):
+    """The model's gain at each gain step, the step sizes and span, and the load on each tap node."""
+    gains = []
+    for step, tap in enumerate(model.TAPS):
+        modelled = model.Figures(model.Receiver(results, code, step=step))
+        gains.append(modelled.gain_db())
+        show(f"model_gain_step{step}_db", gains[-1])
+        show(f"model_gain_tap_step{step}_db", modelled.pipeline_gain_db())
+        show(f"model_s11_step{step}_db", modelled.s11_db())
+    for step in range(1, len(gains)):
+        show(f"model_step{step}_db", gains[step - 1] - gains[step])
+    show("model_span_db", gains[0] - gains[-1])
+
+    # Each tap's capacitance with the Gm-C stage and test buffers on it and off it
+    for step, tap in enumerate(model.TAPS):
+        selected = tap_capacitance_ff(results, step, tap)
+        unselected = tap_capacitance_ff(results, 1 if step == 0 else 0, tap)
+        show(f"tap_{tap}_selected_ff", selected)
+        show(f"tap_{tap}_unselected_ff", unselected)
+    show("pb_load_ff", sizing.pipeline_load(results, sizing.REFERENCE) * 1e15)
+
+
 def bench_pipeline():
-    modelled_at_code8("pipeline")
+    figures_at = modelled_at_code8("pipeline", steps=True)
+    show_steps(figures_at.receiver.blocks)
 
 
 def bench_model():
@@ -193,10 +248,10 @@ def bench_model():
     show("error_bb_db", error_db(figures_at.pipeline_gain_db(), figures.worst_gain_db(bb_i, bb_q)))
 
 
-def searched(name, test_on):
+def searched(name, test_on, steps=False):
     """Block runs, their figures, and the trim search on the model."""
     runner = blocks.runner_from_environment(name)
-    results = measure_blocks(runner, test_on)
+    results = measure_blocks(runner, test_on, steps=steps)
     show_blocks(results)
     result, tones = model_trim(results)
     show("code", result.code)
@@ -290,6 +345,51 @@ def bench_window():
     show("first_balance_db", figures.worst_balance_db(chosen["first_pin_db"], chosen["first_tester_db"]))
 
 
+# Gain steps on transistors at the code main runs, and step 3 with a large wanted tone
+STEPS = range(len(model.TAPS))
+LARGE_DBM = -30.0
+
+
+def step_figures(results):
+    """Step sizes, span and the worst of every step, from each step's receiver figures, step 0 first."""
+    if len(results) < 2:
+        raise MeasurementError("the steps need at least two runs")
+    gains = [result["gain_db"] for result in results]
+    derived = {f"step{step}_db": gains[step - 1] - gains[step] for step in range(1, len(gains))}
+    derived["span_db"] = gains[0] - gains[-1]
+    derived["settle_ns"] = max(result["settle_ns"] for result in results)
+    derived["ready_margin_ns"] = min(result["ready_margin_ns"] for result in results)
+    derived["gate_offset_mv"] = max(result["gate_offset_mv"] for result in results)
+    derived["s11_db"] = max(result["s11_db"] for result in results)
+    return derived
+
+
+def bench_step():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    runs = [(f"step{step}", "benches/main.spice", {"code": UNTRIMMED_CODE, "step": step}, ("main.dat", f"step{step}.dat"))
+            for step in STEPS]
+    last = STEPS[-1]
+    runs.append((f"step{last}_large", "benches/main.spice",
+                 {"code": UNTRIMMED_CODE, "step": last, "prf_dbm": LARGE_DBM}, ("main.dat", f"step{last}_large.dat")))
+    receiver_decks(runs)
+
+    # Figures of each step, the tap's gain read at the multiplexer's output
+    results = []
+    for step in STEPS:
+        data = figures.load(f"step{step}.dat", figures.RECEIVER_VECTORS + figures.TAP)
+        results.append(figures.receiver_figures(data, vdd, baseband=figures.TAP))
+        for name in ("gain_db", "gain_bb_db", "settle_ns", "ready_margin_ns", "gate_offset_mv", "s11_db"):
+            show(f"{name[:-3]}_step{step}{name[-3:]}", results[-1][name])
+    for name, value in step_figures(results).items():
+        show(name, value)
+
+    # Compression at the lowest gain
+    large = figures.load(f"step{last}_large.dat", ["v(rf)", "v(src)"] + figures.OUTPUTS)
+    gain = figures.worst_gain_db(*figures.path_gains_db(large, figures.OUTPUTS, figures.WANTED))
+    show(f"gain_large_step{last}_db", gain)
+    show("compression_db", gain - results[last]["gain_db"])
+
+
 def bench_blocker():
     # d_cosim starts its co-simulation once in a run, so the two cases are two runs
     settings = {"fblk": os.environ["SIGNOFF_FBLK"]} if "SIGNOFF_FBLK" in os.environ else {}
@@ -336,7 +436,7 @@ def noise_inputs(results, modelled, code, temperature_c):
 
 
 def bench_noise():
-    runner, results, result, tones = searched("noise", test_on=0)
+    runner, results, result, tones = searched("noise", test_on=0, steps=True)
     modelled = tones(result.code)
     temperature_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     inputs = noise_inputs(results, modelled, result.code, temperature_c)
@@ -352,8 +452,14 @@ def bench_noise():
         print(line, flush=True)
     show("nf_difference_db", analysis.nf_db - estimate.nf_db)
 
+    # The periodic estimate at each lower gain step, at the same code
+    for step in STEPS[1:]:
+        stepped = periodic_noise.analyse(model.Receiver(results, result.code, step=step), noise.kelvin(temperature_c),
+                                         gmc_input=estimate.gmc_input)
+        show(f"nf_periodic_step{step}_db", stepped.nf_db)
 
-BENCHES = {"model": bench_model, "pipeline": bench_pipeline, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker,
+
+BENCHES = {"model": bench_model, "pipeline": bench_pipeline, "step": bench_step, "window": bench_window, "noise": bench_noise, "trim": bench_trim, "blocker": bench_blocker,
            "core": bench_core}
 
 

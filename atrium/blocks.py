@@ -20,6 +20,8 @@ PATHS = ["ip", "in", "qp", "qn"]
 STAGE_NODES = [f"bb_{path}" for path in PATHS] + [f"s{stage}_{path}" for stage in range(1, 5) for path in PATHS] \
     + [f"pb_{path}" for path in PATHS]
 PORT_NODES = RF_NODES + STAGE_NODES
+# Nodes that the gain steps take, step 0 (the maximum gain) first
+TAPS = ["pb", "s2", "s1", "bb"]
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open|no such vector|^Undefined parameter", re.M)
@@ -231,11 +233,19 @@ def _macro_lo_loads():
     return lines
 
 
-def port_admittance(runner, vdd, test_on, offset, frequency=IF):
+def tap_mux_line(step, vdd):
+    """The gain-step multiplexer on the pipeline's nodes, with its select lines set for one step."""
+    taps = " ".join(f"{prefix}_{path}" for prefix in TAPS for path in PATHS)
+    return [f"Xtap {taps} tap_ip tap_in tap_qp tap_qn sel0 sel1 sel2 sel3 0 tap_mux",
+            *[f"Vsel{index} sel{index} 0 {vdd if index == step else 0}" for index in range(len(TAPS))]]
+
+
+def port_admittance(runner, vdd, test_on, offset, frequency=IF, step=0):
     """Nodal admittance matrix of the front end without the trim bank, every switch open.
 
     Each kept node is held by a source at 0 V. One at a time carries 1 V of AC, and the
-    currents in all of them give one column of the matrix.
+    currents in all of them give one column of the matrix. The Gm-C stage and the test
+    buffers hang on the tap that the gain step selects.
     """
     nodes = PORT_NODES
     sources = [f"V{node} {node} 0 dc 0 ac 0" for node in nodes]
@@ -248,11 +258,12 @@ def port_admittance(runner, vdd, test_on, offset, frequency=IF):
         *sources,
         "Xnpath vin_p vin_n vout_p vout_n 0 0 0 0 bb_ip bb_in bb_qp bb_qn 0 npath",
         *_pipeline_lines(),
+        *tap_mux_line(step, vdd),
         "Xbias en vreg vmid vdd 0 gmc_bias",
         gmc_with_gates(runner.netlist),
-        *_held_gmc(offset),
+        *_held_gmc(offset, inputs="tap"),
         "Cload_ip out_ip 0 1p", "Cload_in out_in 0 1p", "Cload_qp out_qp 0 1p", "Cload_qn out_qn 0 1p",
-        "Xtest pb_ip pb_in pb_qp pb_qn tb_ip tb_in tb_qp tb_qn en test_en vdd 0 test_buf",
+        "Xtest tap_ip tap_in tap_qp tap_qn tb_ip tb_in tb_qp tb_qn en test_en vdd 0 test_buf",
         "Cbus_ip tb_ip 0 1p", "Cbus_in tb_in 0 1p", "Cbus_qp tb_qp 0 1p", "Cbus_qn tb_qn 0 1p",
         ".control",
         "set num_threads=1",
@@ -265,7 +276,7 @@ def port_admittance(runner, vdd, test_on, offset, frequency=IF):
         body.append(f"print {' '.join(f'real(i(v{other})) imag(i(v{other}))' for other in nodes)} > column{index}.txt")
         body.append(f"alter @v{node}[acmag]=0")
     body.append(".endc")
-    runner.run(f"ports_test{test_on}", "\n".join(body))
+    runner.run(f"ports_test{test_on}_step{step}", "\n".join(body))
     matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
     for index in range(len(nodes)):
         values = _printed(runner.folder / f"column{index}.txt", 2 * len(nodes))
@@ -340,8 +351,8 @@ def gmc_with_gates(netlist):
     return f".subckt gmc_held {match[1].strip()} {' '.join(GATES)}{match[2]}"
 
 
-def _held_gmc(offset, prefix="X"):
-    return [f"{prefix}gmc pb_ip pb_in pb_qp pb_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 "
+def _held_gmc(offset, prefix="X", inputs="pb"):
+    return [f"{prefix}gmc {' '.join(f'{inputs}_{path}' for path in PATHS)} out_ip out_in out_qp out_qn vreg vmid fast vdd 0 "
             f"{' '.join(GATES)} gmc_held",
             *[f"Vhold_{gate} hold_{gate} vmid {offset:.6f}" for gate in GATES],
             *[f"Lhold_{gate} {gate} hold_{gate} 1e9" for gate in GATES]]
@@ -476,10 +487,13 @@ def balun_elements(netlist):
     return elements
 
 
-def measure_blocks(runner, vdd, test_on, frequencies=(IF,)):
-    """Every block run the model needs, as one dictionary of plain numbers."""
+def measure_blocks(runner, vdd, test_on, frequencies=(IF,), steps=False):
+    """Every block run the model needs, as one dictionary of plain numbers.
+
+    With steps, the front end's admittance is also measured with the Gm-C stage on each lower gain step's tap.
+    """
     offset = gmc_gate_offset(runner, vdd)
-    return {
+    results = {
         "gate_offset": offset,
         "vdd": vdd,
         "test_on": test_on,
@@ -493,6 +507,10 @@ def measure_blocks(runner, vdd, test_on, frequencies=(IF,)):
         "stages": stage_phases(),
         "wires": macro_wire_loads(),
     }
+    if steps:
+        results["step_ports"] = [port_admittance(runner, vdd, test_on, offset, step=step)
+                                 for step in range(1, len(TAPS))]
+    return results
 
 
 def runner_from_environment(name):

@@ -27,6 +27,7 @@ PIPELINE = ["v(xrx.pb_ip)", "v(xrx.pb_in)", "v(xrx.pb_qp)", "v(xrx.pb_qn)"]
 FIRST_STAGE = ["v(xpipe.s1_ip)", "v(xpipe.s1_in)", "v(xpipe.s1_qp)", "v(xpipe.s1_qn)"]
 GMC_INPUTS = ["v(xrx.xgmc.g_ip)", "v(xrx.xgmc.g_in)", "v(xrx.xgmc.g_qp)", "v(xrx.xgmc.g_qn)"]
 TEST_BUS = ["v(tb_ip)", "v(tb_in)", "v(tb_qp)", "v(tb_qn)"]
+TAP = ["v(xrx.tap_ip)", "v(xrx.tap_in)", "v(xrx.tap_qp)", "v(xrx.tap_qn)"]
 
 
 def window():
@@ -158,29 +159,33 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def bench_main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    data = load("main.dat", ["v(rf)", "v(src)", "v(vdd)", "i(vdd)", "v(xrx.fast)", "v(xrx.vmid)", "v(ready)"]
-                + OUTPUTS + PIPELINE + GMC_INPUTS)
+RECEIVER_VECTORS = ["v(rf)", "v(src)", "v(vdd)", "i(vdd)", "v(xrx.fast)", "v(xrx.vmid)", "v(ready)"] + OUTPUTS + GMC_INPUTS
+
+
+def receiver_figures(data, vdd, baseband=PIPELINE):
+    """Figures of one whole-receiver run with the wanted tone, in print order; baseband names the gain_bb_db nodes."""
     start, stop = window()
     gain_i, gain_q = path_gains_db(data, OUTPUTS, WANTED)
-    bb_i, bb_q = path_gains_db(data, PIPELINE, WANTED)
+    bb_i, bb_q = path_gains_db(data, baseband, WANTED)
     in_phase, quadrature = differential(data, OUTPUTS)
     offset, fast_ns = offset_mv(data, vdd)
     settle = measure.settle_ns(data["time"], in_phase, quadrature, IF, ENABLE)
     ready = ready_ns(data, vdd)
-    show("gain_db", worst_gain_db(gain_i, gain_q))
-    show("gain_i_db", gain_i)
-    show("gain_q_db", gain_q)
-    show("gain_bb_db", worst_gain_db(bb_i, bb_q))
-    show("sideband_db", measure.sideband_db(data["time"], in_phase, quadrature, IF, start, stop))
-    show("settle_ns", settle)
-    show("ready_ns", ready)
-    show("ready_margin_ns", ready - settle)
-    show("power_mw", power_mw(data))
-    show("offset_mv", offset)
-    show("gate_offset_mv", gate_offset_mv(data))
-    show("fast_ns", fast_ns)
+    voltage, current = pin_tone(data, WANTED)
+    return {"gain_db": worst_gain_db(gain_i, gain_q), "gain_i_db": gain_i, "gain_q_db": gain_q,
+            "gain_bb_db": worst_gain_db(bb_i, bb_q),
+            "sideband_db": measure.sideband_db(data["time"], in_phase, quadrature, IF, start, stop),
+            "settle_ns": settle, "ready_ns": ready, "ready_margin_ns": ready - settle, "power_mw": power_mw(data),
+            "offset_mv": offset, "gate_offset_mv": gate_offset_mv(data), "fast_ns": fast_ns,
+            "s11_db": measure.s11_db(voltage, current, SOURCE_OHMS)}
+
+
+def bench_main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    data = load("main.dat", RECEIVER_VECTORS + PIPELINE)
+    for name, value in receiver_figures(data, vdd).items():
+        if name != "s11_db":
+            show(name, value)
 
 
 def bench_pd():
@@ -239,7 +244,38 @@ def bench_core():
     show("s11_db", measure.s11_db(voltage, current, SOURCE_OHMS))
 
 
-BENCHES = {"main": bench_main, "pd": bench_pd, "blocker": bench_blocker, "trim": bench_trim, "core": bench_core}
+# Gain pin changes of benches/gainchange.spice, each followed by a span of this length
+CHANGES = (410e-9, 820e-9)
+SPAN = 410e-9
+
+
+def bench_gainchange():
+    """Settling and ready after each change of the gain pins, from the change."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    data = load("gainchange.dat", ["v(xrx.fast)", "v(ready)", "v(xrx.vmid)"] + OUTPUTS + GMC_INPUTS)
+    time = data["time"]
+    in_phase, quadrature = differential(data, OUTPUTS)
+    for index, change in enumerate(CHANGES, start=1):
+        span = (time >= change) & (time <= change + SPAN)
+        settle = measure.settle_ns(time[span], in_phase[span], quadrature[span], IF, change)
+        fall = measure.crossing(time, data["v(ready)"], vdd / 2, change, falling=True)
+        rise = measure.crossing(time, data["v(ready)"], vdd / 2, fall, falling=False)
+        release = measure.crossing(time, data["v(xrx.fast)"], vdd / 2, change, falling=True)
+        stop = change + SPAN - 10e-9
+        amplitude = measure.envelope(time, in_phase, quadrature, IF, np.array([stop - 50e-9]), 100e-9)[0]
+        show(f"settle_change{index}_ns", settle)
+        show(f"ready_fall_change{index}_ns", (fall - change) * 1e9)
+        show(f"release_change{index}_ns", (release - change) * 1e9)
+        show(f"ready_change{index}_ns", (rise - change) * 1e9)
+        show(f"ready_margin_change{index}_ns", (rise - settle * 1e-9 - change) * 1e9)
+        show(f"amplitude_change{index}_mv", amplitude * 1e3)
+        offsets = []
+        for name in GMC_INPUTS:
+            offsets.append(measure.mean_over(time, data[name] - data["v(xrx.vmid)"], stop - 1 / IF, stop))
+        show(f"gate_offset_change{index}_mv", worst_offset_mv(offsets))
+
+
+BENCHES = {"main": bench_main, "gainchange": bench_gainchange, "pd": bench_pd, "blocker": bench_blocker, "trim": bench_trim, "core": bench_core}
 
 
 def main(argv=None):

@@ -268,6 +268,8 @@ def sampled_noise_density(capacitance, rate=LO, temperature=300.0):
 
 RF_NODES = ["vin_p", "vin_n", "vout_p", "vout_n"]
 PATH_NAMES = ["ip", "in", "qp", "qn"]
+# Nodes that the gain steps take, step 0 (the maximum gain) first
+TAPS = ["pb", "s2", "s1", "bb"]
 # Unread N-path branches and the dummy stages that load them, as spice/npath.spice draws them
 UNREAD = [("na2", "bb_ip", "vin_p", "vout_n", "lo2", "da2", "lo4", "s1_ip"),
           ("na3", "bb_ip", "vin_p", "vout_n", "lo3", "da3", "lo1", "s1_ip"),
@@ -282,19 +284,28 @@ def _complex(entry):
 
 
 class Receiver:
-    """The front end as a switched network, and the Gm-C stage as its measured 2 x 2 transfer."""
+    """The front end as a switched network, and the Gm-C stage as its measured 2 x 2 transfer.
 
-    def __init__(self, blocks, code, steps=100):
+    step selects the gain step, whose tap drives the Gm-C stage and the test buffers.
+    """
+
+    def __init__(self, blocks, code, steps=100, step=0):
         self.blocks = blocks
         self.code = code
         self.steps = steps
+        if not 0 <= step < len(TAPS):
+            raise ValueError(f"gain step {step} is not one of 0 to {len(TAPS) - 1}")
+        if step and "step_ports" not in blocks:
+            raise KeyError("the block runs hold no admittance for the lower gain steps")
+        self.step = step
+        self.tap = TAPS[step]
         self.network = self._network()
         buffer = blocks["buffer"]
         self.buffer = np.array([complex(*buffer["i"]), complex(*buffer["q"])])
 
     def _network(self):
         blocks = self.blocks
-        ports = blocks["ports"]
+        ports = blocks["step_ports"][self.step - 1] if self.step else blocks["ports"]
         port_nodes = ports["nodes"]
         admittance = _complex(ports)
         omega = 2 * np.pi * ports["frequency"]
@@ -437,7 +448,8 @@ class Figures:
         self.lower = receiver.tone(LO - IF)
 
     def pipeline(self, tone):
-        return differential(tone["phasors"], "pb")
+        """I and Q at the tap that drives the Gm-C stage, the pipeline outputs at step 0."""
+        return differential(tone["phasors"], self.receiver.tap)
 
     def outputs(self, tone):
         return self.receiver.gmc(abs(tone["frequency"] - LO)) @ np.array(self.pipeline(tone))

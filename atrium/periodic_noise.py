@@ -366,7 +366,7 @@ def analyse(receiver, temperature, gmc_input=None, frequency=model.IF):
     network = receiver.network
     groups, active = receiver_groups(receiver)
     noise = PeriodicNoise(network, groups, temperature)
-    rows = pipeline_rows(network)
+    rows = pipeline_rows(network, receiver.tap)
     pipeline = noise.spectrum(rows, frequency)
     transfer = receiver.gmc(frequency)
     weights = complex_row(transfer)

@@ -3,6 +3,7 @@ core: drawn core driven through the balun, clocked by lo_gen, loaded by the rest
 .include spice/balun.spice
 .include spice/pipe_stage.spice
 .include spice/pipeline.spice
+.include spice/tap_mux.spice
 .include spice/gmc.spice
 .include spice/gmc_bias.spice
 .param prf_dbm=-50 ftone=410e6 code=8
@@ -33,11 +34,12 @@ Cpin_clk_seq clk_seq 0 14.3f
 * drawn core
 Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath
 Xtrim vin_p vin_n trim3 trim2 trim1 trim0 0 trim_bank
-Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn 0 vdd pipeline
+Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 vdd 0 0 0
++ pb_ip pb_in pb_qp pb_qn tap_ip tap_in tap_qp tap_qn 0 vdd pipeline
 
-* load: the gmc and its bias
+* load: the gmc and its bias, on the pipeline output as at step 0
 Xbias en vreg vmid vdd 0 gmc_bias
-Xgmc pb_ip pb_in pb_qp pb_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 gmc
+Xgmc tap_ip tap_in tap_qp tap_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 gmc
 Cload_ip out_ip 0 1p
 Cload_in out_in 0 1p
 Cload_qp out_qp 0 1p

@@ -308,3 +308,97 @@ def test_gate_offset_of_a_short_run_fails():
     short = columns["time"] <= 400e-9
     with pytest.raises(MeasurementError):
         figures.gate_offset_mv({name: wave[short] for name, wave in columns.items()})
+
+
+def step_result(gain, settle=170.0, margin=20.0, offset=1.0, s11=-13.0):
+    return {"gain_db": gain, "settle_ns": settle, "ready_margin_ns": margin, "gate_offset_mv": offset, "s11_db": s11}
+
+
+def test_step_sizes_and_span():
+    from atrium import benches
+    derived = benches.step_figures([step_result(43.4), step_result(39.5), step_result(35.6), step_result(30.8)])
+    assert derived["step1_db"] == pytest.approx(3.9)
+    assert derived["step2_db"] == pytest.approx(3.9)
+    assert derived["step3_db"] == pytest.approx(4.8)
+    assert derived["span_db"] == pytest.approx(12.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_worst_of_every_step_either_order(order):
+    from atrium import benches
+    results = [step_result(40.0, settle=150.0, margin=30.0, offset=0.5, s11=-14.0),
+               step_result(36.0, settle=190.0, margin=-2.0, offset=3.5, s11=-11.0)]
+    derived = benches.step_figures(results[::order])
+    assert derived["settle_ns"] == 190.0
+    assert derived["ready_margin_ns"] == -2.0
+    assert derived["gate_offset_mv"] == 3.5
+    assert derived["s11_db"] == -11.0
+
+
+def test_step_figures_need_two_steps():
+    from atrium import benches
+    with pytest.raises(MeasurementError):
+        benches.step_figures([step_result(40.0)])
+
+
+def change_waves(settle_after, vdd=1.8, step=100e-12, stop=1230e-9):
+    """A receiver whose amplitude drops by 12 dB at the first change and returns at the second, each
+    settling settle_after later, with ready falling 15 ns after each change and rising 200 ns after it."""
+    time = np.arange(0, stop + step / 2, step)
+    first, second = figures.CHANGES
+    amplitude = np.full_like(time, 0.1)
+    amplitude[(time >= first + settle_after) & (time < second)] = 0.1 / 4
+    amplitude[(time >= first) & (time < first + settle_after)] = 0.1 / 2
+    amplitude[(time >= second) & (time < second + settle_after)] = 0.1 / 2
+    phase = 2 * math.pi * 10e6 * time
+    columns = {"time": time}
+    outputs = [0.9 + amplitude * np.cos(phase) / 2, 0.9 - amplitude * np.cos(phase) / 2,
+               0.9 + amplitude * np.sin(phase) / 2, 0.9 - amplitude * np.sin(phase) / 2]
+    for name, wave in zip(figures.OUTPUTS, outputs):
+        columns[name] = wave
+    columns["v(xrx.vmid)"] = np.full_like(time, 0.7)
+    for name in figures.GMC_INPUTS:
+        columns[name] = np.full_like(time, 0.701)
+    ready = np.zeros_like(time)
+    fast = np.zeros_like(time)
+    starts = (10e-9,) + figures.CHANGES
+    for start, end in zip(starts, starts[1:] + (stop + 1,)):
+        clamp = start if start == 10e-9 else start + 15e-9
+        ready[(time >= start + 200e-9) & (time < end + 15e-9)] = vdd
+        fast[(time >= clamp) & (time < start + 75e-9)] = vdd
+    fast[time < 10e-9] = vdd
+    columns["v(ready)"] = ready
+    columns["v(xrx.fast)"] = fast
+    return columns
+
+
+def run_change(columns, tmp_path, monkeypatch, capsys):
+    print("test: writing gain-change waveforms and reading their figures", file=sys.stderr)
+    write(tmp_path / "gainchange.dat", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    status = figures.main(["gainchange"])
+    output = capsys.readouterr()
+    return status, dict(line.split(" = ") for line in output.out.splitlines() if " = " in line), output.err
+
+
+def test_gain_change_settling_and_ready(tmp_path, monkeypatch, capsys):
+    status, printed, _ = run_change(change_waves(120e-9), tmp_path, monkeypatch, capsys)
+    assert status == 0
+    for index in (1, 2):
+        # The centred 100 ns envelope leaves 1 dB of a 6 dB step about 39 ns after the step
+        assert 140 < float(printed[f"settle_change{index}_ns"]) < 170
+        assert float(printed[f"ready_fall_change{index}_ns"]) == pytest.approx(15.0, abs=0.2)
+        assert float(printed[f"release_change{index}_ns"]) == pytest.approx(75.0, abs=0.2)
+        assert float(printed[f"ready_change{index}_ns"]) == pytest.approx(200.0, abs=0.2)
+        assert float(printed[f"gate_offset_change{index}_mv"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["amplitude_change1_mv"]) == pytest.approx(25.0, rel=0.01)
+    assert float(printed["amplitude_change2_mv"]) == pytest.approx(100.0, rel=0.01)
+
+
+def test_gain_change_without_ready_falling_fails(tmp_path, monkeypatch, capsys):
+    columns = change_waves(120e-9)
+    columns["v(ready)"] = np.where(columns["time"] >= 210e-9, 1.8, 0.0)
+    status, printed, error = run_change(columns, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "falling crossing" in error

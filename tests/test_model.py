@@ -1,6 +1,7 @@
 """Tests of the receiver model with known answers"""
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -176,6 +177,7 @@ def tone_at(pin, amplitude, sign):
 @pytest.mark.parametrize("upper, lower", [((0.45, 2.0), (0.55, 1.8)), ((0.55, 1.8), (0.45, 2.0))])
 def test_balance_over_pin_and_over_source(upper, lower):
     figures = object.__new__(model.Figures)
+    figures.receiver = types.SimpleNamespace(tap="pb")
     figures.upper = tone_at(upper[0] * np.exp(0.3j), upper[1], 1)
     figures.lower = tone_at(lower[0] * np.exp(-0.2j), lower[1], -1)
     tester = 20 * math.log10(upper[1] / lower[1])
@@ -218,3 +220,21 @@ def test_pipeline_stage_without_its_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "ROOT", tmp_path)
     with pytest.raises(blocks.SimulationError):
         blocks.pipeline_stages()
+
+
+def test_gain_step_reads_its_own_tap():
+    figures = object.__new__(model.Figures)
+    figures.receiver = types.SimpleNamespace(tap="s2")
+    tone = tone_at(1.0, 2.0, 1)
+    tone["phasors"].update({"s2_ip": 0.25, "s2_in": -0.25, "s2_qp": -0.25j, "s2_qn": 0.25j})
+    in_phase, quadrature = figures.pipeline(tone)
+    assert in_phase == pytest.approx(0.5)
+    assert quadrature == pytest.approx(-0.5j)
+
+
+def test_gain_step_needs_its_block_runs():
+    with pytest.raises(ValueError):
+        model.Receiver({}, 8, step=4)
+    with pytest.raises(KeyError):
+        model.Receiver({"ports": {}}, 8, step=1)
+    assert model.TAPS == ["pb", "s2", "s1", "bb"]

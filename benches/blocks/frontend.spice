@@ -1,5 +1,6 @@
 front end trim code sweep: S11 and image balance at every code
 .include spice/pipeline.spice
+.include spice/tap_mux.spice
 .param prf_dbm=-50 code=0 en_at=1n fast_at=50n
 * only_code at 0 to 15 runs that code alone, so that a slow corner's codes can run side by side
 .param only_code=-1
@@ -32,9 +33,10 @@ Vdd vdd 0 {vdd}
 Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd 0 lo_gen
 Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath
 Xtrim vin_p vin_n trim3 trim2 trim1 trim0 0 trim_bank
-Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn 0 vdd pipeline
+Xpipe bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 vdd 0 0 0
++ pb_ip pb_in pb_qp pb_qn tap_ip tap_in tap_qp tap_qn 0 vdd pipeline
 Xbias en vreg vmid vdd 0 gmc_bias
-Xgmc pb_ip pb_in pb_qp pb_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 gmc
+Xgmc tap_ip tap_in tap_qp tap_qn out_ip out_in out_qp out_qn vreg vmid fast vdd 0 gmc
 
 * macro routing and loads, as in atrium_rx and the receiver fixture
 Cw_lo1 lo1 0 15f

@@ -156,4 +156,19 @@ Against today's sizing it lowers the noise figure by 1.9 to 2.7 dB at every corn
 - The four times wider middle switches inject four times the charge, so the dummy switches that keep the pipeline outputs at their clamp level must be sized again, and the first-stage balance that the core row reads has not been evaluated on it.
 - The step-up ratio of 5 is a different balun from today's 7.
 
-No sizing studied comes within 4 dB of the 8 dB stretch figure: the lowest noise figure seen at any corner is 12.2 dB. These figures are the recorded attempts on the model for the noise_figure row (`doc/failures.md`). No circuit changes for noise until the proposal is reviewed.
+No sizing studied comes within 4 dB of the 8 dB stretch figure: the lowest noise figure seen at any corner is 12.2 dB. These figures are the recorded attempts on the model for the noise_figure row (`doc/failures.md`).
+
+The proposal is not built, for four reasons:
+
+- It fails S11 under the 0.2 dB source tilt. Its pick at ss_cold reads 0.55 dB of tester's balance, so a tilt moves the pick to code 5, about -10 dB on the model and about -9 dB on transistors, which read S11 0.8 to 1.7 dB worse than the model.
+- It would not close the core row. Trim still places the pick near the guard band, where the match's tilt between the two tones is 0.66 to 0.70 dB, so the first stage reads about 1.0 dB again.
+- Three stages leave no four taps for the gain steps. The step from s2 to pb would be 1.8 to 2.9 dB, below the 3 dB minimum.
+- It buys 2 to 3 dB on a stretch figure that no sizing can reach (below).
+
+The front end, the balun with L3/L2 = 7 and the five-stage pipeline therefore stay.
+
+## Why 8 dB is out of reach
+
+An NF of 8 dB allows F - 1 = 5.3, that is 1.05 nV/rtHz of added noise at the pin against the 0.455 nV/rtHz of the matched source. The terms that no pipeline sizing moves already use most of it. At tt on the periodic analysis they are the N-path switches with their folding (0.58 nV/rtHz), the coils at Q = 10 (0.49), the source at the image and the LO harmonics (0.17), the trim bank (0.13) and the dummy stages (0.11), which add up to F - 1 = 3.1, a floor of 6.1 dB. The Gm-C input term alone is F - 1 = 4.9 today and 6.3 in the proposal, more than the 2.2 left.
+
+The pipeline nodes cannot close the rest either. Each charge-sharing node adds about (1/C_prev + 1/C_node) / (R_S f_LO G^2) to F - 1, where G is the gain from the pin to the node, so the last two nodes would need about 1 pF each at 22 dB of gain, 13 to 15 times the proposal's. That capacitance would load the match far past its trim window, and five equal stages already form a 6.4 MHz pole at f_LO / f_IF = 40. The row is therefore recorded as out of reach with its three attempts (the first sizing, and the studies before and after the dummy switches), and it stays printed as unmet with its best figure.
