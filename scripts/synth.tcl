@@ -20,6 +20,10 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 setundef -zero
 opt_clean -purge
 check -assert
+
+# Refuse an output driven by anything but a flop, which could glitch
+select -assert-none o:* %ci1 t:* %i t:sky130_fd_sc_hd__df* %d
+
 stat -liberty $liberty
 
 write_verilog -noattr $out/rx_seq.v
