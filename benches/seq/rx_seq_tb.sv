@@ -6,13 +6,14 @@ module rx_seq_tb;
 
     localparam int Period = 5000;
     localparam int CheckAt = Period - 200;
-    localparam int MaxCycles = 100000;
+    localparam int MaxCycles = 400000;
     localparam int MaxReports = 20;
 
     logic clk = 1'b0;
     logic en = 1'bx;
-    logic fast, ready;
-    logic model_fast, model_ready;
+    logic [1:0] gain = 2'd0;
+    logic fast, ready, sel0, sel1, sel2, sel3;
+    logic model_fast, model_ready, model_sel0, model_sel1, model_sel2, model_sel3;
 
     int seed = 20261220;
     int cycles = 0;
@@ -22,25 +23,29 @@ module rx_seq_tb;
     bit reset_seen = 0;
     logic last_ready = 1'b0;
     logic [5:0] last_count;
+    logic [3:0] last_sel = 4'b0001;
     int decoded[8] = '{10, 11, 12, 13, 36, 37, 38, 39};
 
-    rx_seq dut (.clk(clk), .en(en), .fast(fast), .ready(ready));
-    rx_seq_model model (.clk(clk), .en(en), .fast(model_fast), .ready(model_ready));
+    rx_seq dut (.clk(clk), .en(en), .gain1(gain[1]), .gain0(gain[0]), .fast(fast), .ready(ready),
+                .sel0(sel0), .sel1(sel1), .sel2(sel2), .sel3(sel3));
+    rx_seq_model model (.clk(clk), .en(en), .gain1(gain[1]), .gain0(gain[0]), .fast(model_fast),
+                        .ready(model_ready), .sel0(model_sel0), .sel1(model_sel1), .sel2(model_sel2),
+                        .sel3(model_sel3));
 
     always #(Period / 2) clk = ~clk;
 
-    // Refuse stimulus that moves en in the same step as a rising edge, whose order is a race
+    // Refuse stimulus that moves en or the gain pins in the same step as a rising edge, whose order is a race
     time last_edge = -1;
-    time last_en = -1;
+    time last_input = -1;
     always @(posedge clk) begin
         last_edge = $time;
-        if (last_en == $time)
-            $fatal(1, "rx_seq_tb: en moved at the rising edge at %0t ps", $time);
+        if (last_input == $time)
+            $fatal(1, "rx_seq_tb: en or gain moved at the rising edge at %0t ps", $time);
     end
-    always @(en) begin
-        last_en = $time;
+    always @(en or gain) begin
+        last_input = $time;
         if (last_edge == $time)
-            $fatal(1, "rx_seq_tb: en moved at the rising edge at %0t ps", $time);
+            $fatal(1, "rx_seq_tb: en or gain moved at the rising edge at %0t ps", $time);
     end
 
     // Stop a run that does not end, by cycle count
@@ -50,10 +55,25 @@ module rx_seq_tb;
             $fatal(1, "rx_seq_tb: no end after %0d cycles", MaxCycles);
     end
 
+    // Count the moves of each output between two checks, and note any move of en
+    logic [5:0] outputs, last_outputs;
+    int moves[6];
+    bit en_moved = 0;
+    assign outputs = {fast, ready, sel3, sel2, sel1, sel0};
+    always @(outputs) begin
+        for (int i = 0; i < 6; i++)
+            if (outputs[i] !== last_outputs[i])
+                moves[i]++;
+        last_outputs = outputs;
+    end
+    always @(en)
+        en_moved = 1;
+
     task automatic report(string what);
         if (failures + reset_unknowns <= MaxReports)
-            $display("rx_seq_tb: %0t ps: %s (en %b, fast %b ready %b, model fast %b ready %b)",
-                     $time, what, en, fast, ready, model_fast, model_ready);
+            $display("rx_seq_tb: %0t ps: %s (en %b gain %0d, fast %b ready %b sel %b%b%b%b, model fast %b ready %b sel %b%b%b%b)",
+                     $time, what, en, gain, fast, ready, sel3, sel2, sel1, sel0,
+                     model_fast, model_ready, model_sel3, model_sel2, model_sel1, model_sel0);
     endtask
 
     // Compare the outputs with the model
@@ -62,11 +82,12 @@ module rx_seq_tb;
             return;
         checks++;
         // Reduce the outputs with XOR, because $isunknown in Icarus 13 returns 1 for known bits in a concatenation
-        if ((^{fast, ready}) === 1'bx) begin
+        if ((^{fast, ready, sel0, sel1, sel2, sel3}) === 1'bx) begin
             reset_unknowns++;
             report({"unknown output ", where});
         end
-        if (fast !== model_fast || ready !== model_ready) begin
+        if (fast !== model_fast || ready !== model_ready || sel0 !== model_sel0 || sel1 !== model_sel1
+                || sel2 !== model_sel2 || sel3 !== model_sel3) begin
             failures++;
             report({"mismatch ", where});
         end
@@ -77,17 +98,41 @@ module rx_seq_tb;
         #(CheckAt);
         check("before edge");
 
-        // The count must hold once ready is set
-        if (reset_seen && ready === 1'b1 && last_ready === 1'b1 && dut.count !== last_count) begin
-            failures++;
-            report("count moved after ready");
+        if (reset_seen) begin
+            // The count must hold once ready is set
+            if (ready === 1'b1 && last_ready === 1'b1 && dut.count !== last_count) begin
+                failures++;
+                report("count moved after ready");
+            end
+
+            // A select line may move only while fast is high
+            if ({sel3, sel2, sel1, sel0} !== last_sel && fast !== 1'b1) begin
+                failures++;
+                report("select moved with fast low");
+            end
+
+            // An output may move once a cycle unless en moved
+            foreach (moves[i])
+                if (moves[i] > 1 && !en_moved) begin
+                    failures++;
+                    report("output moved twice in one cycle");
+                end
         end
         last_ready = ready;
         last_count = dut.count;
+        last_sel = {sel3, sel2, sel1, sel0};
+        foreach (moves[i])
+            moves[i] = 0;
+        en_moved = 0;
     end
 
     function automatic int draw(int span);
         return $unsigned($random(seed)) % span;
+    endfunction
+
+    // Draw a code other than the one given
+    function automatic logic [1:0] other(logic [1:0] code);
+        return code + 2'(1 + draw(3));
     endfunction
 
     // Draw a time after a rising edge, between two bounds and clear of the check
@@ -160,7 +205,69 @@ module rx_seq_tb;
         @(posedge clk);
     endtask
 
+    // Set the pins after a given number of rising edges and one more, between edges
+    task automatic change_after(int edges, logic [1:0] code);
+        repeat (edges) @(posedge clk);
+        after_edge(phase());
+        gain = code;
+    endtask
+
+    // Raise en at a code and wait until the sequence has settled
+    task automatic settle_at(logic [1:0] code);
+        change_after(0, code);
+        after_edge(phase());
+        en = 1'b1;
+        repeat (45) @(posedge clk);
+    endtask
+
+    // Drop en after a given number of rising edges and one more, and leave it low for an edge
+    task automatic drop_after(int edges);
+        repeat (edges) @(posedge clk);
+        after_edge(phase());
+        drop_en("after en falls");
+        @(posedge clk);
+    endtask
+
+    // Pulse the pins to another code for less than a cycle
+    task automatic pin_pulse();
+        logic [1:0] code = gain;
+        int hold = 1 + draw(Period - 2);
+        if ((($time - last_edge) + hold) % Period == 0)
+            hold++;
+        gain = other(code);
+        #(hold);
+        gain = code;
+    endtask
+
+    // Note the rising edges, counted from now, on which each output moves, and compare them with the plan
+    task automatic expect_moves(string what, string expected);
+        string fast_moves = "", ready_moves = "", sel_moves = "", seen;
+        logic fast_was = fast, ready_was = ready;
+        logic [3:0] sel_was = {sel3, sel2, sel1, sel0};
+        for (int number = 1; number <= 50; number++) begin
+            @(posedge clk);
+            #(CheckAt - 100);
+            if (fast !== fast_was)
+                fast_moves = {fast_moves, $sformatf(" %0d", number)};
+            if (ready !== ready_was)
+                ready_moves = {ready_moves, $sformatf(" %0d", number)};
+            if ({sel3, sel2, sel1, sel0} !== sel_was)
+                sel_moves = {sel_moves, $sformatf(" %0d", number)};
+            fast_was = fast;
+            ready_was = ready;
+            sel_was = {sel3, sel2, sel1, sel0};
+        end
+        seen = {"fast", fast_moves, ", ready", ready_moves, ", sel", sel_moves};
+        $display("rx_seq_tb: %s: %s", what, seen);
+        if (seen != expected) begin
+            failures++;
+            report({what, ", expected ", expected});
+        end
+    endtask
+
     initial begin
+        logic [1:0] first, second, third;
+
         // Reset from unknown state
         $display("rx_seq_tb: reset from unknown state");
         repeat (3) @(posedge clk);
@@ -169,10 +276,34 @@ module rx_seq_tb;
         drop_en("after first reset");
         repeat (4) @(posedge clk);
 
-        // Hold en over every count from none to past ready
-        $display("rx_seq_tb: en high over 0 to 42 edges");
-        for (int edges = 0; edges <= 42; edges++)
-            repeat (5) pulse(edges, edges % 3);
+        // Count the edges to each move at enable and at a re-arm
+        $display("rx_seq_tb: edge counts at enable and re-arm");
+        after_edge(phase());
+        en = 1'b1;
+        expect_moves("enable at code 0", "fast 12, ready 38, sel");
+        gain = 2'd3;
+        expect_moves("change once settled", "fast 3 15, ready 3 41, sel 3");
+        gain = 2'd0;
+        fork
+            expect_moves("change back, then again after edge 5", "fast 3 20, ready 3 46, sel 3 8");
+            change_after(4, 2'd2);
+        join
+        drop_en("after en falls");
+        change_after(0, 2'd3);
+        after_edge(phase());
+        en = 1'b1;
+        expect_moves("enable at code 3", "fast 15, ready 41, sel 3");
+        drop_en("after en falls");
+        change_after(0, 2'd0);
+
+        // Hold en over every count from none to past ready, at each code
+        $display("rx_seq_tb: en high over 0 to 45 edges at each code");
+        for (int code = 0; code < 4; code++) begin
+            change_after(0, 2'(code));
+            for (int edges = 0; edges <= 45; edges++)
+                repeat (code == 0 ? 5 : 2) pulse(edges, edges % 3);
+        end
+        change_after(0, 2'd0);
 
         // Drop en at and around the two decoded counts
         $display("rx_seq_tb: en dropped around edges 12 and 38");
@@ -190,6 +321,40 @@ module rx_seq_tb;
         for (int k = 0; k < 300; k++)
             glitch(draw(45), draw(45));
 
+        // Change the code once settled and change it back, for every pair of codes
+        $display("rx_seq_tb: code changes once settled and back");
+        for (int from = 0; from < 4; from++)
+            for (int to = 0; to < 4; to++)
+                if (to != from) begin
+                    settle_at(2'(from));
+                    change_after(0, 2'(to));
+                    change_after(45, 2'(from));
+                    drop_after(45);
+                end
+
+        // Change the code again at every count of a re-arm, to a third code or back
+        $display("rx_seq_tb: code changes during a re-arm");
+        for (int edges = 0; edges <= 42; edges++)
+            repeat (4) begin
+                first = 2'(draw(4));
+                second = other(first);
+                third = draw(2) ? first : other(second);
+                settle_at(first);
+                change_after(0, second);
+                change_after(edges, third);
+                drop_after(45);
+            end
+
+        // Drop en at every count of a re-arm
+        $display("rx_seq_tb: en dropped during a re-arm");
+        for (int edges = 0; edges <= 42; edges++)
+            repeat (3) begin
+                first = 2'(draw(4));
+                settle_at(first);
+                change_after(0, other(first));
+                drop_after(edges);
+            end
+
         // Toggle en at random times with short and long spans
         $display("rx_seq_tb: random en sequences");
         for (int k = 0; k < 1000; k++) begin
@@ -203,9 +368,28 @@ module rx_seq_tb;
             pulse(edges, draw(3));
         end
 
-        // End with en high past ready
-        after_edge(phase());
-        en = 1'b1;
+        // Move en and the pins at random, with pin pulses shorter than a cycle
+        $display("rx_seq_tb: random en and code sequences");
+        for (int k = 0; k < 1000; k++) begin
+            change_after(0, 2'(draw(4)));
+            after_edge(phase());
+            en = 1'b1;
+            repeat (draw(4)) begin
+                case (draw(4))
+                    0: change_after(draw(4), other(gain));
+                    1: change_after(10 + draw(6), other(gain));
+                    2: change_after(36 + draw(8), other(gain));
+                    default: change_after(draw(60), other(gain));
+                endcase
+                if (draw(5) == 0)
+                    pin_pulse();
+            end
+            drop_after(draw(50));
+        end
+
+        // End with en high past ready, after a last change of code
+        settle_at(2'd2);
+        change_after(0, 2'd1);
         repeat (50) @(posedge clk);
         @(posedge clk);
         #(CheckAt + 100);
