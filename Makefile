@@ -29,8 +29,9 @@ build/rtl/rx_seq.v build/rtl/rx_seq.json &: rtl/rx_seq.sv scripts/synth.tcl
 	mkdir -p build/rtl
 	OUT=build/rtl TMPDIR=/tmp yosys -q -c scripts/synth.tcl -l build/rtl/synth.log
 
-build/rtl/rx_seq_cells.spice: build/rtl/rx_seq.json scripts/netlist_spice.py | venv
-	$(PY) scripts/netlist_spice.py build/rtl/rx_seq.json $@ --name rx_seq_cells
+# The cell netlist keeps the port order of spice/rx_seq.spice, because make swaps one for the other by name.
+build/rtl/rx_seq_cells.spice: build/rtl/rx_seq.json scripts/netlist_spice.py spice/rx_seq.spice | venv
+	$(PY) scripts/netlist_spice.py build/rtl/rx_seq.json $@ --name rx_seq_cells --match spice/rx_seq.spice
 
 # The gate netlist runs on the kit's functional cell models, whose level-sensitive resets hold
 # fast and ready from time zero, as the transistors do. d_cosim needs a timescale.

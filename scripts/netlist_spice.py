@@ -34,6 +34,16 @@ def net_names(module):
     return names
 
 
+def subckt_ports(spice_path):
+    """Read the port order of the first subcircuit in a SPICE file."""
+    with open(spice_path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt":
+                return fields[2:]
+    sys.exit(f"netlist_spice: no subcircuit in {spice_path}")
+
+
 def write_subckt(design, top, name, ports, out):
     module = design["modules"][top]
     names = net_names(module)
@@ -68,6 +78,7 @@ def main():
     parser.add_argument("spice")
     parser.add_argument("--top", default="rx_seq")
     parser.add_argument("--name", help="subcircuit name, the top module's by default")
+    parser.add_argument("--match", help="SPICE file whose subcircuit must have the same port order")
     args = parser.parse_args()
 
     # Read the kit's port orders and the design
@@ -75,6 +86,13 @@ def main():
     ports = cell_ports(library)
     with open(args.json) as handle:
         design = json.load(handle)
+
+    # Refuse a port order that differs from the cell this netlist stands in for
+    if args.match:
+        expected = subckt_ports(args.match)
+        own = list(design["modules"][args.top]["ports"]) + ["vdd", "vss"]
+        if own != expected:
+            sys.exit(f"netlist_spice: ports {' '.join(own)} differ from {' '.join(expected)} in {args.match}")
 
     # Write one subcircuit with the supplies as ports
     with open(args.spice, "w") as out:
