@@ -159,7 +159,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | gmc | `spice/gmc.spice` | Complex Gm-C stage centred at +10 MHz, AC-coupled with pseudo-resistor gate bias, with the gate ties and the pipeline-output clamps |
 | gmc_bias | `spice/gmc_bias.spice` | Reference, start-up, regulator for vreg and the replica that gives vmid |
 | test_buf | `spice/test_buf.spice` | PMOS followers from the pipeline outputs to the test bus |
-| rx_seq | `rtl/rx_seq.sv` | Wake sequencer on clk_seq: fast falls on the 12th edge, ready rises on the 38th |
+| rx_seq | `rtl/rx_seq.sv` | Wake sequencer on clk_seq: fast falls on the 12th edge, ready rises on the 38th. It synchronises the gain pins, drives the tap selects sel0 to sel3, and restarts the sequence on every change of code |
 | atrium_rx | `spice/atrium_rx.spice` | The macro |
 
 rx_seq is synthesised by `scripts/synth.tcl` to sky130_fd_sc_hd cells. The whole-circuit testbenches run its gate netlist in Icarus through ngspice's d_cosim, and the seqcycle testbench runs the same netlist as kit transistors beside it. The stock flow synthesises the RTL itself, so its routed netlist is timed but not simulated.
