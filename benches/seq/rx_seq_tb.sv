@@ -239,7 +239,7 @@ module rx_seq_tb;
         gain = code;
     endtask
 
-    // Note the rising edges, counted from now, on which each output moves, and compare them with the plan
+    // Note the rising edges, counted from now, on which each output moves, and compare them with the expected list
     task automatic expect_moves(string what, string expected);
         string fast_moves = "", ready_moves = "", sel_moves = "", seen;
         logic fast_was = fast, ready_was = ready;
