@@ -190,7 +190,7 @@ def loaded_lo(vdd):
         "Rclk clk_src clk 50",
         f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd})",
         "Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd 0 lo_gen",
-        "Cpin_clk_seq clk_seq 0 14.3f",
+        "Cpin_clk_seq clk_seq 0 32.2f",
         "Xnpath 0 0 0 0 lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath",
         *[line.replace(" vout_n ", " 0 ").replace(" vout_p ", " 0 ") for line in _pipeline_lines()],
         *_macro_lo_loads(),

@@ -29,7 +29,7 @@ Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
 
 Vdd vdd 0 {vdd}
 Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd 0 lo_gen
-Cpin_clk_seq clk_seq 0 14.3f
+Cpin_clk_seq clk_seq 0 32.2f
 
 * drawn core
 Xnpath vin_p vin_n vout_p vout_n lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath

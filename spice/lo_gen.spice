@@ -223,7 +223,7 @@ XLDB_nc LDB_y en1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 XLDB_pa qdb LD_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ keeper pull-up, L=0.18 for power-down leakage
 XLDB_pb qdb qd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ keeper pull-up, L=0.18 for power-down leakage
 XLDB_pc qdb en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ keeper pull-up, L=0.18 for power-down leakage
-XDS_n clk_seq qdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives 25 fF of flip-flop clock pins
+XDS_n clk_seq qdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives the 32 fF of rx_seq's flop clock pins and 5 fF of wiring
 XDS_p clk_seq qdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos, L=0.18 for power-down leakage
 
 * dummy divider on the quadrature phase
