@@ -8,28 +8,28 @@
 * into a running tap.
 
 * step 0, pipeline output
-XMpb_ip pb_ip sel0 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ narrowest switch: 2 kohm into the 25 fF Gm-C input is 50 ps, and 0.4 fF of drain on an unselected tap
-XMpb_in pb_in sel0 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMpb_qp pb_qp sel0 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMpb_qn pb_qn sel0 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
+XMpb_ip pb_ip sel0 tap_ip vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.6 kohm: with 2 kohm the Gm-C load lagged pb's LO-rate edges, which moved the last stage's charge split and left pb 10 mV high at ff_hot
+XMpb_in pb_in sel0 tap_in vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as XMpb_ip
+XMpb_qp pb_qp sel0 tap_qp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as XMpb_ip
+XMpb_qn pb_qn sel0 tap_qn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ as XMpb_ip
 
 * step 1, second stage
-XMs2_ip s2_ip sel1 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMs2_in s2_in sel1 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMs2_qp s2_qp sel1 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMs2_qn s2_qn sel1 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
+XMs2_ip s2_ip sel1 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ narrowest switch, 0.4 fF of drain on s2 and on the bus
+XMs2_in s2_in sel1 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMs2_qp s2_qp sel1 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMs2_qn s2_qn sel1 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
 
 * step 2, first stage
-XMs1_ip s1_ip sel2 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMs1_in s1_in sel2 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMs1_qp s1_qp sel2 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMs1_qn s1_qn sel2 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
+XMs1_ip s1_ip sel2 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMs1_in s1_in sel2 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMs1_qp s1_qp sel2 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMs1_qn s1_qn sel2 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
 
 * step 3, N-path node
-XMbb_ip bb_ip sel3 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMbb_in bb_in sel3 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMbb_qp bb_qp sel3 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
-XMbb_qn bb_qn sel3 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMpb_ip
+XMbb_ip bb_ip sel3 tap_ip vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMbb_in bb_in sel3 tap_in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMbb_qp bb_qp sel3 tap_qp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
+XMbb_qn bb_qn sel3 tap_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as XMs2_ip
 
 * wire loads
 Cw_tap_ip tap_ip vss 2f $ bus to the Gm-C stage and the test buffers, about 25 um of met2

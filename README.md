@@ -75,10 +75,11 @@ Every row of `signoff/atrium.toml` is met at every corner and mismatch sample in
 | clk | input | 800 MHz clock, CMOS levels |
 | en | input | Enable, asynchronous; low is power-down |
 | trim3..trim0 | input | Trim bank code, static while en is high |
+| gain1, gain0 | input | Gain step, 0 (both low) for the maximum gain, 3 for the lowest. A change while en is high re-arms the wake sequence |
 | test_en | input | Turns the test buffers on while en is high |
 | out_ip, out_in, out_qp, out_qn | output | Differential I and Q, each loaded by 1 pF |
 | tb_ip, tb_in, tb_qp, tb_qn | output | Pipeline outputs buffered to the analog test bus (about 1 pF), held at vss unless test_en and en are high |
-| ready | output | Asserted 38 clk_seq cycles (about 190 ns) after en rises, once the output has settled |
+| ready | output | Asserted 38 clk_seq cycles (about 190 ns) after en rises, or after a gain change is seen, once the output has settled |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) and ground |
 
 Set the trim code that production trim stored for the part, start the clock and raise en. The LO lines start on whole phase pulses within a few nanoseconds, and the Gm-C bias reaches 1% of its final value within about 60 ns. While rx_seq holds fast high, the Gm-C gates are tied to vmid and the pipeline outputs are clamped to vss. rx_seq releases both on its 12th clk_seq edge (about 60 ns), once vmid has settled, and raises ready on its 38th. The pipeline's dummy switches keep the outputs' running DC at the clamp level, so the gates stay within 3 mV of vmid and the amplitude at ready is the one the output keeps. When en falls every block turns off and the LO lines stay low while the clock runs.
