@@ -114,3 +114,9 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Noise figure out of reach by sizing alone.** The noise architecture study (`make noisestudy` on the circuits of commit a961f98, `doc/noise_study.md`) stands as the recorded attempts for the noise_figure row: 270 sizings at tt and 60 at every corner, each at the code the procedure picks. Today's sizing reads 16.5 to 18.6 dB on the periodic analysis. The proposal (`doc/noise.md`), three stages of 118, 70 and 50 fF with 1.68/0.3 um middle switches, C0 of 1.25 pF and L3/L2 of 5, reads 14.1 to 16.1 dB with every trim-window margin kept. Five stages of 118, 280, 200, 160 and 120 fF with a Gm-C input twice today's read 12.2 to 13.8 dB but lose 5.7 to 6.5 dB from 1 to 10 MHz and load pb with 40 fF. The first study on the circuits before the dummy switches (commit 444a6f4) proposed three stages of 118, 90 and 50 fF with 1 um switches at 13.3 to 15.4 dB. No sizing came within 4 dB of 8 dB.
 - **Every sizing over the pb load budget.** The last stage's dummy switches sit on pb, and the model puts the load there at 30.2 fF at ss_hot for today's sizing and every candidate, 0.2 fF over the 30 fF budget, so the study's strict margin test passes none. The proposal is judged with that load taken as today's.
 - **CI over its 30 minutes.** `bash .ci/run` on a fresh clone of commit 2230c5c passed in 1907 s, of which the planted faults took 435 s, because the pipeline fault reran the model testbench (block runs and a whole-receiver run) at every corner. The row model_pipeline_gain now reads the same figure from a testbench of block runs and the model alone, which the fault reruns in about a minute a corner.
+
+## Gain steps
+
+- **Narrow tap switch lifted pb at ff_hot.** With a 0.42/0.15 um switch (about 2 kohm) between pb and the Gm-C load, pb ran at +10.5 mV (I) and +8.7 mV (Q) at ff_hot, against about 0 mV with the load on pb directly, and the Gm-C gates ended 6.0 mV above vmid, over the 3 mV of the gate_offset row (main on the circuits of commit dc92a70, and a scratch copy with the multiplexer replaced by wires, which read 1.46 mV). The Gm-C load lagged pb's LO-rate edges behind the switch and changed how the last stage's channel charge split between s4 and pb. A 1.5 um switch (0.6 kohm) reads 1.06 mV at ff_hot and 2.27 mV at tt, and 3 um read 2.13 and 1.93 mV with 0.4 dB less gain.
+- **Taps s1 and s2 far from the clamp level.** At tt the gates ended 6.4 mV below vmid at step 1 and 5.7 mV below at step 2, because s2 and s1 ran at -13.5 and -11.1 mV (I and Q) against -1.8 and +1.5 mV at pb and -2.7 mV at the N-path node (step testbench at tt on commit dc92a70). pipe_first had no charge-cancelling dummies, and stage 2's next-side dummies had been widened to take its charge back further down the chain.
+- **A differential clamp lost the plates' level.** Shorting each tap pair together instead of clamping it to vss made the gate offset independent of the tap's DC on a Gm-C block run with a 160 fF tap (1.9 mV at 0 and at -13 mV). On an 8.4 fF tap behind 300 kohm it left the gates 16.8 mV low, because nothing held the tap while vmid rose at enable and coupled through the coupling capacitors, so the tap was still 33 mV high at release. The clamp to vss stays.
