@@ -4,8 +4,9 @@ gainchange: receiver with the gain pins changed from step 0 to step 3 and back w
 .include spice/pipeline.spice
 .include spice/atrium_rx.spice
 .param prf_dbm=-50 ftone=410e6 pblk_dbm=-25 fblk=370e6 blk_on=0 code=8 en_at=10n
-.param step=0 step_to=3 change_at=410n step_back=0 back_at=820n
 .include benches/receiver.spice
+* The fixture keeps the gain pins still by default, and the last .param of a name wins
+.param step=0 step_to=3 change_at=410n step_back=0 back_at=820n
 .option klu
 
 .control
