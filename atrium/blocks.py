@@ -82,8 +82,8 @@ class Runner:
         return {"scale": rows[:, 0], **{name: columns[name.lower()] for name in names}}
 
 
-# Ports of each stage cell: prev[4] next[4] rf_a rf_b lo_i lo_q vss, and vdd for the later stages' dummies
-STAGE_PORTS = {"pipe_first": 13, "pipe_stage": 14}
+# Ports of each stage cell: prev[4] next[4] rf_a rf_b lo_i lo_q vss vdd, vdd feeding the dummies' inverters
+STAGE_PORTS = {"pipe_first": 14, "pipe_stage": 14}
 
 
 def pipeline_stages():
@@ -156,7 +156,7 @@ Vbb_np bb_np 0 0.01
 Vbb_pp bb_pp 0 0.01
 Xnpath zero zero zero vout lo zero zero zero bb_np zero zero zero 0 npath
 Vvout vout 0 0
-Xfirst bb_pp zero zero zero next zero zero zero zero zero lo zero 0 pipe_first
+Xfirst bb_pp zero zero zero next zero zero zero zero zero lo zero 0 vdd pipe_first
 Vnext next 0 0
 {stages}
 .control

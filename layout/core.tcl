@@ -42,13 +42,17 @@ proc via12 {x y} {
 }
 
 # First pipeline stage
-# Columns hold a dummy, I+, Q+, Q-, I- and a dummy, so the I and Q centroids coincide.
+# Columns hold a dummy, I+, Q+, Q-, I- and a dummy, so the I and Q centroids coincide. Each column's
+# charge dummy sits right of its switch, and the LO inverters sit in the gaps after I+ and Q-.
 proc pipe_first {} {
     cellname create pipe_first
     load pipe_first
     set w 2
     set half [expr {$w / 2.0}]
     set nfet_box [list -0.79 [expr {-($half + 0.63)}]]
+    set dummy_w 1.15
+    set dummy_half [expr {$dummy_w / 2.0}]
+    set dummy_box [list -0.79 [expr {-($dummy_half + 0.63)}]]
     set mim_box {-4.68 -3.95}
     set columns {dummy ip qp qn in dummy}
     set pitch 10.6
@@ -58,24 +62,38 @@ proc pipe_first {} {
     set y_lo_i 13.2
     set y_lo_q 14.2
     set y_vss 15.3
+    set y_lo_i_b 16.3
+    set y_shield 17.3
+    set y_lo_q_b 18.3
+    set y_vdd 19.4
+    set n_half 0.42
+    set p_half 0.84
     set right [expr {$pitch * [llength $columns]}]
 
     for {set i 0} {$i < [llength $columns]} {incr i} {
         set path [lindex $columns $i]
         set x [expr {5.3 + $pitch * $i}]
+        set xd [expr {$x + 2.4}]
         device sky130::sky130_fd_pr__cap_mim_m3_1 c_$i $x $y_mim $mim_box w 7.5 l 7.5
         device sky130::sky130_fd_pr__nfet_01v8 m_$i $x $y_fet $nfet_box w $w l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
+        device sky130::sky130_fd_pr__nfet_01v8 d_$i $xd $y_fet $dummy_box w $dummy_w l 0.15 nf 1 guard 1 topc 1 botc 0 full_metal 1
 
         # top plate up to the switch's drain
         rect metal4 [expr {$x + 0.15}] [expr {$y_mim + 3.4}] [expr {$x + 0.85}] [expr {$y_via + 0.3}]
         stack14 [expr {$x + 0.5}] $y_via
         rect metal1 [expr {$x + 0.105}] $y_via [expr {$x + 0.335}] [expr {$y_fet - $half}]
-        rect metal1 [expr {$x + 0.105}] [expr {$y_via - 0.3}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
+        rect metal1 [expr {$x + 0.105}] [expr {$y_via - 0.3}] [expr {$xd + 0.115}] [expr {$y_via + 0.3}]
 
-        # tie the guard ring to vss
+        # tie the guard rings to vss and the shield
         rect viali [expr {$x - 0.875}] [expr {$y_fet - 0.085}] [expr {$x - 0.705}] [expr {$y_fet + 0.085}]
-        rect metal1 [expr {$x - 0.905}] [expr {$y_fet - 0.15}] [expr {$x - 0.675}] $y_vss
+        rect metal1 [expr {$x - 0.905}] [expr {$y_fet - 0.15}] [expr {$x - 0.675}] [expr {$y_shield + 0.2}]
         via12 [expr {$x - 0.79}] $y_vss
+        via12 [expr {$x - 0.79}] $y_shield
+        rect locali [expr {$x + 0.705}] [expr {$y_fet - 0.085}] [expr {$xd - 0.705}] [expr {$y_fet + 0.085}]
+
+        # join the charge dummy's source and drain to the switch's drain
+        rect metal1 [expr {$xd - 0.335}] [expr {$y_fet - $dummy_half - 0.45}] [expr {$xd + 0.335}] [expr {$y_fet - $dummy_half - 0.1}]
+        rect metal1 [expr {$xd - 0.115}] $y_via [expr {$xd + 0.115}] [expr {$y_fet - $dummy_half - 0.1}]
 
         if {$path eq "dummy"} {
             # short every terminal of the dummies to vss
@@ -84,6 +102,8 @@ proc pipe_first {} {
             rect metal1 [expr {$x - 0.40}] [expr {$y_fet - $half - 0.25}] [expr {$x - 0.10}] [expr {$y_fet - $half + 0.2}]
             rect metal1 [expr {$x - 0.905}] [expr {$y_fet + $half}] [expr {$x + 0.145}] [expr {$y_fet + $half + 0.23}]
             rect metal3 [expr {$x + 0.2}] [expr {$y_mim + 3.9}] [expr {$x + 0.8}] [expr {$y_via + 0.3}]
+            rect metal1 [expr {$xd - 0.145}] [expr {$y_fet + $dummy_half}] [expr {$xd + 0.145}] [expr {$y_vss + 0.2}]
+            via12 $xd $y_vss
             continue
         }
 
@@ -96,12 +116,54 @@ proc pipe_first {} {
         if {$path eq "ip" || $path eq "in"} { set y_bus $y_lo_i } else { set y_bus $y_lo_q }
         rect metal1 [expr {$x - 0.145}] [expr {$y_fet + $half}] [expr {$x + 0.145}] [expr {$y_bus + 0.16}]
         via12 $x $y_bus
+
+        # take the charge dummy's gate up to the inverted bus
+        set y_dummy_bus [dict get [list ip $y_lo_i_b in $y_lo_i_b qp $y_lo_q_b qn $y_lo_q_b] $path]
+        rect metal1 [expr {$xd - 0.145}] [expr {$y_fet + $dummy_half}] [expr {$xd + 0.145}] [expr {$y_dummy_bus + 0.16}]
+        via12 $xd $y_dummy_bus
     }
 
-    # LO buses, vss rail and RF plates
+    # invert each LO line with an nfet and a pfet side by side, drains joined between them
+    foreach {column y_in y_out} [list 1 $y_lo_i $y_lo_i_b 3 $y_lo_q $y_lo_q_b] {
+        set xn [expr {5.3 + $pitch * $column + 4.8}]
+        set xp [expr {$xn + 2.9}]
+        device sky130::sky130_fd_pr__nfet_01v8 n_$column $xn $y_fet [list -0.89 [expr {-($n_half + 0.63)}]] w [expr {2 * $n_half}] l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1
+        device sky130::sky130_fd_pr__pfet_01v8 p_$column $xp $y_fet [list -0.89 [expr {-($p_half + 0.655)}]] w [expr {2 * $p_half}] l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1
+
+        # source and guard ring to vss
+        rect viali [expr {$xn - 0.975}] [expr {$y_fet - 0.235}] [expr {$xn - 0.805}] [expr {$y_fet - 0.065}]
+        rect metal1 [expr {$xn - 1.6}] [expr {$y_fet - 0.3}] [expr {$xn - 0.205}] $y_fet
+        rect metal1 [expr {$xn - 1.6}] [expr {$y_fet - 0.3}] [expr {$xn - 1.3}] [expr {$y_vss + 0.2}]
+        via12 [expr {$xn - 1.45}] $y_vss
+
+        # source and guard ring to vdd
+        rect viali [expr {$xp + 0.805}] [expr {$y_fet - 0.235}] [expr {$xp + 0.975}] [expr {$y_fet - 0.065}]
+        rect metal1 [expr {$xp + 0.205}] [expr {$y_fet - 0.3}] [expr {$xp + 1.6}] $y_fet
+        rect metal1 [expr {$xp + 1.3}] [expr {$y_fet - 0.3}] [expr {$xp + 1.6}] [expr {$y_vdd + 0.2}]
+        via12 [expr {$xp + 1.45}] $y_vdd
+
+        # drains to the inverted bus
+        rect metal1 [expr {$xn + 0.205}] [expr {$y_fet - 0.3}] [expr {$xp - 0.205}] $y_fet
+        rect metal1 [expr {$xn + 1.3}] [expr {$y_fet - 0.3}] [expr {$xn + 1.6}] [expr {$y_out + 0.16}]
+        via12 [expr {$xn + 1.45}] $y_out
+
+        # gates up to the LO bus
+        rect metal1 [expr {$xn - 0.155}] [expr {$y_fet + $n_half + 0.005}] [expr {$xn + 0.155}] [expr {$y_in + 0.16}]
+        via12 $xn $y_in
+        rect metal1 [expr {$xp - 0.155}] [expr {$y_fet + $p_half + 0.025}] [expr {$xp + 0.155}] [expr {$y_in + 0.16}]
+        via12 $xp $y_in
+    }
+
+    # LO buses, inverted LO buses, supply rails and RF plates
+    # A vss shield runs between the inverted buses. Side by side they coupled 3.3 fF, and each path's
+    # dummies then took back a different charge at ss_hot.
     pin lo_i metal2 2.0 [expr {$y_lo_i - 0.16}] [expr {$right - 2.0}] [expr {$y_lo_i + 0.16}]
     pin lo_q metal2 2.0 [expr {$y_lo_q - 0.16}] [expr {$right - 2.0}] [expr {$y_lo_q + 0.16}]
     pin vss metal2 2.0 [expr {$y_vss - 0.2}] [expr {$right - 2.0}] [expr {$y_vss + 0.2}]
+    rect metal2 2.0 [expr {$y_lo_i_b - 0.16}] [expr {$right - 2.0}] [expr {$y_lo_i_b + 0.16}]
+    rect metal2 2.0 [expr {$y_shield - 0.2}] [expr {$right - 2.0}] [expr {$y_shield + 0.2}]
+    rect metal2 2.0 [expr {$y_lo_q_b - 0.16}] [expr {$right - 2.0}] [expr {$y_lo_q_b + 0.16}]
+    pin vdd metal2 2.0 [expr {$y_vdd - 0.2}] [expr {$right - 2.0}] [expr {$y_vdd + 0.2}]
     pin rf_a metal3 [expr {5.3 + $pitch * 1 + 4.5}] 0.0 [expr {5.3 + $pitch * 2 - 4.5}] 4.0
     pin rf_b metal3 [expr {5.3 + $pitch * 3 + 4.5}] 0.0 [expr {5.3 + $pitch * 4 - 4.5}] 4.0
 

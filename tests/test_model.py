@@ -190,8 +190,8 @@ def test_balance_over_pin_and_over_source(upper, lower):
 
 PIPELINE_LINES = """* Five-stage pipeline
 .subckt pipeline bb_ip bb_in bb_qp bb_qn vout_p vout_n lo1 lo2 lo3 lo4 pb_ip pb_in pb_qp pb_qn vss vdd
-X1 bb_ip bb_in bb_qp bb_qn s1_ip s1_in s1_qp s1_qn vout_n vout_p lo3 lo2 vss pipe_first $ first
-X2 s1_ip s1_in s1_qp s1_qn s2_ip s2_in s2_qp s2_qn vout_p vout_n lo1 lo4 vss vdd pipe_stage cm_w=4.6 cm_l=4.6 dn_w=0.79
+X1 bb_ip bb_in bb_qp bb_qn s1_ip s1_in s1_qp s1_qn vout_n vout_p lo3 lo2 vss vdd pipe_first $ first
+X2 s1_ip s1_in s1_qp s1_qn s2_ip s2_in s2_qp s2_qn vout_p vout_n lo1 lo4 vss vdd pipe_stage cm_w=4.6 cm_l=4.6
 X3 s2_ip s2_in s2_qp s2_qn s3_ip s3_in s3_qp s3_qn vout_n vout_p lo3 lo2 vss vdd pipe_stage cm_w=3.4 cm_l=3.4
 X4 s3_ip s3_in s3_qp s3_qn s4_ip s4_in s4_qp s4_qn vout_p vout_n lo1 lo4 vss vdd pipe_stage cm_w=2.6 cm_l=2.6
 X5 s4_ip s4_in s4_qp s4_qn pb_ip pb_in pb_qp pb_qn vout_n vout_p lo3 lo2 vss vdd pipe_stage sw_w=1.1 $ last
@@ -208,13 +208,14 @@ def test_pipeline_stages_keep_ports_and_parameters(tmp_path, monkeypatch):
     write_pipeline(tmp_path, PIPELINE_LINES)
     monkeypatch.setattr(blocks, "ROOT", tmp_path)
     stages = blocks.pipeline_stages()
-    assert [len(ports) for _, ports, _, _ in stages] == [13, 14, 14, 14, 14]
+    assert [len(ports) for _, ports, _, _ in stages] == [14, 14, 14, 14, 14]
     assert stages[4][3] == ["sw_w=1.1"]
     assert blocks.stage_phases()[1] == {"rf_a": "vout_p", "rf_b": "vout_n", "lo_i": "lo1", "lo_q": "lo4"}
 
 
-def test_pipeline_stage_without_its_supply_fails(tmp_path, monkeypatch):
-    write_pipeline(tmp_path, PIPELINE_LINES.replace("lo2 vss vdd pipe_stage sw_w", "lo2 vss pipe_stage sw_w"))
+@pytest.mark.parametrize("stage", ["lo2 vss vdd pipe_first", "lo2 vss vdd pipe_stage sw_w"])
+def test_pipeline_stage_without_its_supply_fails(tmp_path, monkeypatch, stage):
+    write_pipeline(tmp_path, PIPELINE_LINES.replace(stage, stage.replace(" vdd", "")))
     monkeypatch.setattr(blocks, "ROOT", tmp_path)
     with pytest.raises(blocks.SimulationError):
         blocks.pipeline_stages()
