@@ -13,7 +13,7 @@ X1 bb_ip bb_in bb_qp bb_qn s1_ip s1_in s1_qp s1_qn vout_n vout_p lo3 lo2 vss vdd
 X2 s1_ip s1_in s1_qp s1_qn s2_ip s2_in s2_qp s2_qn vout_p vout_n lo1 lo4 vss vdd pipe_stage cm_w=4.6 cm_l=4.6 $ C_m 45 fF
 X3 s2_ip s2_in s2_qp s2_qn s3_ip s3_in s3_qp s3_qn vout_n vout_p lo3 lo2 vss vdd pipe_stage cm_w=3.4 cm_l=3.4 $ C_m 25 fF
 X4 s3_ip s3_in s3_qp s3_qn s4_ip s4_in s4_qp s4_qn vout_p vout_n lo1 lo4 vss vdd pipe_stage cm_w=2.6 cm_l=2.6 $ C_m 15 fF
-X5 s4_ip s4_in s4_qp s4_qn pb_ip pb_in pb_qp pb_qn vout_n vout_p lo3 lo2 vss vdd pipe_stage cm_w=1.9 cm_l=1.9 sw_w=1.1 sw_l=0.15 dp_w=0.55 dn_w=0.55 $ C_m 8.4 fF, drives the 30 fF Gm-C input
+X5 s4_ip s4_in s4_qp s4_qn pb_ip pb_in pb_qp pb_qn vout_n vout_p lo3 lo2 vss vdd pipe_stage cm_w=1.9 cm_l=1.9 sw_w=1.1 sw_l=0.15 dp_w=0.55 $ C_m 8.4 fF, drives the Gm-C input through the tap switch; the narrowest pb dummies hold pb 0.4 to 4.6 mV below vss
 
 * Gain steps: the Gm-C stage and the test buffers take pb, s2, s1 or the N-path node
 Xtap pb_ip pb_in pb_qp pb_qn s2_ip s2_in s2_qp s2_qn s1_ip s1_in s1_qp s1_qn bb_ip bb_in bb_qp bb_qn
