@@ -12,7 +12,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-The figures below come from `signoff run signoff/atrium.toml --only spec`, started on commit fb6eb10, and from `signoff sim signoff/core.toml core` at each corner on commit a961f98. Commit ea39339 moved the trim guard band from 0.65 to 0.68 dB while the first run went on, which picks the same codes at these corners and samples (`doc/trim_window.md`), and no later commit changed a circuit or a testbench's figures. **Transistors** means the schematic with junction areas and estimated wire loads, with npath, trim_bank and pipe_first as their capacitance-only extractions. **Model** means `atrium/model.py` with parameters from block runs at the same corner. **Estimate** means a noise figure, which ngspice cannot simulate directly. The code column gives the trim code of each figure: main, blocker and pd run at code 8, and trim, core and noise at the code that the trim procedure picks at that corner.
+The figures below come from `signoff run signoff/atrium.toml --only spec`, started on commit fb6eb10, and the core rows from `signoff run signoff/core.toml` on commit 2d0e619. Commit ea39339 moved the trim guard band from 0.65 to 0.68 dB while the first run went on, which picks the same codes at these corners and samples (`doc/trim_window.md`). Commit 437f39d gave pipe_first its charge dummies, and the rows of `signoff/atrium.toml` have not been run on it yet. **Transistors** means the schematic with junction areas and estimated wire loads, with npath, trim_bank and pipe_first as their capacitance-only extractions. **Model** means `atrium/model.py` with parameters from block runs at the same corner. **Estimate** means a noise figure, which ngspice cannot simulate directly. The code column gives the trim code of each figure: main, blocker and pd run at code 8, and trim, core and noise at the code that the trim procedure picks at that corner.
 
 | Figure | Source | Code | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ The figures below come from `signoff run signoff/atrium.toml --only spec`, start
 | Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | transistors | none (sequencer alone) | at most 5 ns (own row) | 0.10 | 0.25 |  |  |
 | Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch) | 16.4 (missed) | 15.8 (missed) | 16.4 (missed) | 17.5 (missed) |
 | Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.6 | 16.5 | 17.0 | 18.6 |
-| First-stage balance of the extracted core alone over the pin (core.balance_pin_signed_db) | transistors | picked | printed | 0.32 | 0.37 | 0.29 | 0.30 |
-| First-stage balance of the extracted core alone as the tester reads it (core.balance_tester_signed_db) | transistors | picked | printed | 1.02 | 1.09 | 0.88 | 1.03 |
-| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.02 (missed) | 1.09 (missed) | 0.88 | 1.03 (missed) |
+| First-stage balance of the extracted core alone over the pin (core.balance_pin_signed_db) | transistors | picked | printed | 0.32 | 0.36 | 0.29 | 0.29 |
+| First-stage balance of the extracted core alone as the tester reads it (core.balance_tester_signed_db) | transistors | picked | printed | 1.00 | 1.06 | 0.86 | 1.25 |
+| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.00 (missed) | 1.06 (missed) | 0.86 | 1.25 (missed) |
 
 | Mismatch, five samples at tt | Source | Code | Specification | Range |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The figures below come from `signoff run signoff/atrium.toml --only spec`, start
 | seq_flow.hold_slack_ns | at least 0 | 0.2789 ns |
 | seq_flow.violations | 0 | 0 |
 
-Every row of `signoff/atrium.toml` is met at every corner and mismatch sample in this run (spec, 24 of 24 items), with the image balance read both ways. The first-stage balance of the drawn core alone (core_image_balance), read as the larger of the pin and the tester reading, misses its 1 dB by 0.02 to 0.09 dB at tt, ss_cold and ff_hot and stands in `signoff/pending`, and so does the noise figure's 8 dB stretch figure.
+Every row of `signoff/atrium.toml` is met at every corner and mismatch sample in this run (spec, 24 of 24 items), with the image balance read both ways. The first-stage balance of the drawn core alone (core_image_balance), read as the larger of the pin and the tester reading, misses its 1 dB by 0.003 dB at tt, 0.06 dB at ss_cold and 0.25 dB at ff_hot and stands in `signoff/pending`, and so does the noise figure's 8 dB stretch figure. With the first stage's dummies the trim procedure on the model picks code 11 at ff_hot instead of 12, one code lower on the tester's tilt, and code 12 would read 1.01 dB there.
 
 ## Using the macro
 
@@ -152,7 +152,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 |---|---|---|
 | lo_gen | `spice/lo_gen.spice` | Clock gate, two-latch divide-by-two, AND gating to four non-overlapping 25% phases, tapered buffers, and a second divide-by-two for clk_seq |
 | npath | `spice/npath.spice` | Two four-phase switch-capacitor filters with C0 = 2.5 pF. Drawn |
-| pipe_first | `spice/pipe_first.spice` | First charge-sharing stage for the four paths, 118 fF C_m and 2 um switches. Drawn |
+| pipe_first | `spice/pipe_first.spice` | First charge-sharing stage for the four paths, 118 fF C_m and 2 um switches, with dummy switches on a local inverse of its LO lines that take back each switch's channel charge on s1. Drawn |
 | pipe_stage | `spice/pipe_stage.spice` | One later charge-sharing stage, with dummy switches on a local inverse of its LO line that take back each switch's channel charge |
 | pipeline | `spice/pipeline.spice` | pipe_first and four pipe_stage, C_m 118, 45, 25, 15 and 8.4 fF, I switches on LO3, LO1, ..., Q switches on LO2, LO4, ... |
 | trim_bank | `spice/trim_bank.spice` | 12 fixed 1.81 pF units across the coil ends and binary bits of 1, 2, 4 and 8 units on each of vin_p and vin_n. Drawn |
@@ -189,7 +189,7 @@ The planted faults are a gmc_bias start-up kick wired to nothing (caught by bias
 
 ## Layout
 
-`layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, common-centroid for I and Q with dummies at the array ends and the two halves of trim_bank mirrored. All three pass DRC and LVS and are extracted with capacitance only in `signoff/core.toml`, and every receiver row of `signoff/atrium.toml` runs the three extracted layouts. The core covers 102,184 um2 (trim_bank 79,118, npath 21,972, pipe_first 1,094). The extraction adds about 4.5% between the plates of every MIM unit, which the trim absorbs (`doc/failures.md`).
+`layout/core.tcl` draws npath, trim_bank and pipe_first with the kit's Magic device generators, common-centroid for I and Q with dummies at the array ends and the two halves of trim_bank mirrored. All three pass DRC and LVS and are extracted with capacitance only in `signoff/core.toml`, and every receiver row of `signoff/atrium.toml` runs the three extracted layouts. The core covers 102,440 um2 (trim_bank 79,118, npath 21,972, pipe_first 1,350). The extraction adds about 4.5% between the plates of every MIM unit, which the trim absorbs (`doc/failures.md`).
 
 ![Drawn core: trim_bank, npath and pipe_first, left to right](doc/core_layout.png)
 

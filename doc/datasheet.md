@@ -4,7 +4,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 Each figure in this datasheet says where it comes from:
 
-- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `signoff run signoff/atrium.toml --only spec` and `signoff sim signoff/core.toml core` on commit fb6eb10 (core on a961f98).
+- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the receiver figures are from `signoff run signoff/atrium.toml --only spec` on commit fb6eb10, before pipe_first got its charge dummies, and the core figures from `signoff run signoff/core.toml` on commit 2d0e619.
 - **model**: `atrium/model.py`, whose parameters come from block runs at the same corner (README, "Model").
 - **estimate**: a noise figure, from .noise of the linear equivalent or from the model's periodic noise analysis (`doc/noise.md`).
 
@@ -68,9 +68,9 @@ Transistors unless the source column says otherwise. The code column gives the t
 | Bias start-up, worse of two starts (startup.bias_ns) | transistors | none (Gm-C and bias alone) | at most 100 ns | 46.0 | 51.2 | 52.4 | 60.1 |
 | Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch) | 16.4 (missed) | 15.8 (missed) | 16.4 (missed) | 17.5 (missed) |
 | Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.6 | 16.5 | 17.0 | 18.6 |
-| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.02 (missed) | 1.09 (missed) | 0.88 | 1.03 (missed) |
+| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.00 (missed) | 1.06 (missed) | 0.86 | 1.25 (missed) |
 
-The 450 MHz row comes from `make blocker450` on commit 92b87d1, before the pipeline's dummy switches, and was not run again. The first-stage balance of the extracted core alone misses its 1 dB by 0.02 to 0.09 dB at three corners when read as a tester reads it, and the noise figure misses its stretch figure. Every other figure meets its limit.
+The 450 MHz row comes from `make blocker450` on commit 92b87d1, before the pipeline's dummy switches, and was not run again. The first-stage balance of the extracted core alone misses its 1 dB by 0.003 to 0.25 dB at three corners when read as a tester reads it, most at ff_hot, where the trim procedure now picks code 11, and the noise figure misses its stretch figure. Every other figure meets its limit.
 
 ## Trim
 
@@ -145,8 +145,8 @@ rx_seq, the wake sequencer, passes its self-checking testbench on RTL and gate n
 |---|---|
 | trim_bank | 79,118 um2 (716 x 110.5 um) |
 | npath | 21,972 um2 (282 x 78 um) |
-| pipe_first | 1,094 um2 |
-| Core | 102,184 um2 |
+| pipe_first | 1,350 um2 (62.4 x 21.6 um) |
+| Core | 102,440 um2 |
 
 ![Drawn core: trim_bank, npath and pipe_first](core_layout.png)
 

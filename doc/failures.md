@@ -64,6 +64,12 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Extracted MIM units move the match centre down.** Magic's extraction adds about 4.5% between the plates of every MIM unit (81 fF on each 1.81 pF trim unit, 114 fF on each 2.5 pF C0), so the extracted tank resonates lower than the schematic. On the front-end testbench with the three extracted layouts (`signoff sim benches/corners.toml frontend`, one run at each corner while the core was mended) the best code is 6 at tt, 2 at ss_cold, 2 at ss_hot and 10 at ff_hot, against 7, 3, 4 and 12 on the schematic sweep (`make trimsweep` on 23c88f9, a table since replaced by `doc/trim_window.md`), and S11 at code 8 reads -15.2, -7.8, -7.9 and -18.9 dB. In the receiver the trim testbench reads -7.44 dB at ss_cold and -7.53 dB at ss_hot at code 8 (CI on commit 3be0501). The bank stays centred on the schematic, whose MIM value is the kit model's, because the added capacitance scales with each capacitor's area (about 0.09 fF/um2 on both unit sizes), as metal4 over the metal3 bottom plate would, and is likely an extraction artefact, though it was not checked against another extractor; S11 at code 8 is on the open list until the trim search picks the code for each part. The best codes stay within 2 to 13 at the locked corners either way, and on the extracted front end at the crossed corners ff_cold_highv (9), ss_cold_rclow (10) and ff_hot_lowv_rchigh (2, at the edge).
 - **Receiver run over 3 CPU-minutes with the extracted core.** With the 30 um trim fingers main at tt still took 216 s of user CPU (ngspice's own count, five runs side by side). About 6 Newton iterations per time point and a 100 ps step cap set the cost. A charge tolerance of 1e-13 C removed nearly every rejected time point, and a 150 ps step cap brings one run at tt to 162 s on an otherwise idle machine. A 200 ps cap gave 160 to 170 s at tt, but at ss_cold it needed more iterations per point (275 s against 201 s with a 100 ps cap) and read settle_ns 173 ns where a run at reltol=1e-4, trtol=1 and a 50 ps cap read 166.5 ns, so it was not kept. `signoff/atrium.toml` gives the accuracy of the kept tolerances against those tight runs.
 - **CI at the edge of its 30 minutes.** With the extracted core `bash .ci/run` took 1791 s on 8 cores (fresh clone of commit 3be0501), and 1507 s on commit 83b2195 with the same testbenches. The blocker testbench's two transients with the sequencer as transistors were tried as one 760 ns co-simulated run with the blocker starting at 410 ns: it took 677 s of user CPU at ss_cold, not clearly less than the two runs (818 s of wall time in that CI, on a machine that both configurations shared; their CPU time alone was not measured), and read -0.46 dB against -0.52 dB, so it was not kept.
+- **First-stage output below vss.** pipe_first had no charge dummies, so s1's running DC sat at -14.7, -10.9, -11.3 and -16.7 mV at tt, ss_cold, ss_hot and ff_hot, which a gain step tapping s1 would carry to the Gm-C gates. Stage 2's 0.79 um s2 dummies took part of it back further down, which left s2 at -4.7 to -7.4 mV and pb at -3.6 to -7.5 mV. Every figure in this entry and the next four is the mean over 200 to 400 ns of each path on a copy of the core testbench with the stage nodes saved, at the codes 8, 4, 4 and 12, with the core extracted unless it says otherwise. pipe_first now has 1.15/0.15 um dummies on the s1 side of each switch, driven by a local inverter of each LO line, and stage 2's s2 dummies are back at their default 0.42 um. s1 reads -1.3 to -1.4, -1.4 to -1.5, -1.6 to -1.8 and +1.0 to +1.5 mV, s2 +1.1 to +1.3, +0.6, -0.2 to +0.2 and +5.7 to +6.4 mV, and pb +0.1 to +0.4, -0.5 to -0.7, -1.8 to -1.9 and -0.9 to -1.9 mV. bb stays at -2.1 to -3.5 mV.
+- **Dummies weaker once drawn.** 1.1 um dummies on an inverter of pipe_stage's size (0.84 and 0.42 um, L = 0.35) put s1 at -1.6 to +1.3 mV with the schematic cell, but at -4.2 to -0.5 mV once the cell was drawn and extracted, weakest at the ss corners. The drawn inverted lines carry about 11 fF of wiring beside the dummy gates. On ideal 100 ps LO edges the pull-up then reached half swing 495 ps after the LO fell at ss_cold, so the dummies were still turning on when stage 2 connected s1 to s2. The pull-down took 228 ps at ss_hot, so the dummies released their charge late in the switch's window, and some of it stayed on s1 when the switch opened. The inverter is now twice pipe_stage's (1.68 and 0.84 um), which brings those delays to 309 and 126 ps. With the shield of the next entry this lifted s1 at ss_hot from -4.0 to -4.2 mV to -1.9 to -2.2 mV with the same 1.1 um dummies, and 1.15 um centres s1 between the corners.
+- **I and Q dummies apart at ss_hot.** With the stronger pull-up alone, s1 read -4.1 mV on I and -3.0 mV on Q at ss_hot. The two inverted buses ran side by side with 3.3 fF between them, and each line's edges pulled on the other path's dummy gates. A vss shield between them leaves 0.2 fF, and I and Q now agree within 0.25 mV at ss_hot.
+- **Dummies on the N-path side made bb worse.** Dummies of the same size on the bb side as well moved bb from -2.86 to -3.07 mV at tt and s1 by -1.3 mV (schematic first stage), so none are drawn there. bb is held by the 76 ohm N-path switch and 2.5 pF, and its offset comes from the N-path switches themselves, which the first stage's dummies do not change.
+- **s2 above vss at ff_hot.** Once the first stage had its dummies, stage 2's 0.79 um s2 dummies lifted s2 to +7 to +20 mV (schematic first stage, 1.1 um dummies). At 0.42 um, the kit's smallest nfet width, s2 still reads +5.7 to +6.4 mV at ff_hot, where it sits 4.8 to 4.9 mV above s1 against 1.7 to 2.6 mV at the other corners. A gain step that taps s2 needs a change to pipe_stage's dummies, which was not made.
+- **Core balance picked one code lower at ff_hot.** With the first stage's dummies the trim procedure on the model picks code 11 at ff_hot instead of 12, and the first-stage balance as the tester reads it rose from 1.03 to 1.25 dB there, while the pin reading stays at 0.29 dB (`signoff run signoff/core.toml` on commit 2d0e619, against `signoff sim signoff/core.toml core` at each corner on commit c0e797f). At a fixed code the dummies lower the tester reading by about 0.02 dB: code 12 reads 1.03 dB before and 1.01 dB after, and code 11 1.27 and 1.25 dB (core testbench at ff_hot). The pick was already near its edge, as the source tilt of -0.2 dB picked code 11 before (`doc/trim_window.md`). The row stays in `signoff/pending`.
 
 - **Generator size limit.** The kit's MIM generator draws at most 30 um a side, so C0 became two units and the trim bank 1.81 pF units.
 - **Device placement off by the ring.** The generator places a device by its fixed bounding box, not its p-well, so every nfet of the first pipe_first draft sat 0.265 um off and LVS found opens and shorts. The placement offsets now come from the generated cells' bounding boxes.
