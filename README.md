@@ -82,11 +82,28 @@ Every row of `signoff/atrium.toml` is met at every corner and mismatch sample in
 | ready | output | Asserted 38 clk_seq cycles (about 190 ns) after en rises, or after a gain change is seen, once the output has settled |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) and ground |
 
-Set the trim code that production trim stored for the part, start the clock and raise en. The LO lines start on whole phase pulses within a few nanoseconds, and the Gm-C bias reaches 1% of its final value within about 60 ns. While rx_seq holds fast high, the Gm-C gates are tied to vmid and the pipeline outputs are clamped to vss. rx_seq releases both on its 12th clk_seq edge (about 60 ns), once vmid has settled, and raises ready on its 38th. The pipeline's dummy switches keep the outputs' running DC at the clamp level, so the gates stay within 3 mV of vmid and the amplitude at ready is the one the output keeps. When en falls every block turns off and the LO lines stay low while the clock runs.
+Set the trim code that production trim stored for the part and the gain pins, start the clock and raise en. The LO lines start on whole phase pulses within a few nanoseconds, and the Gm-C bias reaches 1% of its final value within about 60 ns. While rx_seq holds fast high, the Gm-C gates are tied to vmid and the selected tap is clamped to vss. rx_seq releases both on its 12th clk_seq edge (about 60 ns), once vmid has settled, and raises ready on its 38th. The dummy switches of every pipeline stage keep the taps' running DC near the clamp level, so the gates stay within 3 mV of vmid and the amplitude at ready is the one the output keeps. When en falls every block turns off and the LO lines stay low while the clock runs.
 
 The balun is not part of the macro. `spice/balun.spice` models it for the testbenches as three coils (L1 = L2 = 5 nH, L3 = 35 nH) with every coupling 0.89, Q = 10 at 400 MHz and the centre taps of L2 and L3 grounded, so the RF nodes sit at 0 V and every switch gets the full supply as gate drive.
 
 Each test buffer is a PMOS source follower whose input adds about 1.4 fF to its pipeline output, within the 30 fF that each output may carry, and whose gain into 1 pF at 10 MHz is about -2 dB, equal for I and Q and for both sidebands.
+
+### Gain steps
+
+The gain pins select which pipeline node drives the Gm-C stage and the test buffers, as in Shao et al., Section III-C, so each lower step bypasses more of the pipeline. A tap multiplexer (`spice/tap_mux.spice`) of nfet switches beside the Gm-C stage connects one tap to the coupling capacitors, and rx_seq drives its one-hot selects sel0 to sel3 from flops.
+
+| gain1, gain0 | Step | Tap | Gain (dB) | Step size (dB) | Settling (ns) | Gate offset (mV) | S11 (dB) |
+|---|---|---|---|---|---|---|---|
+| 0, 0 | 0 (default) | pb, the pipeline output | 43.1 | | 164.0 | 2.17 | -13.5 |
+| 0, 1 | 1 | s2 | 39.6 | 3.55 | 177.0 | 1.54 | -13.7 |
+| 1, 0 | 2 | s1 | 35.7 | 3.84 | 171.5 | 1.02 | -13.7 |
+| 1, 1 | 3 | bb, the N-path node | 30.8 | 4.97 | 170.5 | 0.54 | -13.8 |
+
+The figures are transistor runs at tt and code 8 from the step testbench (`signoff sim signoff/atrium.toml step --corner tt` on commit dc6042b). The span from step 0 to step 3 is 12.4 dB, and at step 3 a -30 dBm tone reads 0.29 dB below the -50 dBm gain. `doc/gain_steps.md` (`make gainsteps` and `make gainchange`) gives every step at the four locked corners, the model beside the transistors, the capacitance on each tap, and the settling after a gain change.
+
+The pins are synchronised to clk_seq, so you can change them at any time. rx_seq sees a new code on its third clk_seq edge after the change and re-arms: the selects move, fast rises again and ready falls on that edge, the clamps release 12 edges later and ready rises 38 edges later, as after enable. A part enabled at a non-zero code starts at step 0 and re-arms on the third edge, so its release and ready come three edges (15 ns) later than at step 0. Every tap is clamped to vss at release, and the charge-cancelling dummies of each pipeline stage hold the taps' running DC within a few mV of vss, so the Gm-C gates do not keep the jump between two taps' levels.
+
+The switch on pb is 1.5 um wide and the others 0.42 um. A narrow switch on pb let the Gm-C load lag pb's LO-rate edges and moved pb's running DC by 10 mV at ff_hot (`doc/failures.md`). The multiplexer, its bus and the Gm-C and test-buffer input put 33 to 36 fF on the selected tap besides the tap's own stage, over the 30 fF that the plan budgets for pb (`signoff/pending`).
 
 ## Production trim
 
@@ -126,7 +143,7 @@ The model testbench prints model_gain_db, model_gain_bb_db and model_s11_db at c
 
 ## Noise
 
-The noise testbench prints two estimates side by side, both single-sideband figures at I + jQ at +10 MHz at the code the procedure picks. nf_db, the figure of the stretch row, comes from .noise of a linear equivalent of the front end and the Gm-C stage, with each sampled node's kT/C added on its whole capacitance and holding time. nf_periodic_db comes from `atrium/periodic_noise.py`, a periodic noise analysis of the model's switched network with every switch's conductance over the LO period as a white noise current, the source, the coil resistances, the bank and the ports, the exact noise covariance of each step and folding from every LO harmonic. Both miss the 8 dB stretch figure, mainly through the switches of pipeline stages 3 to 5. `doc/noise.md` gives the terms and the proposal of the noise architecture study (`make noisestudy`, `doc/noise_study.md`), which is not yet on transistors.
+The noise testbench prints two estimates side by side, both single-sideband figures at I + jQ at +10 MHz at the code the procedure picks. nf_db, the figure of the stretch row, comes from .noise of a linear equivalent of the front end and the Gm-C stage, with each sampled node's kT/C added on its whole capacitance and holding time. nf_periodic_db comes from `atrium/periodic_noise.py`, a periodic noise analysis of the model's switched network with every switch's conductance over the LO period as a white noise current, the source, the coil resistances, the bank and the ports, the exact noise covariance of each step and folding from every LO harmonic. Both miss the 8 dB stretch figure, mainly through the switches of pipeline stages 3 to 5. The figure is out of reach for this technique at a 400 MHz LO and a 10 MHz IF: the terms that no pipeline sizing moves (the N-path switches, the coils at Q = 10, the source's other sidebands, the bank and the dummy stages) already give a 6.1 dB floor, and the Gm-C input term alone uses more than the rest of the 8 dB budget. The row is recorded as out of reach with its three attempts, and `doc/noise.md` gives the terms, the noise architecture study (`make noisestudy`, `doc/noise_study.md`) and why its proposal is not built. The lower gain steps bypass the noisiest pipeline nodes, so the testbench also prints the periodic estimate at each of them.
 
 ## Running it
 
@@ -144,6 +161,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make noisestudy` | Runs the noise architecture study on the model and writes `doc/noise_study.md` (outside CI) |
 | `make blocker450` | Runs the blocker testbench with the -25 dBm tone at 450 MHz at every locked corner (outside CI) |
 | `make curves` | Draws the datasheet's curves from the model and five whole-receiver runs at tt (outside CI) |
+| `make gainsteps` | Runs the step testbench and the model's steps at the four locked corners and writes `doc/gain_steps.md` (outside CI; `GAIN_JOBS` sets how many corners run at once) |
+| `make gainchange` | Runs the receiver with the gain pins changed from step 0 to step 3 and back while en is high, at tt and ss_cold, and adds the settling after each change to `doc/gain_steps.md` (outside CI) |
 | `make crossed` | Runs each block's shortest testbench at the five crossed corners and writes `doc/crossed_corners.md` (outside CI) |
 | `make picture` | Redraws `doc/core_layout.png` from the drawn core |
 
@@ -155,7 +174,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | npath | `spice/npath.spice` | Two four-phase switch-capacitor filters with C0 = 2.5 pF. Drawn |
 | pipe_first | `spice/pipe_first.spice` | First charge-sharing stage for the four paths, 118 fF C_m and 2 um switches, with dummy switches on a local inverse of its LO lines that take back each switch's channel charge on s1. Drawn |
 | pipe_stage | `spice/pipe_stage.spice` | One later charge-sharing stage, with dummy switches on a local inverse of its LO line that take back each switch's channel charge |
-| pipeline | `spice/pipeline.spice` | pipe_first and four pipe_stage, C_m 118, 45, 25, 15 and 8.4 fF, I switches on LO3, LO1, ..., Q switches on LO2, LO4, ... |
+| pipeline | `spice/pipeline.spice` | pipe_first and four pipe_stage, C_m 118, 45, 25, 15 and 8.4 fF, I switches on LO3, LO1, ..., Q switches on LO2, LO4, ..., and the tap multiplexer |
+| tap_mux | `spice/tap_mux.spice` | Gain-step multiplexer from pb, s2, s1 or the N-path node to the Gm-C stage and the test buffers |
 | trim_bank | `spice/trim_bank.spice` | 12 fixed 1.81 pF units across the coil ends and binary bits of 1, 2, 4 and 8 units on each of vin_p and vin_n. Drawn |
 | gmc | `spice/gmc.spice` | Complex Gm-C stage centred at +10 MHz, AC-coupled with pseudo-resistor gate bias, with the gate ties and the pipeline-output clamps |
 | gmc_bias | `spice/gmc_bias.spice` | Reference, start-up, regulator for vreg and the replica that gives vmid |
@@ -176,8 +196,10 @@ Each whole-circuit testbench drives the balun from a 50 ohm source with levels i
 | blocker | gain_change_db, the larger drop of I and Q under a -25 dBm tone at 370 MHz |
 | trim | code, s11_db, balance_pin_db, balance_tester_db, balance_db (the larger), balance_tb_db, irr_db and gain_db on transistors at the chosen code; the model's figures at the chosen code and at code 8 |
 | model | model_gain_db, model_gain_bb_db, gain_db, error_db |
-| pipeline | model_gain_bb_db and the model's other figures at code 8, from block runs alone, which the planted pipeline fault reruns |
-| noise | nf_db, nf_periodic_db, nf_difference_db and every term, estimates |
+| pipeline | model_gain_bb_db and the model's other figures at code 8, from block runs alone, which the planted pipeline fault reruns; the model's gain at each step, model_step1_db to model_step3_db, model_span_db, and the capacitance on each tap |
+| step | gain_stepN_db, gain_bb_stepN_db (at the tap), settle_stepN_ns, ready_margin_stepN_ns, gate_offset_stepN_mv and s11_stepN_db for steps 0 to 3 at code 8, the step sizes step1_db to step3_db, span_db, the worst of each figure over the steps, and compression_db at step 3 with a -30 dBm tone; five runs side by side |
+| gainchange | settling, release, ready and the gate offset after each of two gain changes, 1230 ns (make gainchange, no row) |
+| noise | nf_db, nf_periodic_db, nf_difference_db and every term, and nf_periodic_step1_db to nf_periodic_step3_db at the lower gain steps, estimates |
 | stab | phase_margin_deg, the smallest of the regulator and both common-mode loops |
 | startup | bias_ns, the later of two starts of vreg and vmid to within 1%, and level_margin_mv, their margin over 1.0 V and 0.55 V at the end of each start |
 | seqcycle | skew_ns and reset_error_v, the co-simulated sequencer against its cell netlist |
@@ -197,7 +219,8 @@ The planted faults are a gmc_bias start-up kick wired to nothing (caught by bias
 ## Documents
 
 - `doc/datasheet.md` is the datasheet, with its curves drawn by `scripts/datasheet_plots.py` (`make curves`).
-- `doc/noise.md` describes both noise estimates and gives the proposal of the noise architecture study, and `doc/noise_study.md` (generated by `make noisestudy`) its candidates.
+- `doc/noise.md` describes both noise estimates, the noise architecture study and why its proposal is not built, and why the 8 dB stretch figure is out of reach, and `doc/noise_study.md` (generated by `make noisestudy`) gives the study's candidates.
+- `doc/gain_steps.md` (generated by `scripts/gain_steps.py` from `doc/gain_steps.json`, `make gainsteps` and `make gainchange`) gives the gain steps at every locked corner and the settling after a gain change.
 - `doc/trim_window.md` (generated by `make trimwindow`) gives the trim window, pick and margins on the model at every locked and crossed corner and sample.
 - `doc/crossed_corners.md` (generated by `make crossed`) holds the block testbenches at the crossed corners, on the circuits of the commit it names.
 - `doc/design_review.rst` keeps the review of the plan, with the test or run that covers each finding.
