@@ -111,7 +111,7 @@ The plan of atrium-pipe was reviewed before design by reviewers who had only the
 Review of the signed-off receiver
 ---------------------------------
 
-The signed-off receiver was reviewed again by reading its netlists, measurements, trim procedure, model and waveforms, with a periodic noise analysis of the model's switched network, and the revised plan was reviewed by a reviewer who had only the specification and the plan. DR32 to DR34 concern the gain steps, which are not built yet, and stand in ``signoff/pending``.
+The signed-off receiver was reviewed again by reading its netlists, measurements, trim procedure, model and waveforms, with a periodic noise analysis of the model's switched network, and the revised plan was reviewed by a reviewer who had only the specification and the plan. DR32 to DR34 concern the gain steps, which are now built.
 
 .. list-table::
    :header-rows: 1
@@ -185,15 +185,85 @@ The signed-off receiver was reviewed again by reading its netlists, measurements
    * - DR32
      - A gain change while en is high gets no clamp, because rx_seq cannot re-arm.
      - serious
-     - The gain steps are not built. rx_seq will re-arm on a synchronised gain change.
-     - Not built: ``signoff/pending`` (``gain_steps``).
+     - rx_seq synchronises the gain pins with two flops and re-arms on the edge where the synchronised code differs from the applied one: the selects move, fast rises and ready falls together, and the release and ready follow 12 and 38 edges later. A change during a re-arm restarts the count.
+     - seq_sim (a change once settled, a change during a re-arm, a change back, en falling during a re-arm, random changes, on the RTL and the gate netlist), seqcycle with a gain change, and ``make gainchange`` (``doc/gain_steps.md``).
    * - DR33
      - The gain steps' runs would add about 40 CPU-minutes to CI.
      - serious
-     - Step rows at tt in CI and the other corners by a make target, each added run's CPU time stated.
-     - Not built: ``signoff/pending`` (``gain_steps``). The CI wall time is in every closing note and in ``doc/runs.md``.
+     - The step testbench runs at tt at code 8 in CI, five runs side by side, and ``make gainsteps`` runs the other corners. Room was made in the block runs first (DR43).
+     - ``doc/runs.md`` (CPU bench by bench) and every closing note.
    * - DR34
      - The node gains give steps of 4.3, 3.6 and 8.0 dB, and a three-stage pipeline leaves no four taps that meet 3 to 8 dB.
      - moderate
-     - The step rows hold where the chosen pipeline allows, otherwise the span it allows is stated.
-     - Not built: ``signoff/pending`` (``gain_steps``).
+     - Five stages stay, with taps at pb, s2, s1 and the N-path node. The step basis is corrected by DR44.
+     - gain_step1 to gain_step3 and gain_span (step at tt), model_gain_step1 to model_gain_step3 and model_gain_span (pipeline at every corner).
+
+Review of the production-true receiver, the noise proposal and the plan
+------------------------------------------------------------------------
+
+The landing with the tester's balance, the gate offset repair, the periodic noise analysis and the noise architecture study was reviewed by reading its netlists, waveforms and generated tables, with runs outside the project. The noise proposal and then the plan of the gain steps, the core balance and the drawn signal path were reviewed by a reviewer with the specification, the plan, the circuits and CI's waveforms. DR39 to DR41 and DR45 belong to later steps of the plan and stand in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - DR35
+     - The noise proposal fails S11 under the 0.2 dB source tilt: its pick at ss_cold moves to code 5, about -10 dB on the model and -9 dB on transistors.
+     - serious
+     - The proposal is not built (``doc/noise.md``). Any change of the front end is judged by the whole trim-window set with S11 held 1 dB inside its margin. This work changes no part of the match.
+     - ``make trimwindow`` on every front-end change.
+   * - DR36
+     - The 8 dB stretch noise figure is out of reach: the terms that no sizing moves give a 6.1 dB floor, and the Gm-C input term alone is over the rest of the budget.
+     - serious
+     - The noise row carries its three recorded attempts as out of reach in the lock, and the front end, balun and five stages stay. ``doc/noise.md`` gives the floor.
+     - noise at every corner prints every term, and the periodic estimate at each gain step.
+   * - DR37
+     - The proposal would not close the core row, because trim still places the pick where the match's tilt is 0.66 to 0.70 dB.
+     - serious
+     - The proposal is not built. The core row is closed later by a change of the first stage's sideband preference or of the match's tilt.
+     - core at every corner; ``signoff/pending`` (core_image_balance).
+   * - DR38
+     - Three stages leave no four taps for the gain steps.
+     - moderate
+     - Five stages stay, with taps at pb, s2, s1 and the N-path node.
+     - gain_step1 to gain_step3 and gain_span; the model's step rows.
+   * - DR39
+     - No single change of the match closes the core row: the first stage reads 0.82 to 1.27 dB at the picks.
+     - serious
+     - Not built yet. The core row is closed by the first stage's own sideband preference or the match's tilt, judged by the trim window's first-stage column.
+     - Not built: ``signoff/pending`` (DR39 and core_image_balance).
+   * - DR40
+     - At fs the gates are released while vmid is still 13 mV above its final value, and they end 5.6 to 7.2 mV above vmid.
+     - moderate
+     - Not built yet. The bias will settle within 1 mV before the release by a faster start-up, and ``make crossed`` will run main at every crossed corner.
+     - Not built: ``signoff/pending`` (DR40).
+   * - DR41
+     - The core row and S11 trade code by code, so the procedure only chooses where on the trade the pick lands.
+     - serious
+     - Not built yet. The core-balance work judges the best S11 among the codes where the first stage reads 0.9 dB or less both ways under the source tilt.
+     - Not built: ``signoff/pending`` (DR41 and core_image_balance).
+   * - DR42
+     - The s1 tap ran at -14.7, -10.9, -11.3 and -16.7 mV, so the gates would end 3 to 8.5 mV off vmid at the s1 step.
+     - serious
+     - pipe_first has charge dummies on a local inverse of its LO lines, drawn beside each switch in the core, which brings s1 to -1.8 to +1.5 mV at the four corners. Stage 2's dummies went back to their default, and the last stage's pb dummies to the narrowest width, so pb runs 0.4 to 4.6 mV below vss behind the tap switch. s2 and the N-path node were measured too (``doc/failures.md``).
+     - step at tt (gate_offset_stepN_mv and step_gate_offset), main at every corner (gate_offset), ``make gainsteps`` and ``make gainchange``.
+   * - DR43
+     - CI took 179 CPU-minutes and had no room for the step runs.
+     - serious
+     - The CPU was measured bench by bench, the block runs were made cheaper, and the step testbench runs its five runs side by side at tt.
+     - ``doc/runs.md`` and CI's total CPU in every closing note.
+   * - DR44
+     - The step basis of DR34 was wrong: with the Gm-C load on the selected tap the span is 12.2 to 13.1 dB, close to 12 dB, and ss_hot was not run.
+     - serious
+     - A model row on each step size and the span at every corner from block runs alone, with the multiplexer and its bus in the block runs, the transistor rows at tt, and ss_hot in ``make gainsteps``. The capacitance on every tap is printed by the pipeline testbench.
+     - model_gain_step1 to model_gain_step3 and model_gain_span (pipeline at every corner); ``make gainsteps``.
+   * - DR45
+     - The drawn bias's own row would pass the bias of DR40, because 1% of vmid is 7 mV.
+     - serious
+     - Not built yet: gmc_bias is drawn later, with a row on vmid within 1 mV of its final value by the release at the locked corners and at fs.
+     - Not built: ``signoff/pending`` (DR45).
