@@ -366,11 +366,14 @@ def step_figures(results):
 
 def bench_step():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    runs = [(f"step{step}", "benches/main.spice", {"code": UNTRIMMED_CODE, "step": step}, ("main.dat", f"step{step}.dat"))
+    # Code 8 is the procedure's pick at tt, and make gainsteps sets each other corner's pick with --at code=N
+    code = int(os.environ.get("SIGNOFF_CODE", UNTRIMMED_CODE))
+    print(f"benches: gain steps at code {code}", flush=True)
+    runs = [(f"step{step}", "benches/main.spice", {"code": code, "step": step}, ("main.dat", f"step{step}.dat"))
             for step in STEPS]
     last = STEPS[-1]
     runs.append((f"step{last}_large", "benches/main.spice",
-                 {"code": UNTRIMMED_CODE, "step": last, "prf_dbm": LARGE_DBM}, ("main.dat", f"step{last}_large.dat")))
+                 {"code": code, "step": last, "prf_dbm": LARGE_DBM}, ("main.dat", f"step{last}_large.dat")))
     receiver_decks(runs)
 
     # Figures of each step, the tap's gain read at the multiplexer's output

@@ -12,6 +12,8 @@ import sys
 CONFIG = "signoff/atrium.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CHANGE_CORNERS = ["tt", "ss_cold"]
+# The trim procedure's pick on the model at each corner (the trim testbench), at which the steps run
+CODES = {"tt": 8, "ss_cold": 4, "ss_hot": 4, "ff_hot": 11}
 RESULTS = pathlib.Path("doc/gain_steps.json")
 TABLE = pathlib.Path("doc/gain_steps.md")
 STEPS = range(4)
@@ -45,16 +47,26 @@ def read_figures(folder, bench, corner):
     return figures
 
 
-def run(bench, corner, out):
-    """One signoff sim call; its figures, or None when it failed."""
+def run(bench, corner, out, reuse=False):
+    """One signoff sim call, or with reuse the figures its earlier run left; its figures, or None when it failed."""
     # The co-simulated sequencer's path is relative, so the run folders stay directly under build/signoff
     folder = out / f"gain_{bench}_{corner}"
+    log = out / f"gain_{bench}_{corner}.log"
+    if reuse:
+        say(f"{bench} at {corner}: reading the earlier run")
+        figures = read_figures(folder, bench, corner)
+        failed = not log.exists() or "exited with" in log.read_text(errors="replace") or not figures
+        say(f"{bench} at {corner}: {'no usable run' if failed else 'read'}")
+        return bench, corner, None if failed else figures
     say(f"{bench} at {corner}: start")
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)],
-                            capture_output=True, text=True)
-    (out / f"gain_{bench}_{corner}.log").write_text(result.stdout + result.stderr)
+    settings = ["--at", f"code={CODES[corner]}"] if bench == "step" else []
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder),
+                             *settings], capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
     figures = read_figures(folder, bench, corner)
-    failed = result.returncode != 0 or not figures
+    # signoff sim also judges the tt rows at the other corners and exits 1 on a miss there, which the
+    # table shows, so only a bench that printed nothing counts as failed
+    failed = not figures or "exited with" in log.read_text(errors="replace")
     say(f"{bench} at {corner}: {'failed, see ' + str(out / f'gain_{bench}_{corner}.log') if failed else 'done'}")
     return bench, corner, None if failed else figures
 
@@ -85,7 +97,8 @@ def render(record):
     if steps:
         lines += [f"## Steps at each corner", "",
                   f"From `make gainsteps` on commit {steps['commit']}: the step testbench (`signoff sim {CONFIG} step`) "
-                  "and the model from block runs alone (the pipeline testbench) at each locked corner. The step size "
+                  "at the code that the trim procedure picks at each corner (8, 4, 4 and 11), and the model from block runs "
+                  "alone at code 8 (the pipeline testbench). The step size "
                   "is the gain of the step above over the step's own gain, and must lie between 3 and 8 dB. The span "
                   "must be at least 12 dB.", "",
                   "| Figure | Source | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
@@ -133,8 +146,8 @@ def render(record):
         lines += ["## Gain changes while en is high", "",
                   f"From `make gainchange` on commit {change['commit']}: `signoff sim {CONFIG} gainchange`, the "
                   "receiver enabled at step 0, the gain pins changed to step 3 at 410 ns and back to step 0 at 820 ns, "
-                  "1230 ns in all. Each figure is counted from its change. rx_seq sees a change on its second clk_seq "
-                  "edge, clamps again and releases and raises ready as after enable.", "",
+                  "1230 ns in all. Each figure is counted from its change. rx_seq re-arms on the third clk_seq "
+                  "edge after a change, clamps again, and releases and raises ready as after enable.", "",
                   "| Figure | " + " | ".join(f"{corner}, 0 to 3 | {corner}, 3 to 0" for corner in CHANGE_CORNERS) + " |",
                   "|---|" + "---|---|" * len(CHANGE_CORNERS)]
         for label, name, low, high in (("Output within 1 dB of its new amplitude (ns)", "settle_change{}_ns", None, 200),
@@ -161,6 +174,8 @@ def main():
     parser.add_argument("mode", choices=["steps", "change", "table"])
     parser.add_argument("--out", default="build/signoff")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in --out instead of running them")
+    parser.add_argument("--commit", help="the commit the reused runs were made on")
     options = parser.parse_args()
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -171,12 +186,15 @@ def main():
     if options.mode != "table":
         runs = ([("step", corner) for corner in CORNERS] + [("pipeline", corner) for corner in CORNERS]
                 if options.mode == "steps" else [("gainchange", corner) for corner in CHANGE_CORNERS])
-        commit = commit_name()
+        commit = options.commit if options.reuse and options.commit else commit_name()
         say(f"{len(runs)} runs on commit {commit}, {options.jobs} at once")
         tables = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            for bench, corner, figures in pool.map(lambda job: run(*job, out), runs):
+            for bench, corner, figures in pool.map(lambda job: run(*job, out, options.reuse), runs):
                 tables.setdefault(bench, {})[corner] = figures
+
+        # Read the record again, because the other mode may have written it meanwhile
+        record = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
         record[options.mode] = {"commit": commit, **tables}
         RESULTS.write_text(json.dumps(record, indent=1) + "\n")
         failed = [f"{bench} at {corner}" for bench, table in tables.items() for corner, figures in table.items()
