@@ -180,13 +180,13 @@ wrdata switches.dat i(vvout) i(vnext) {currents}
             "stage_s": stage_s}
 
 
-def loaded_lo(vdd):
+def loaded_lo(vdd, enable=10e-9):
     """lo_gen clocked and enabled as in the receiver, loaded by the N-path, the pipeline and the macro's LO routing."""
     return [
         f"Vdd vdd 0 {vdd}",
         f"Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 525p 1250p)",
         "Rclk clk_src clk 50",
-        f"Ven en 0 pwl(0 0 10n 0 10.1n {vdd})",
+        f"Ven en 0 pwl(0 0 {enable * 1e9:g}n 0 {enable * 1e9 + 0.1:g}n {vdd})",
         "Xlo clk en lo1 lo2 lo3 lo4 clk_seq vdd 0 lo_gen",
         "Cpin_clk_seq clk_seq 0 14.3f",
         "Xnpath 0 0 0 0 lo1 lo2 lo3 lo4 bb_ip bb_in bb_qp bb_qn 0 npath",
@@ -195,11 +195,14 @@ def loaded_lo(vdd):
     ]
 
 
-def lo_waveforms(runner, vdd, points=200, periods=4, start=25e-9):
+def lo_waveforms(runner, vdd, points=200, periods=1, start=10e-9, enable=2.5e-9):
     """LO phase lines of lo_gen over one period, loaded by the N-path and the pipeline."""
+    # Enable one LO period in, on the clock phase of the receiver's 10 ns, so that the lines start in
+    # the receiver's phase. They settle within 5 ns of en at ss_cold, and one period from 7.5 ns after
+    # en reads within 0.05 mV of the mean of four from 15 ns, at about a third of the CPU time.
     stop = start + periods * PERIOD
     body = "\n".join([
-        *loaded_lo(vdd),
+        *loaded_lo(vdd, enable),
         ".option klu",
         ".control",
         "set num_threads=1",
