@@ -126,3 +126,6 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **Narrow tap switch lifted pb at ff_hot.** With a 0.42/0.15 um switch (about 2 kohm) between pb and the Gm-C load, pb ran at +10.5 mV (I) and +8.7 mV (Q) at ff_hot, against about 0 mV with the load on pb directly, and the Gm-C gates ended 6.0 mV above vmid, over the 3 mV of the gate_offset row (main on the circuits of commit dc92a70, and a scratch copy with the multiplexer replaced by wires, which read 1.46 mV). The Gm-C load lagged pb's LO-rate edges behind the switch and changed how the last stage's channel charge split between s4 and pb. A 1.5 um switch (0.6 kohm) reads 1.06 mV at ff_hot and 2.27 mV at tt, and 3 um read 2.13 and 1.93 mV with 0.4 dB less gain.
 - **Taps s1 and s2 far from the clamp level.** At tt the gates ended 6.4 mV below vmid at step 1 and 5.7 mV below at step 2, because s2 and s1 ran at -13.5 and -11.1 mV (I and Q) against -1.8 and +1.5 mV at pb and -2.7 mV at the N-path node (step testbench at tt on commit dc92a70). pipe_first had no charge-cancelling dummies, and stage 2's next-side dummies had been widened to take its charge back further down the chain.
 - **A differential clamp lost the plates' level.** Shorting each tap pair together instead of clamping it to vss made the gate offset independent of the tap's DC on a Gm-C block run with a 160 fF tap (1.9 mV at 0 and at -13 mV). On an 8.4 fF tap behind 300 kohm it left the gates 16.8 mV low, because nothing held the tap while vmid rose at enable and coupled through the coupling capacitors, so the tap was still 33 mV high at release. The clamp to vss stays.
+- **pb high again once s1 was fixed.** With pipe_first's dummies s1 and s2 came up to near vss, and pb followed: +2.0 mV (I) and +3.0 mV (Q) at tt and +4.9 mV at ff_hot, with the gates 4.5 mV above vmid at tt (step testbench and main on commit 51ef98e). Narrower pb-side dummies in the last stage lower pb most at tt and ff_hot, where the switch's charge is largest: 0.47 um left 3.1 mV at tt, 0.40 um is below the kit's smallest nfet width and has no model, and 0.42 um reads 2.17 mV at tt, 0.41 mV at ss_cold, 1.27 mV at ss_hot and 1.27 mV at ff_hot (scratch copies of 51ef98e).
+- **Gain-change testbench changed nothing.** Its pin changes were set before the fixture's own defaults, and the last .param of a name wins, so the first run held step 0 and found no falling ready. The deck now sets them after the fixture.
+- **Gain-step table lost a mode and judged the wrong code.** `make gainsteps` and `make gainchange` started together, each read the record at its start and wrote it at its end, so the later one dropped the other's figures. The script now reads the record again before it writes. The first `make gainsteps` also ran every corner at code 8, where S11 at ss_cold is -7.2 dB untrimmed, and counted the run as failed because `signoff sim` judges the tt rows at that corner too. The steps now run at each corner's trimmed code, and only a bench that printed nothing counts as failed.
