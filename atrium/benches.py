@@ -367,7 +367,10 @@ def step_figures(results):
 def bench_step():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     # Code 8 is the procedure's pick at tt, and make gainsteps sets each other corner's pick with --at code=N
-    code = int(os.environ.get("SIGNOFF_CODE", UNTRIMMED_CODE))
+    code = float(os.environ.get("SIGNOFF_CODE", UNTRIMMED_CODE))
+    if code not in trim.CODES:
+        raise MeasurementError(f"trim code {code:g} is not one of the bank's codes")
+    code = int(code)
     print(f"benches: gain steps at code {code}", flush=True)
     runs = [(f"step{step}", "benches/main.spice", {"code": code, "step": step}, ("main.dat", f"step{step}.dat"))
             for step in STEPS]

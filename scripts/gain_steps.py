@@ -33,10 +33,12 @@ def commit_name():
 def read_figures(folder, bench, corner):
     """Last value of every `name = number` line that the bench printed."""
     figures = {}
+    # A run with --at settings has them in its folder's name
+    runs = sorted((folder / "spec" / bench).glob(f"{corner}*"))
     for log in ("command.log", "run.log", "post.log"):
-        path = folder / "spec" / bench / corner / log
-        if not path.exists():
+        if len(runs) != 1 or not (runs[0] / log).exists():
             continue
+        path = runs[0] / log
         for line in path.read_text(errors="replace").splitlines():
             match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
             if match:
