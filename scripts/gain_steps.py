@@ -13,7 +13,7 @@ CONFIG = "signoff/atrium.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CHANGE_CORNERS = ["tt", "ss_cold"]
 # The trim procedure's pick on the model at each corner (the trim testbench), at which the steps run
-CODES = {"tt": 8, "ss_cold": 4, "ss_hot": 4, "ff_hot": 11}
+CODES = {"tt": 8, "ss_cold": 4, "ss_hot": 3, "ff_hot": 11}
 RESULTS = pathlib.Path("doc/gain_steps.json")
 TABLE = pathlib.Path("doc/gain_steps.md")
 STEPS = range(4)
@@ -99,7 +99,7 @@ def render(record):
     if steps:
         lines += [f"## Steps at each corner", "",
                   f"From `make gainsteps` on commit {steps['commit']}: the step testbench (`signoff sim {CONFIG} step`) "
-                  "at the code that the trim procedure picks at each corner (8, 4, 4 and 11), and the model from block runs "
+                  "at the code that the trim procedure picks at each corner (8, 4, 3 and 11), and the model from block runs "
                   "alone at code 8 (the pipeline testbench). The step size "
                   "is the gain of the step above over the step's own gain, and must lie between 3 and 8 dB. The span "
                   "must be at least 12 dB.", "",
