@@ -30,15 +30,16 @@ Each figure in this datasheet says where it comes from:
 | clk | input | 800 MHz clock |
 | en | input | Enable, asynchronous; low is power-down |
 | trim3..trim0 | input | Trim bank code, static while en is high |
+| gain1, gain0 | input | Gain step, 0 (both low) for the maximum gain to 3 for the lowest; a change while en is high re-arms the wake sequence |
 | test_en | input | Turns the test buffers on while en is high |
 | out_ip, out_in, out_qp, out_qn | output | Differential I and Q at the IF |
 | tb_ip, tb_in, tb_qp, tb_qn | output | Pipeline outputs buffered to the analog test bus, held at vss unless test_en and en are high |
-| ready | output | Asserted 38 clk_seq cycles after en rises, once the output has settled |
+| ready | output | Asserted 38 clk_seq cycles after en rises or after a gain change is seen, once the output has settled |
 | vdd, vss | supply | Supply and ground |
 
 ## Starting the receiver
 
-Hold the trim code and start the clock, then raise en. The LO lines start on whole phase pulses within a few nanoseconds, the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners, and the sequencer releases the Gm-C gate ties and the pipeline-output clamps together on the 12th clk_seq edge (about 60 ns). The pipeline's dummy switches hold the outputs' running DC at the clamp level, so the Gm-C gates stay within 3 mV of vmid (gate offset below) and the gain does not drift after the run. ready rises on the 38th edge, about 190 ns after en, and the output has then settled within 1 dB at every corner (ready_margin_ns below). When en falls every block turns off, and the LO lines stay low while the clock runs.
+Hold the trim code, set the gain pins and start the clock, then raise en. The LO lines start on whole phase pulses within a few nanoseconds, the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners, and the sequencer releases the Gm-C gate ties and the clamp of the selected tap together on the 12th clk_seq edge (about 60 ns), or on the 15th at a non-zero gain step. The dummy switches of every pipeline stage hold the taps' running DC near the clamp level, so the Gm-C gates stay within 3 mV of vmid (gate offset below) and the gain does not drift after the run. ready rises on the 38th edge, about 190 ns after en, and the output has then settled within 1 dB at every corner (ready_margin_ns below). When en falls every block turns off, and the LO lines stay low while the clock runs.
 
 ## Performance
 
@@ -71,6 +72,41 @@ Transistors unless the source column says otherwise. The code column gives the t
 | First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.00 (missed) | 1.06 (missed) | 0.86 | 1.25 (missed) |
 
 The 450 MHz row comes from `make blocker450` on commit 92b87d1, before the pipeline's dummy switches, and was not run again. The first-stage balance of the extracted core alone misses its 1 dB by 0.003 to 0.25 dB at three corners when read as a tester reads it, most at ff_hot, where the trim procedure now picks code 11, and the noise figure misses its stretch figure. Every other figure meets its limit.
+
+## Gain steps
+
+The gain pins gain1 and gain0 select the tap that drives the Gm-C stage and the test buffers: pb at step 0 (both low, the default and the maximum gain), s2 at step 1, s1 at step 2 and the N-path node at step 3. Transistors at the trimmed code of each corner (8, 4, 3 and 11), from `make gainsteps` on commit e5c35f4 (`doc/gain_steps.md`), with the noise estimate from the noise testbench on a copy of commit 0053ef1, which has the same circuits.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Gain at step 0 (dB) | | 43.14 | 44.98 | 43.18 | 40.10 |
+| Gain at step 1 (dB) | | 39.59 | 41.14 | 39.42 | 37.16 |
+| Gain at step 2 (dB) | | 35.74 | 37.49 | 36.09 | 33.26 |
+| Gain at step 3 (dB) | | 30.78 | 32.58 | 31.26 | 28.25 |
+| Step 1 size (dB) | 3 to 8 | 3.55 | 3.84 | 3.76 | 2.95 (missed) |
+| Step 2 size (dB) | 3 to 8 | 3.84 | 3.65 | 3.33 | 3.90 |
+| Step 3 size (dB) | 3 to 8 | 4.97 | 4.90 | 4.83 | 5.01 |
+| Span, step 0 over step 3 (dB) | at least 12 | 12.36 | 12.40 | 11.92 (missed) | 11.85 (missed) |
+| Latest settling of the four steps (ns) | at most 200 | 177.0 | 190.5 | 189.5 | 166.0 |
+| Smallest ready margin of the four steps (ns) | at least 0 | 25.5 | 13.7 | 15.5 | 37.7 |
+| Largest Gm-C gate offset of the four steps (mV) | at most 3 | 2.17 | 1.30 | 1.44 | 5.03 at step 1 (missed) |
+| Worst S11 of the four steps (dB) | at most -10 | -13.50 | -12.57 | -14.64 | -17.23 |
+| Gain change at step 3 with a -30 dBm tone (dB) | within 1 | -0.29 | -0.62 | -0.48 | -0.35 |
+| Noise figure at step 0, periodic estimate (dB) | printed | 17.8 | 16.6 | 16.8 | 18.6 |
+| Noise figure at step 1, periodic estimate (dB) | printed | 16.1 | 15.4 | 16.2 | 17.1 |
+| Noise figure at step 2, periodic estimate (dB) | printed | 16.5 | 15.4 | 16.1 | 18.3 |
+| Noise figure at step 3, periodic estimate (dB) | printed | 20.0 | 18.7 | 19.6 | 22.2 |
+
+The rows of `signoff/atrium.toml` hold the steps on transistors at tt and the model's step sizes and span at every corner. The span misses 12 dB by 0.08 to 0.15 dB at ss_hot and ff_hot, on the model and on transistors, because the multiplexer, its bus and the Gm-C input load pb with 35 to 38 fF. At ff_hot s2 runs about 6 mV above vss, so the gates end 5 mV from vmid at step 1 and step 1 is 2.95 dB. These misses stand in `signoff/pending`. Step 3 takes the N-path node ahead of the whole pipeline, so the Gm-C stage's own noise counts most there.
+
+A change of the gain pins while en is high re-arms the wake sequence: on the third clk_seq edge after the change the selects move, the tap is clamped and ready falls, and the release and ready follow 12 and 38 edges later. From `make gainchange` on commit dc6042b, with the same circuits as above:
+
+| Figure, counted from the change | tt, 0 to 3 | tt, 3 to 0 | ss_cold, 0 to 3 | ss_cold, 3 to 0 |
+|---|---|---|---|---|
+| Output within 1 dB of its new amplitude (ns) | 88.0 | 177.0 | 93.5 | 187.5 |
+| ready rises (ns) | 204.5 | 204.5 | 205.2 | 205.2 |
+| ready after settling (ns) | 116.5 | 27.5 | 111.7 | 17.7 |
+| Gm-C gate offset 400 ns after the change (mV) | 0.44 | 1.05 | 0.81 | 2.06 |
 
 ## Trim
 
@@ -133,11 +169,11 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis 
 | ss_hot | 4 | 16.4 | 17.0 | +0.65 |
 | ff_hot | 12 | 17.5 | 18.6 | +1.09 |
 
-Both miss the 8 dB stretch figure. The switches of pipeline stages 3 to 5, which sample their small nodes, make most of the added noise. The noise architecture study on the model (`doc/noise_study.md`) proposes a sizing, given in `doc/noise.md`, which is not yet on transistors.
+Both miss the 8 dB stretch figure, which is out of reach for this technique at a 400 MHz LO and a 10 MHz IF and is recorded so with its three attempts. The terms that no pipeline sizing moves already give a floor of 6.1 dB, and the Gm-C input term alone is more than the rest of the budget (`doc/noise.md`). The switches of pipeline stages 3 to 5, which sample their small nodes, make most of the added noise. The noise architecture study's proposal (`doc/noise_study.md`) is not built, because it fails S11 under a tilted source, would not close the core row and leaves no four taps for the gain steps.
 
 ## Logic
 
-rx_seq, the wake sequencer, passes its self-checking testbench on RTL and gate netlist with 0 failures and 0 unknown outputs after reset. The stock OpenROAD flow routes it with 0 violations, and its worst slacks over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate are 0.9022 ns setup and 0.2789 ns hold.
+rx_seq, the wake sequencer with its gain-pin synchroniser and tap selects (18 flops), passes its self-checking testbench on RTL and gate netlist with 0 failures and 0 unknown outputs after reset, with enables at every code, gain changes once settled, during a re-arm and back, en falling during a re-arm and random changes. The stock OpenROAD flow routes it with 0 violations, and its worst slacks over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate are 1.3604 ns setup and 0.2096 ns hold (`signoff sim` of seq_sim and seq_flow on commit 2bc2066).
 
 ## Layout
 

@@ -129,3 +129,13 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **pb high again once s1 was fixed.** With pipe_first's dummies s1 and s2 came up to near vss, and pb followed: +2.0 mV (I) and +3.0 mV (Q) at tt and +4.9 mV at ff_hot, with the gates 4.5 mV above vmid at tt (step testbench and main on commit 51ef98e). Narrower pb-side dummies in the last stage lower pb most at tt and ff_hot, where the switch's charge is largest: 0.47 um left 3.1 mV at tt, 0.40 um is below the kit's smallest nfet width and has no model, and 0.42 um reads 2.17 mV at tt, 0.41 mV at ss_cold, 1.27 mV at ss_hot and 1.27 mV at ff_hot (scratch copies of 51ef98e).
 - **Gain-change testbench changed nothing.** Its pin changes were set before the fixture's own defaults, and the last .param of a name wins, so the first run held step 0 and found no falling ready. The deck now sets them after the fixture.
 - **Gain-step table lost a mode and judged the wrong code.** `make gainsteps` and `make gainchange` started together, each read the record at its start and wrote it at its end, so the later one dropped the other's figures. The script now reads the record again before it writes. The first `make gainsteps` also ran every corner at code 8, where S11 at ss_cold is -7.2 dB untrimmed, and counted the run as failed because `signoff sim` judges the tt rows at that corner too. The steps now run at each corner's trimmed code, and only a bench that printed nothing counts as failed.
+- **Gain pin load over a D pin.** A kit buf_1 input (2.10 fF) is larger than the flop's D pin (1.98 fF) that the co-simulation wrapper stands for, so the gain pins are received by buf_2 (1.73 fF) with 0.25 fF beside it.
+- **Icarus stopped on the reference model.** An unpacked-array assignment in the sequencer's reference model ended compilation with "Sorry: cannot evaluate VEC4 expression" and a crash. The model uses two plain stages instead.
+- **seqcycle gave no figures at first.** It measured crossings past each output's last one, and a failed measure voids the run. Each output is now measured only up to its last crossing on the cell netlist. A first version of the deck also left out the gain pins' step to code 2, which showed as four sel0 crossings instead of five.
+- **The clk_seq load more than doubled.** The re-arming sequencer has 18 flops against 8, so its clock pins load lo_gen's clk_seq driver with 32.2 fF instead of 14.3 fF. The block runs and the core testbench carry the new load, and the model's LO phase error at tt reads 9.6 ps against 4.8 ps before, with the I and Q gains still within 0.1 dB of each other at tt.
+
+## CI time
+
+- **The LO block run took half of every set of block runs.** It ran four LO periods from 25 ns after an enable at 10 ns, 22,225 Newton iterations at tt. It now enables at 2.5 ns, on the same clock phase, and takes one period from 10 ns (8,248 iterations). The folded lines move by less than 0.05 mV and the model's figures by less than 0.0001 dB. An enable at 1 ns put the lines half an LO period late, a start at 8.5 ns was off the 2.5 ns grid, and an enable 2.5 ns before the window caught the LO before it started.
+- **pytest spun on many threads.** OpenBLAS started a thread per core on the model's small matrices, so the tests took 254 s of CPU in 93 s of wall time. `tests/conftest.py` keeps them on one thread (53 s of CPU).
+- **A timing run mixed two versions of the code.** A `signoff run signoff/core.toml` ran one corner on an edited `atrium/blocks.py`, because each command testbench imports the tree's code when it starts. That corner was run again, and no file was edited during a timed run after that.
