@@ -12,59 +12,73 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 ## Results
 
-The figures below come from `signoff run signoff/atrium.toml --only spec`, started on commit fb6eb10, and the core rows from `signoff run signoff/core.toml` on commit 2d0e619. Commit ea39339 moved the trim guard band from 0.65 to 0.68 dB while the first run went on, which picks the same codes at these corners and samples (`doc/trim_window.md`). Commit 437f39d gave pipe_first its charge dummies, and the rows of `signoff/atrium.toml` have not been run on it yet. **Transistors** means the schematic with junction areas and estimated wire loads, with npath, trim_bank and pipe_first as their capacitance-only extractions. **Model** means `atrium/model.py` with parameters from block runs at the same corner. **Estimate** means a noise figure, which ngspice cannot simulate directly. The code column gives the trim code of each figure: main, blocker and pd run at code 8, and trim, core and noise at the code that the trim procedure picks at that corner.
+The figures below come from `bash .ci/run` on a fresh clone of commit 41e212b with an empty HOME, which ran `signoff run` on both configurations (`build/signoff/atrium` and `build/signoff/core`). **Transistors** means the schematic with junction areas and estimated wire loads, with npath, trim_bank and pipe_first as their capacitance-only extractions. **Model** means `atrium/model.py` with parameters from block runs at the same corner. **Estimate** means a noise figure, which ngspice cannot simulate directly. The code column gives the trim code of each figure: main, blocker, pd, the model testbenches and the step testbench run at code 8, and trim, core and noise at the code that the trim procedure picks at that corner. Every figure is at gain step 0 unless its row names the steps, and `doc/gain_steps.md` gives the steps at every corner.
 
 | Figure | Source | Code | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | transistors | 8 | at least 30 dB | 43.8 | 45.7 | 44.0 | 40.8 |
-| Gain to the pipeline outputs (main.gain_bb_db) | transistors | 8 | at least 20 dB (own row) | 24.1 | 24.1 | 23.4 | 23.3 |
-| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | transistors | 8 | printed | 46.2 | 54.4 | 52.3 | 55.3 |
-| Settling after enable (main.settle_ns) | transistors | 8 | at most 200 ns | 164.5 | 177.0 | 174.5 | 152.0 |
-| ready after settling (main.ready_margin_ns) | transistors | 8 | at least 0 ns (own row) | 25.0 | 13.0 | 15.5 | 37.1 |
-| Gm-C gate offset from vmid, last 20 ns (main.gate_offset_mv) | transistors | 8 | at most 3 mV (own row) | 2.22 | 0.87 | 2.13 | 1.47 |
-| Gm-C input offset 20 ns after release (main.offset_mv) | transistors | 8 | printed | 4.3 | 5.6 | 6.4 | 4.6 |
-| Power, LO running (main.power_mw) | transistors | 8 | at most 6 mW at tt | 2.32 | 1.75 | 1.85 | 3.11 |
+| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | transistors | 8 | at least 30 dB | 43.1 | 45.1 | 43.3 | 40.0 |
+| Gain to the pipeline outputs (main.gain_bb_db) | transistors | 8 | at least 20 dB (own row) | 23.4 | 23.5 | 22.7 | 22.7 |
+| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | transistors | 8 | printed | 44.9 | 53.5 | 52.6 | 52.4 |
+| Settling after enable (main.settle_ns) | transistors | 8 | at most 200 ns | 164.0 | 177.0 | 174.0 | 151.5 |
+| ready after settling (main.ready_margin_ns) | transistors | 8 | at least 0 ns (own row) | 25.5 | 13.2 | 16.1 | 37.7 |
+| Gm-C gate offset from vmid, last 20 ns (main.gate_offset_mv) | transistors | 8 | at most 3 mV (own row) | 2.17 | 0.41 | 1.27 | 1.27 |
+| Gm-C input offset 20 ns after release (main.offset_mv) | transistors | 8 | printed | 4.4 | 4.8 | 5.0 | 3.9 |
+| Power, LO running (main.power_mw) | transistors | 8 | at most 6 mW at tt | 2.40 | 1.81 | 1.91 | 3.20 |
 | Power-down current, clock running (pd.idd_ua) | transistors | 8 | at most 5 uA at ff_hot |  |  |  | 1.02 |
-| Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | 8 | at least -1 dB | -0.01 | -0.18 | 0.05 | -0.10 |
-| Trim code picked (trim.code) | model | picked | 0 to 15 | 8 | 4 | 4 | 12 |
-| S11 at 410 MHz (trim.s11_db) | transistors | picked | at most -10 dB | -13.6 | -13.0 | -13.2 | -14.4 |
-| S11 at 410 MHz, untrimmed (trim.s11_untrimmed_db) | model | 8 | printed | -14.7 | -7.6 | -7.8 | -20.0 |
-| Image balance over the pin voltage (trim.balance_pin_signed_db) | transistors | picked | printed | -0.17 | -0.16 | -0.26 | -0.18 |
-| Image balance as the tester reads it (trim.balance_tester_signed_db) | transistors | picked | printed | 0.54 | 0.44 | 0.17 | 0.38 |
-| Image balance, the larger magnitude (trim.balance_db) | transistors | picked | at most 1 dB | 0.54 | 0.44 | 0.26 | 0.38 |
-| Image balance, untrimmed, the larger (trim.balance_untrimmed_db) | model | 8 | printed | 0.48 | 0.97 | 1.16 | 1.38 |
-| Image balance through the test buffers (trim.balance_tb_db) | transistors | picked | printed | 0.54 | 0.44 | 0.17 | 0.38 |
-| Image rejection (trim.irr_db) | transistors | picked | printed | 45.3 | 49.5 | 36.1 | 31.1 |
-| Gain at the picked code (trim.gain_db) | transistors | picked | printed | 43.8 | 45.6 | 43.9 | 40.8 |
-| Model against transistor gain at 10 MHz IF (model.error_db) | model and transistors | 8 | at most 1 dB | 0.11 | 0.19 | 0.12 | 0.24 |
-| Model gain to the pipeline outputs (pipeline.model_gain_bb_db, read here from the model testbench, which forms it from the same block runs) | model | 8 | at least 20 dB (own row) | 23.8 | 24.1 | 23.4 | 23.5 |
+| Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | 8 | at least -1 dB | 0.03 | -0.11 | 0.08 | -0.08 |
+| Trim code picked (trim.code) | model | picked | 0 to 15 | 8 | 4 | 3 | 11 |
+| S11 at 410 MHz (trim.s11_db) | transistors | picked | at most -10 dB | -13.5 | -12.8 | -15.2 | -17.2 |
+| S11 at 410 MHz, untrimmed (trim.s11_untrimmed_db) | model | 8 | printed | -14.4 | -7.5 | -7.7 | -20.4 |
+| Image balance over the pin voltage (trim.balance_pin_signed_db) | transistors | picked | printed | -0.18 | -0.17 | -0.25 | -0.20 |
+| Image balance as the tester reads it (trim.balance_tester_signed_db) | transistors | picked | printed | 0.49 | 0.36 | 0.55 | 0.56 |
+| Image balance, the larger magnitude (trim.balance_db) | transistors | picked | at most 1 dB | 0.49 | 0.36 | 0.55 | 0.56 |
+| Image balance, untrimmed, the larger (trim.balance_untrimmed_db) | model | 8 | printed | 0.42 | 1.04 | 1.22 | 1.34 |
+| Image balance through the test buffers (trim.balance_tb_db) | transistors | picked | printed | 0.49 | 0.36 | 0.55 | 0.55 |
+| Image rejection (trim.irr_db) | transistors | picked | printed | 46.4 | 47.6 | 35.3 | 32.7 |
+| Gain at the picked code (trim.gain_db) | transistors | picked | printed | 43.2 | 45.0 | 43.2 | 40.1 |
+| Model against transistor gain at 10 MHz IF (model.error_db) | model and transistors | 8 | at most 1 dB | 0.12 | 0.17 | 0.12 | 0.21 |
+| Model gain to the pipeline outputs (pipeline.model_gain_bb_db) | model | 8 | at least 20 dB (own row) | 23.2 | 23.4 | 22.7 | 22.7 |
+| Model step 1 size (pipeline.model_step1_db) | model | 8 | 3 to 8 dB (own row) | 3.43 | 3.73 | 3.57 | 3.11 |
+| Model step 2 size (pipeline.model_step2_db) | model | 8 | 3 to 8 dB (own row) | 3.78 | 3.67 | 3.39 | 3.82 |
+| Model step 3 size (pipeline.model_step3_db) | model | 8 | 3 to 8 dB (own row) | 5.00 | 4.98 | 4.91 | 4.96 |
+| Model span, step 0 over step 3 (pipeline.model_span_db) | model | 8 | at least 12 dB (own row) | 12.21 | 12.38 | 11.87 (missed) | 11.89 (missed) |
+| Load on pb besides its own C_m and switch (pipeline.pb_load_ff) | model | none | 30 fF budget | 36.2 (missed) | 36.6 (missed) | 38.1 (missed) | 34.7 (missed) |
+| Step 1 size (step.step1_db) | transistors | 8 | 3 to 8 dB at tt (own row) | 3.55 |  |  |  |
+| Step 2 size (step.step2_db) | transistors | 8 | 3 to 8 dB at tt (own row) | 3.84 |  |  |  |
+| Step 3 size (step.step3_db) | transistors | 8 | 3 to 8 dB at tt (own row) | 4.97 |  |  |  |
+| Span, step 0 over step 3 (step.span_db) | transistors | 8 | at least 12 dB at tt (own row) | 12.36 |  |  |  |
+| Latest settling of the four steps (step.settle_ns) | transistors | 8 | at most 200 ns at tt (own row) | 177.0 |  |  |  |
+| Smallest ready margin of the four steps (step.ready_margin_ns) | transistors | 8 | at least 0 ns at tt (own row) | 25.5 |  |  |  |
+| Largest gate offset of the four steps (step.gate_offset_mv) | transistors | 8 | at most 3 mV at tt (own row) | 2.17 |  |  |  |
+| Worst S11 of the four steps (step.s11_db) | transistors | 8 | at most -10 dB at tt (own row) | -13.5 |  |  |  |
+| Step 3 gain change with a -30 dBm tone (step.compression_db) | transistors | 8 | within 1 dB at tt (own row) | -0.29 |  |  |  |
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | transistors | none (Gm-C and bias alone) | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.2 |
 | Bias start-up, worse of two starts (startup.bias_ns) | transistors | none (Gm-C and bias alone) | at most 100 ns | 46.0 | 51.2 | 52.4 | 60.1 |
 | Bias level over its floor at the end (startup.level_margin_mv) | transistors | none (Gm-C and bias alone) | at least 0 mV (own row) | 131 | 153 | 136 | 108 |
-| Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | transistors | none (sequencer alone) | at most 5 ns (own row) | 0.10 | 0.25 |  |  |
-| Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch) | 16.4 (missed) | 15.8 (missed) | 16.4 (missed) | 17.5 (missed) |
-| Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.6 | 16.5 | 17.0 | 18.6 |
-| First-stage balance of the extracted core alone over the pin (core.balance_pin_signed_db) | transistors | picked | printed | 0.32 | 0.36 | 0.29 | 0.29 |
-| First-stage balance of the extracted core alone as the tester reads it (core.balance_tester_signed_db) | transistors | picked | printed | 1.00 | 1.06 | 0.86 | 1.25 |
-| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.00 (missed) | 1.06 (missed) | 0.86 | 1.25 (missed) |
+| Co-simulated sequencer against its cell netlist (seqcycle.skew_ns) | transistors | none (sequencer alone) | at most 5 ns (own row) | 0.15 | 0.36 |  |  |
+| Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch, out of reach) | 16.9 (missed) | 16.2 (missed) | 16.8 (missed) | 18.0 (missed) |
+| Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.8 | 16.6 | 16.8 | 18.6 |
+| First-stage balance of the extracted core alone over the pin (core.balance_pin_signed_db) | transistors | picked | printed | 0.31 | 0.36 | 0.29 | 0.29 |
+| First-stage balance of the extracted core alone as the tester reads it (core.balance_tester_signed_db) | transistors | picked | printed | 0.97 | 1.02 | 1.24 | 1.21 |
+| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 0.97 | 1.02 (missed) | 1.24 (missed) | 1.21 (missed) |
 
 | Mismatch, five samples at tt | Source | Code | Specification | Range |
 |---|---|---|---|---|
-| Trim code (trim.code) | model | picked | 0 to 15 | 8 |
-| Image balance over the pin voltage (trim.balance_pin_db) | transistors | picked | printed | 0.16 to 0.18 |
-| Image balance as the tester reads it (trim.balance_tester_db) | transistors | picked | printed | 0.52 to 0.54 |
-| Image balance, the larger (trim.balance_db) | transistors | picked | at most 1 dB | 0.52 to 0.54 |
-| S11 at 410 MHz (trim.s11_db) | transistors | picked | printed | -13.6 |
-| Image rejection (trim.irr_db) | transistors | picked | at least 15 dB (stretch) | 32.3 to 54.1 |
+| Trim code (trim.code) | model | picked | 0 to 15 | 8 (5 samples) |
+| Image balance over the pin voltage (trim.balance_pin_db) | transistors | picked | printed | 0.14 to 0.19 (5 samples) |
+| Image balance as the tester reads it (trim.balance_tester_db) | transistors | picked | printed | 0.48 to 0.50 (5 samples) |
+| Image balance, the larger (trim.balance_db) | transistors | picked | at most 1 dB | 0.48 to 0.50 (5 samples) |
+| S11 at 410 MHz (trim.s11_db) | transistors | picked | printed | -13.5 (5 samples) |
+| Image rejection (trim.irr_db) | transistors | picked | at least 15 dB (stretch) | 29.9 to 45.3 (5 samples) |
 
 | Logic | Specification | Run |
 |---|---|---|
 | seq_sim.failures and seq_sim.reset_unknowns | 0 and 0 | 0 and 0 |
-| seq_flow.setup_slack_ns, worst of four Liberty corners with a 5% derate | at least 0 | 0.9022 ns |
-| seq_flow.hold_slack_ns | at least 0 | 0.2789 ns |
+| seq_flow.setup_slack_ns, worst of four Liberty corners with a 5% derate | at least 0 | 1.3604 ns |
+| seq_flow.hold_slack_ns | at least 0 | 0.2096 ns |
 | seq_flow.violations | 0 | 0 |
 
-Every row of `signoff/atrium.toml` is met at every corner and mismatch sample in this run (spec, 24 of 24 items), with the image balance read both ways. The first-stage balance of the drawn core alone (core_image_balance), read as the larger of the pin and the tester reading, misses its 1 dB by 0.003 dB at tt, 0.06 dB at ss_cold and 0.25 dB at ff_hot and stands in `signoff/pending`, and so does the noise figure's 8 dB stretch figure. With the first stage's dummies the trim procedure on the model picks code 11 at ff_hot instead of 12, one code lower on the tester's tilt, and code 12 would read 1.01 dB there.
+Every binding row of `signoff/atrium.toml` is met at every corner and mismatch sample in this run (spec, 36 of 37 items), with the image balance read both ways. The model's span of the gain steps misses 12 dB by 0.11 to 0.13 dB at ss_hot and ff_hot, the first-stage balance of the drawn core alone (core_image_balance) misses its 1 dB at ss_cold, ss_hot and ff_hot, and the noise figure's 8 dB stretch figure is out of reach. These, the steps' misses at ss_hot and ff_hot outside CI, the pb load budget and CI's CPU and time stand in `signoff/pending` with their reasons.
 
 ## Using the macro
 
@@ -78,7 +92,7 @@ Every row of `signoff/atrium.toml` is met at every corner and mismatch sample in
 | gain1, gain0 | input | Gain step, 0 (both low) for the maximum gain, 3 for the lowest. A change while en is high re-arms the wake sequence |
 | test_en | input | Turns the test buffers on while en is high |
 | out_ip, out_in, out_qp, out_qn | output | Differential I and Q, each loaded by 1 pF |
-| tb_ip, tb_in, tb_qp, tb_qn | output | Pipeline outputs buffered to the analog test bus (about 1 pF), held at vss unless test_en and en are high |
+| tb_ip, tb_in, tb_qp, tb_qn | output | The selected tap (the pipeline outputs at step 0) buffered to the analog test bus (about 1 pF), held at vss unless test_en and en are high |
 | ready | output | Asserted 38 clk_seq cycles (about 190 ns) after en rises, or after a gain change is seen, once the output has settled |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) and ground |
 
@@ -86,7 +100,7 @@ Set the trim code that production trim stored for the part and the gain pins, st
 
 The balun is not part of the macro. `spice/balun.spice` models it for the testbenches as three coils (L1 = L2 = 5 nH, L3 = 35 nH) with every coupling 0.89, Q = 10 at 400 MHz and the centre taps of L2 and L3 grounded, so the RF nodes sit at 0 V and every switch gets the full supply as gate drive.
 
-Each test buffer is a PMOS source follower whose input adds about 1.4 fF to its pipeline output, within the 30 fF that each output may carry, and whose gain into 1 pF at 10 MHz is about -2 dB, equal for I and Q and for both sidebands.
+Each test buffer is a PMOS source follower on the selected tap whose input adds about 1.4 fF there, and whose gain into 1 pF at 10 MHz is about -2 dB, equal for I and Q and for both sidebands.
 
 ### Gain steps
 

@@ -4,7 +4,7 @@ atrium-pipe is the receive front end of a MedRadio telemetry chip in SKY130 at 1
 
 Each figure in this datasheet says where it comes from:
 
-- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the receiver figures are from `signoff run signoff/atrium.toml --only spec` on commit fb6eb10, before pipe_first got its charge dummies, and the core figures from `signoff run signoff/core.toml` on commit 2d0e619.
+- **transistors**: the schematic with the drawn core (npath, trim_bank and pipe_first) extracted, capacitance only, in ngspice. Unless a table names another run, the figures are from `bash .ci/run` on a fresh clone of commit 41e212b, which ran `signoff run` on `signoff/atrium.toml` and `signoff/core.toml`.
 - **model**: `atrium/model.py`, whose parameters come from block runs at the same corner (README, "Model").
 - **estimate**: a noise figure, from .noise of the linear equivalent or from the model's periodic noise analysis (`doc/noise.md`).
 
@@ -33,7 +33,7 @@ Each figure in this datasheet says where it comes from:
 | gain1, gain0 | input | Gain step, 0 (both low) for the maximum gain to 3 for the lowest; a change while en is high re-arms the wake sequence |
 | test_en | input | Turns the test buffers on while en is high |
 | out_ip, out_in, out_qp, out_qn | output | Differential I and Q at the IF |
-| tb_ip, tb_in, tb_qp, tb_qn | output | Pipeline outputs buffered to the analog test bus, held at vss unless test_en and en are high |
+| tb_ip, tb_in, tb_qp, tb_qn | output | The selected tap (the pipeline outputs at step 0) buffered to the analog test bus, held at vss unless test_en and en are high |
 | ready | output | Asserted 38 clk_seq cycles after en rises or after a gain change is seen, once the output has settled |
 | vdd, vss | supply | Supply and ground |
 
@@ -47,31 +47,31 @@ Transistors unless the source column says otherwise. The code column gives the t
 
 | Figure | Source | Code | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | transistors | 8 | at least 30 dB | 43.8 | 45.7 | 44.0 | 40.8 |
-| Gain to the pipeline outputs (main.gain_bb_db) | transistors | 8 | at least 20 dB (own row) | 24.1 | 24.1 | 23.4 | 23.3 |
-| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | transistors | 8 | printed | 46.2 | 54.4 | 52.3 | 55.3 |
-| Settling after enable (main.settle_ns) | transistors | 8 | at most 200 ns | 164.5 | 177.0 | 174.5 | 152.0 |
-| ready after settling (main.ready_margin_ns) | transistors | 8 | at least 0 ns (own row) | 25.0 | 13.0 | 15.5 | 37.1 |
-| Gm-C gate offset from vmid, last 20 ns (main.gate_offset_mv) | transistors | 8 | at most 3 mV (own row) | 2.22 | 0.87 | 2.13 | 1.47 |
-| Power, LO running (main.power_mw) | transistors | 8 | at most 6 mW at tt | 2.32 | 1.75 | 1.85 | 3.11 |
+| Gain, RF pin to I/Q outputs at +10 MHz (main.gain_db) | transistors | 8 | at least 30 dB | 43.1 | 45.1 | 43.3 | 40.0 |
+| Gain to the pipeline outputs (main.gain_bb_db) | transistors | 8 | at least 20 dB (own row) | 23.4 | 23.5 | 22.7 | 22.7 |
+| Sideband, I + jQ at +10 over -10 MHz (main.sideband_db) | transistors | 8 | printed | 44.9 | 53.5 | 52.6 | 52.4 |
+| Settling after enable (main.settle_ns) | transistors | 8 | at most 200 ns | 164.0 | 177.0 | 174.0 | 151.5 |
+| ready after settling (main.ready_margin_ns) | transistors | 8 | at least 0 ns (own row) | 25.5 | 13.2 | 16.1 | 37.7 |
+| Gm-C gate offset from vmid, last 20 ns (main.gate_offset_mv) | transistors | 8 | at most 3 mV (own row) | 2.17 | 0.41 | 1.27 | 1.27 |
+| Power, LO running (main.power_mw) | transistors | 8 | at most 6 mW at tt | 2.40 | 1.81 | 1.91 | 3.20 |
 | Power-down current, clock running (pd.idd_ua) | transistors | 8 | at most 5 uA at ff_hot |  |  |  | 1.02 |
-| Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | 8 | at least -1 dB | -0.01 | -0.18 | 0.05 | -0.10 |
+| Gain change under the blocker at 370 MHz (blocker.gain_change_db) | transistors | 8 | at least -1 dB | 0.03 | -0.11 | 0.08 | -0.08 |
 | Gain change under -25 dBm at 450 MHz (dB), `make blocker450` on commit 92b87d1 | transistors | 8 | at least -1 dB | -0.02 | +0.10 | -0.06 | -0.03 |
-| Trim code picked (trim.code) | model | picked | 0 to 15 | 8 | 4 | 4 | 12 |
+| Trim code picked (trim.code) | model | picked | 0 to 15 | 8 | 4 | 3 | 11 |
 | S11 at 410 MHz (trim.s11_db) | transistors | picked | at most -10 dB | -13.6 | -13.0 | -13.2 | -14.4 |
-| Image balance over the pin voltage (trim.balance_pin_signed_db) | transistors | picked | printed | -0.17 | -0.16 | -0.26 | -0.18 |
-| Image balance as the tester reads it (trim.balance_tester_signed_db) | transistors | picked | printed | 0.54 | 0.44 | 0.17 | 0.38 |
-| Image balance, the larger magnitude (trim.balance_db) | transistors | picked | at most 1 dB | 0.54 | 0.44 | 0.26 | 0.38 |
+| Image balance over the pin voltage (trim.balance_pin_signed_db) | transistors | picked | printed | -0.18 | -0.17 | -0.25 | -0.20 |
+| Image balance as the tester reads it (trim.balance_tester_signed_db) | transistors | picked | printed | 0.49 | 0.36 | 0.55 | 0.56 |
+| Image balance, the larger magnitude (trim.balance_db) | transistors | picked | at most 1 dB | 0.49 | 0.36 | 0.55 | 0.56 |
 | Image rejection (trim.irr_db) | transistors | picked | printed | 45.3 | 49.5 | 36.1 | 31.1 |
-| Gain at the picked code (trim.gain_db) | transistors | picked | printed | 43.8 | 45.6 | 43.9 | 40.8 |
-| Model against transistor gain at 10 MHz IF (model.error_db) | model and transistors | 8 | at most 1 dB | 0.11 | 0.19 | 0.12 | 0.24 |
+| Gain at the picked code (trim.gain_db) | transistors | picked | printed | 43.2 | 45.0 | 43.2 | 40.1 |
+| Model against transistor gain at 10 MHz IF (model.error_db) | model and transistors | 8 | at most 1 dB | 0.12 | 0.17 | 0.12 | 0.21 |
 | Phase margin, regulator and common-mode loops (stab.phase_margin_deg) | transistors | none (Gm-C and bias alone) | at least 45 deg | 58.5 | 65.1 | 62.7 | 65.2 |
 | Bias start-up, worse of two starts (startup.bias_ns) | transistors | none (Gm-C and bias alone) | at most 100 ns | 46.0 | 51.2 | 52.4 | 60.1 |
-| Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch) | 16.4 (missed) | 15.8 (missed) | 16.4 (missed) | 17.5 (missed) |
-| Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.6 | 16.5 | 17.0 | 18.6 |
-| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 1.00 (missed) | 1.06 (missed) | 0.86 | 1.25 (missed) |
+| Noise figure, .noise equivalent (noise.nf_db) | estimate | picked | at most 8 dB (stretch, out of reach) | 16.9 (missed) | 16.2 (missed) | 16.8 (missed) | 18.0 (missed) |
+| Noise figure, periodic analysis (noise.nf_periodic_db) | estimate | picked | printed | 17.8 | 16.6 | 16.8 | 18.6 |
+| First-stage balance of the extracted core alone, the larger (core.balance_db) | transistors | picked | at most 1 dB | 0.97 | 1.02 (missed) | 1.24 (missed) | 1.21 (missed) |
 
-The 450 MHz row comes from `make blocker450` on commit 92b87d1, before the pipeline's dummy switches, and was not run again. The first-stage balance of the extracted core alone misses its 1 dB by 0.003 to 0.25 dB at three corners when read as a tester reads it, most at ff_hot, where the trim procedure now picks code 11, and the noise figure misses its stretch figure. Every other figure meets its limit.
+The 450 MHz row comes from `make blocker450` on commit 92b87d1, before the pipeline's dummy switches and the gain steps, and was not run again. The first-stage balance of the extracted core alone misses its 1 dB by 0.02 to 0.24 dB at ss_cold, ss_hot and ff_hot when read as a tester reads it, and the noise figure misses its stretch figure, which is out of reach. Every other figure in this table meets its limit.
 
 ## Gain steps
 
@@ -116,17 +116,17 @@ In CI the readings come from the model, whose parameters come from the block run
 
 | Corner or sample | Code before | Code after | S11 before, model (dB) | S11 after (dB) | Balance before, model, the larger (dB) | Balance after over the pin (dB) | Balance after as the tester reads it (dB) | Image rejection after (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.17 | +0.54 | 45.3 |
-| ss_cold | 8 | 4 | -7.6 | -13.0 | 0.97 | -0.16 | +0.44 | 49.5 |
-| ss_hot | 8 | 4 | -7.8 | -13.2 | 1.16 | -0.26 | +0.17 | 36.1 |
-| ff_hot | 8 | 12 | -20.0 | -14.4 | 1.38 | -0.18 | +0.38 | 31.1 |
-| tt, sample 1 | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.18 | +0.52 | 34.4 |
-| tt, sample 2 | 8 | 8 | -14.7 | -13.6 | 0.46 | -0.16 | +0.53 | 32.3 |
-| tt, sample 3 | 8 | 8 | -14.7 | -13.6 | 0.47 | -0.17 | +0.54 | 34.7 |
-| tt, sample 4 | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.18 | +0.53 | 33.1 |
-| tt, sample 5 | 8 | 8 | -14.7 | -13.6 | 0.48 | -0.17 | +0.54 | 54.1 |
+| tt | 8 | 8 | -14.4 | -13.5 | 0.42 | -0.18 | +0.49 | 46.4 |
+| ss_cold | 8 | 4 | -7.5 | -12.8 | 1.04 | -0.17 | +0.36 | 47.6 |
+| ss_hot | 8 | 3 | -7.7 | -15.2 | 1.22 | -0.25 | +0.55 | 35.3 |
+| ff_hot | 8 | 11 | -20.4 | -17.2 | 1.34 | -0.20 | +0.56 | 32.7 |
+| tt, sample 1 | 8 | 8 | -14.4 | -13.5 | 0.43 | -0.18 | +0.48 | 40.0 |
+| tt, sample 2 | 8 | 8 | -14.4 | -13.5 | 0.41 | -0.14 | +0.50 | 29.9 |
+| tt, sample 3 | 8 | 8 | -14.4 | -13.5 | 0.43 | -0.19 | +0.48 | 38.0 |
+| tt, sample 4 | 8 | 8 | -14.4 | -13.5 | 0.43 | -0.17 | +0.49 | 45.3 |
+| tt, sample 5 | 8 | 8 | -14.4 | -13.5 | 0.43 | -0.18 | +0.49 | 42.5 |
 
-The figures before trim are the model's at code 8. Without trim, code 8 leaves S11 near -7.5 dB at the ss corners, which misses -10 dB. `doc/trim_window.md` gives the window, pick and margins on the model at every locked and crossed corner and in five mismatch samples.
+The figures before trim are the model's at code 8. Without trim, code 8 leaves S11 near -7.6 dB at the ss corners, which misses -10 dB. `doc/trim_window.md` gives the window, pick and margins on the model at every locked and crossed corner and in five mismatch samples.
 
 ## Curves
 
@@ -164,16 +164,16 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis 
 
 | Corner | Code | nf_db, .noise equivalent (dB) | nf_periodic_db, periodic analysis (dB) | Difference (dB) |
 |---|---|---|---|---|
-| tt | 8 | 16.4 | 17.6 | +1.17 |
-| ss_cold | 4 | 15.8 | 16.5 | +0.68 |
-| ss_hot | 4 | 16.4 | 17.0 | +0.65 |
-| ff_hot | 12 | 17.5 | 18.6 | +1.09 |
+| tt | 8 | 16.9 | 17.8 | +0.90 |
+| ss_cold | 4 | 16.2 | 16.6 | +0.46 |
+| ss_hot | 3 | 16.8 | 16.8 | +0.05 |
+| ff_hot | 11 | 18.0 | 18.6 | +0.59 |
 
 Both miss the 8 dB stretch figure, which is out of reach for this technique at a 400 MHz LO and a 10 MHz IF and is recorded so with its three attempts. The terms that no pipeline sizing moves already give a floor of 6.1 dB, and the Gm-C input term alone is more than the rest of the budget (`doc/noise.md`). The switches of pipeline stages 3 to 5, which sample their small nodes, make most of the added noise. The noise architecture study's proposal (`doc/noise_study.md`) is not built, because it fails S11 under a tilted source, would not close the core row and leaves no four taps for the gain steps.
 
 ## Logic
 
-rx_seq, the wake sequencer with its gain-pin synchroniser and tap selects (18 flops), passes its self-checking testbench on RTL and gate netlist with 0 failures and 0 unknown outputs after reset, with enables at every code, gain changes once settled, during a re-arm and back, en falling during a re-arm and random changes. The stock OpenROAD flow routes it with 0 violations, and its worst slacks over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate are 1.3604 ns setup and 0.2096 ns hold (`signoff sim` of seq_sim and seq_flow on commit 2bc2066).
+rx_seq, the wake sequencer with its gain-pin synchroniser and tap selects (18 flops), passes its self-checking testbench on RTL and gate netlist with 0 failures and 0 unknown outputs after reset, with enables at every code, gain changes once settled, during a re-arm and back, en falling during a re-arm and random changes. The stock OpenROAD flow routes it with 0 violations, and its worst slacks over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with a 5% derate are 1.3604 ns setup and 0.2096 ns hold (`bash .ci/run` on commit 41e212b).
 
 ## Layout
 

@@ -139,3 +139,4 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **The LO block run took half of every set of block runs.** It ran four LO periods from 25 ns after an enable at 10 ns, 22,225 Newton iterations at tt. It now enables at 2.5 ns, on the same clock phase, and takes one period from 10 ns (8,248 iterations). The folded lines move by less than 0.05 mV and the model's figures by less than 0.0001 dB. An enable at 1 ns put the lines half an LO period late, a start at 8.5 ns was off the 2.5 ns grid, and an enable 2.5 ns before the window caught the LO before it started.
 - **pytest spun on many threads.** OpenBLAS started a thread per core on the model's small matrices, so the tests took 254 s of CPU in 93 s of wall time. `tests/conftest.py` keeps them on one thread (53 s of CPU).
 - **A timing run mixed two versions of the code.** A `signoff run signoff/core.toml` ran one corner on an edited `atrium/blocks.py`, because each command testbench imports the tree's code when it starts. That corner was run again, and no file was edited during a timed run after that.
+- **CI over its CPU and time with the gain steps.** With the LO block run and pytest's threads giving back about 17.7 CPU-minutes, the step testbench, the larger sequencer and the step admittances still took CI to 196.0 CPU-minutes and 1821 s (`time bash .ci/run` on commit 41e212b), against 180 CPU-minutes and 30 minutes. The figure stands in `signoff/pending` with where the room is.

@@ -89,7 +89,7 @@ The runs below are the noise testbench of `signoff run signoff/atrium.toml --onl
 | ss_hot | 4 | 16.39 | 17.03 | 0.65 |
 | ff_hot | 12 | 17.53 | 18.62 | 1.09 |
 
-Both miss the 8 dB stretch row, by 7.8 to 10.6 dB. The terms at tt, at the pin (nV/rtHz), with the share of the added power:
+Both miss the 8 dB stretch row, by 7.8 to 10.6 dB. On the circuits with the gain steps and the first stage's charge dummies (`bash .ci/run` on commit 41e212b) the two read 16.9 and 17.8 dB at tt, 16.2 and 16.6 dB at ss_cold, 16.8 and 16.8 dB at ss_hot and 18.0 and 18.6 dB at ff_hot, at codes 8, 4, 3 and 11. The periodic estimate at the lower gain steps is 16.1, 16.5 and 20.0 dB at tt for steps 1, 2 and 3 (15.4 to 17.1, 15.4 to 18.3 and 18.7 to 22.2 dB over the corners). Steps 1 and 2 leave out the noisiest pipeline nodes, and step 3 takes the N-path node, where the Gm-C stage's own noise meets the least gain ahead of it. The terms at tt, at the pin (nV/rtHz), with the share of the added power:
 
 | Term | Periodic analysis | Share | .noise equivalent | Share |
 |---|---|---|---|---|

@@ -43,6 +43,7 @@ The budget is 30 minutes on 8 cores. Each figure is `bash .ci/run` on a fresh cl
 | 168515c | 1862 s | `make test`, with `make curves` running beside it for 9 minutes |
 | c46cb95 | 1590 s | |
 | 2230c5c | 1907 s | Over the budget: the planted pipeline fault reran the model testbench, block runs and a transistor run, at every corner (faults 435 s) |
+| 41e212b | 1821 s | Over the budget by 21 s, with the gain steps; 196.0 CPU-minutes in all (below) |
 
 ## CPU time of CI, bench by bench
 
@@ -122,3 +123,9 @@ These were judged and left as they are.
 With both changes CI comes to about 134 CPU-minutes by this table, 151.5 less 17.7, and by the same ratio about 158 of CI's 179, which leaves about 22 CPU-minutes for the step testbench's 12.
 
 A whole `signoff run signoff/atrium.toml -j 2` on commit 6ebadfd, with the same wrappers, passed every check (24 of 24 spec items, 3 of 3 faults) in 68.5 minutes and 131.8 CPU-minutes, at a load of 6 to 12 from other work. It ran every testbench as often as the table counts, picked codes 8, 4, 4 and 12 at tt, ss_cold, ss_hot and ff_hot and code 8 in all five samples, and printed the figures of the README. Its 25 LO runs took 22 s on average, and its whole-receiver runs 143 to 216 s against 130 to 194 s in the table, so you should compare CPU times only within one day and one load.
+
+### With the gain steps
+
+The gain steps add the step testbench (five whole-receiver runs side by side at tt, 839 s of user CPU together on commit dc92a70 on a loaded machine, about 14 CPU-minutes), three port-admittance runs in each pipeline and noise testbench (about 4 s each, 36 runs in CI with the pipeline fault's), and a sequencer of 18 flops instead of 8, which made seqcycle about 366 s at tt and 348 s at ss_cold against 273 and 281 s.
+
+`time bash .ci/run` on a fresh clone of commit 41e212b, with an empty HOME, CI=true and nothing else running, took 1821 s and 193.4 minutes of user and 2.6 minutes of system CPU, 196.0 CPU-minutes in all. That is over the 180 CPU-minutes and the 30 minutes that CI may take, and it stands in `signoff/pending`. The atrium configuration's spec group took 1600 s of it and its faults 122 s, and the core configuration's spec group 668 s beside them. At 2 cores the same work comes to about 100 minutes, within CI's 120. The room left is in seqcycle, which simulates lo_gen at 800 MHz only to make clk_seq, and in the number of jobs that the two configurations run side by side, which loads 8 cores with about 16 simulations.
