@@ -255,7 +255,7 @@ The landing with the tester's balance, the gate offset repair, the periodic nois
    * - DR43
      - CI took 179 CPU-minutes and had no room for the step runs.
      - serious
-     - The CPU was measured bench by bench, the block runs were made cheaper, and the step testbench runs its five runs side by side at tt.
+     - The CPU was measured bench by bench, the LO block run and pytest gave back about 17.7 CPU-minutes, and the step testbench runs its five runs side by side at tt. CI still took 196 CPU-minutes and 1821 s with the gain steps, which stands in ``signoff/pending`` (ci_cpu_budget).
      - ``doc/runs.md`` and CI's total CPU in every closing note.
    * - DR44
      - The step basis of DR34 was wrong: with the Gm-C load on the selected tap the span is 12.2 to 13.1 dB, close to 12 dB, and ss_hot was not run.

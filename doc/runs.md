@@ -126,6 +126,6 @@ A whole `signoff run signoff/atrium.toml -j 2` on commit 6ebadfd, with the same 
 
 ### With the gain steps
 
-The gain steps add the step testbench (five whole-receiver runs side by side at tt, 839 s of user CPU together on commit dc92a70 on a loaded machine, about 14 CPU-minutes), three port-admittance runs in each pipeline and noise testbench (about 4 s each, 36 runs in CI with the pipeline fault's), and a sequencer of 18 flops instead of 8, which made seqcycle about 366 s at tt and 348 s at ss_cold against 273 and 281 s.
+The gain steps add the step testbench (five whole-receiver runs side by side at tt, 839 s of user CPU together in a run at tt while the circuits were built, on a loaded machine, about 14 CPU-minutes), three port-admittance runs in each pipeline and noise testbench (about 4 s each, 36 runs in CI with the pipeline fault's), and a sequencer of 18 flops instead of 8, which made seqcycle about 366 s at tt and 348 s at ss_cold against 273 and 281 s.
 
 `time bash .ci/run` on a fresh clone of commit 41e212b, with an empty HOME, CI=true and nothing else running, took 1821 s and 193.4 minutes of user and 2.6 minutes of system CPU, 196.0 CPU-minutes in all. That is over the 180 CPU-minutes and the 30 minutes that CI may take, and it stands in `signoff/pending`. The atrium configuration's spec group took 1600 s of it and its faults 122 s, and the core configuration's spec group 668 s beside them. At 2 cores the same work comes to about 100 minutes, within CI's 120. The room left is in seqcycle, which simulates lo_gen at 800 MHz only to make clk_seq, and in the number of jobs that the two configurations run side by side, which loads 8 cores with about 16 simulations.
