@@ -226,15 +226,19 @@ def main_waves(ready_at, vdd=1.8, step=50e-12):
     return columns
 
 
-def run_main(columns, tmp_path, monkeypatch, capsys):
-    print("test: writing main waveforms and reading their figures", file=sys.stderr)
-    write(tmp_path / "main.dat", columns)
+def run_bench(bench, columns, tmp_path, monkeypatch, capsys):
+    """Write a testbench's waveforms, read its figures, and return the status, the figures and stderr."""
+    print(f"test: writing {bench} waveforms and reading their figures", file=sys.stderr)
+    write(tmp_path / f"{bench}.dat", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    status = figures.main(["main"])
+    status = figures.main([bench])
     output = capsys.readouterr()
-    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
-    return status, printed, output.err
+    return status, dict(line.split(" = ") for line in output.out.splitlines() if " = " in line), output.err
+
+
+def run_main(columns, tmp_path, monkeypatch, capsys):
+    return run_bench("main", columns, tmp_path, monkeypatch, capsys)
 
 
 @pytest.mark.parametrize("ready_at, ready, margin", [(190e-9, 180.05, 130.05), (45e-9, 35.05, -14.95)])
@@ -373,13 +377,7 @@ def change_waves(settle_after, vdd=1.8, step=100e-12, stop=1230e-9):
 
 
 def run_change(columns, tmp_path, monkeypatch, capsys):
-    print("test: writing gain-change waveforms and reading their figures", file=sys.stderr)
-    write(tmp_path / "gainchange.dat", columns)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    status = figures.main(["gainchange"])
-    output = capsys.readouterr()
-    return status, dict(line.split(" = ") for line in output.out.splitlines() if " = " in line), output.err
+    return run_bench("gainchange", columns, tmp_path, monkeypatch, capsys)
 
 
 def test_gain_change_settling_and_ready(tmp_path, monkeypatch, capsys):
