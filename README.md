@@ -106,18 +106,18 @@ Each test buffer is a PMOS source follower on the selected tap whose input adds 
 
 The gain pins select which pipeline node drives the Gm-C stage and the test buffers, as in Shao et al., Section III-C, so each lower step bypasses more of the pipeline. A tap multiplexer (`spice/tap_mux.spice`) of nfet switches beside the Gm-C stage connects one tap to the coupling capacitors, and rx_seq drives its one-hot selects sel0 to sel3 from flops.
 
-| gain1, gain0 | Step | Tap | Gain (dB) | Step size (dB) | Settling (ns) | Gate offset (mV) | S11 (dB) |
-|---|---|---|---|---|---|---|---|
-| 0, 0 | 0 (default) | pb, the pipeline output | 43.1 | | 164.0 | 2.17 | -13.5 |
-| 0, 1 | 1 | s2 | 39.6 | 3.55 | 177.0 | 1.54 | -13.7 |
-| 1, 0 | 2 | s1 | 35.7 | 3.84 | 171.5 | 1.02 | -13.7 |
-| 1, 1 | 3 | bb, the N-path node | 30.8 | 4.97 | 170.5 | 0.54 | -13.8 |
+| gain1, gain0 | Step | Tap | Gain (dB) | Step size (dB) | Settling (ns) | Gate offset (mV) | S11 (dB) | Noise figure, periodic estimate (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 0, 0 | 0 (default) | pb, the pipeline output | 43.1 | | 164.0 | 2.17 | -13.5 | 17.8 |
+| 0, 1 | 1 | s2 | 39.6 | 3.55 | 177.0 | 1.54 | -13.7 | 16.1 |
+| 1, 0 | 2 | s1 | 35.7 | 3.84 | 171.5 | 1.02 | -13.7 | 16.5 |
+| 1, 1 | 3 | bb, the N-path node | 30.8 | 4.97 | 170.5 | 0.54 | -13.8 | 20.0 |
 
-The figures are transistor runs at tt and code 8 from the step testbench (`signoff sim signoff/atrium.toml step --corner tt` on commit dc6042b). The span from step 0 to step 3 is 12.4 dB, and at step 3 a -30 dBm tone reads 0.29 dB below the -50 dBm gain. `doc/gain_steps.md` (`make gainsteps` and `make gainchange`) gives every step at the four locked corners, the model beside the transistors, the capacitance on each tap, and the settling after a gain change.
+The figures are transistor runs at tt and code 8 from the step testbench in `bash .ci/run` on commit 41e212b (the same figures as `signoff sim signoff/atrium.toml step --corner tt` on commit dc6042b), and the noise figure is the noise testbench's periodic estimate in the same run, at the same code. The span from step 0 to step 3 is 12.4 dB, and at step 3 a -30 dBm tone reads 0.29 dB below the -50 dBm gain. `doc/gain_steps.md` (`make gainsteps` and `make gainchange`) gives every step at the four locked corners, the model beside the transistors, the capacitance on each tap, and the settling after a gain change.
 
 The pins are synchronised to clk_seq, so you can change them at any time. rx_seq sees a new code on its third clk_seq edge after the change and re-arms: the selects move, fast rises again and ready falls on that edge, the clamps release 12 edges later and ready rises 38 edges later, as after enable. A part enabled at a non-zero code starts at step 0 and re-arms on the third edge, so its release and ready come three edges (15 ns) later than at step 0. Every tap is clamped to vss at release, and the charge-cancelling dummies of each pipeline stage hold the taps' running DC within a few mV of vss, so the Gm-C gates do not keep the jump between two taps' levels.
 
-The switch on pb is 1.5 um wide and the others 0.42 um. A narrow switch on pb let the Gm-C load lag pb's LO-rate edges and moved pb's running DC by 10 mV at ff_hot (`doc/failures.md`). The multiplexer, its bus and the Gm-C and test-buffer input put 33 to 36 fF on the selected tap besides the tap's own stage, over the 30 fF that the plan budgets for pb (`signoff/pending`).
+The switch on pb is 1.5 um wide and the others 0.42 um. A narrow switch on pb let the Gm-C load lag pb's LO-rate edges and moved pb's running DC by 10 mV at ff_hot (`doc/failures.md`). The multiplexer, its bus and the Gm-C and test-buffer input put 34.7 to 38.1 fF on pb besides its own stage at the four corners (model), over the 30 fF that the plan budgets for pb (`signoff/pending`), and add 30 to 33 fF to each earlier tap when it is selected.
 
 ## Production trim
 

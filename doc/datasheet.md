@@ -97,7 +97,7 @@ The gain pins gain1 and gain0 select the tap that drives the Gm-C stage and the 
 | Noise figure at step 2, periodic estimate (dB) | printed | 16.5 | 15.4 | 16.1 | 18.3 |
 | Noise figure at step 3, periodic estimate (dB) | printed | 20.0 | 18.7 | 19.6 | 22.2 |
 
-The rows of `signoff/atrium.toml` hold the steps on transistors at tt and the model's step sizes and span at every corner. The span misses 12 dB by 0.08 to 0.15 dB at ss_hot and ff_hot, on the model and on transistors, because the multiplexer, its bus and the Gm-C input load pb with 35 to 38 fF. At ff_hot s2 runs about 6 mV above vss, so the gates end 5 mV from vmid at step 1 and step 1 is 2.95 dB. These misses stand in `signoff/pending`. Step 3 takes the N-path node ahead of the whole pipeline, so the Gm-C stage's own noise counts most there.
+The rows of `signoff/atrium.toml` hold the steps on transistors at tt and the model's step sizes and span at every corner. The span misses 12 dB by 0.08 to 0.15 dB at ss_hot and ff_hot, on the model and on transistors, because the multiplexer, its bus and the Gm-C input load pb with 35 to 38 fF. At ff_hot s2 runs about 9.6 mV above vss with the Gm-C stage on it, so the gates end 5 mV from vmid at step 1 and step 1 is 2.95 dB. These misses stand in `signoff/pending`. Step 3 takes the N-path node ahead of the whole pipeline, so the Gm-C stage's own noise counts most there.
 
 A change of the gain pins while en is high re-arms the wake sequence: on the third clk_seq edge after the change the selects move, the tap is clamped and ready falls, and the release and ready follow 12 and 38 edges later. From `make gainchange` on commit dc6042b, with the same circuits as above:
 
