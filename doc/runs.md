@@ -31,7 +31,7 @@ The budget is 3 minutes of one core for one whole-circuit transient at tt. `make
 | ad73e32 | Dummy switches in the later pipeline stages | 188.6 | | alone; 187.1 and 175.1 s side by side with c46cb95's 178.1 and 166.4 s |
 | 7ba143b | The same circuits | 156.5 | 137.9 | `make cputime`, one after the other, with the noise study running three workers beside them |
 | c0e797f | The same circuits | 223.6 | | alone, `signoff sim ... main --corner tt -j 1`, in the same hour as the next rows |
-| 8ad0a0d | Gain steps: tap multiplexer, the first stage's dummies, the re-arming sequencer | 235.5 | | alone; 251.6 s beside two copies, one with the multiplexer replaced by wires (243.0 s) and one without the first stage's dummies (242.2 s) |
+| 41e212b | Gain steps: tap multiplexer, the first stage's dummies, the re-arming sequencer | 235.5 | | alone; 251.6 s beside two copies, one with the multiplexer replaced by wires (243.0 s) and one without the first stage's dummies (242.2 s) |
 
 ## CI wall time
 
