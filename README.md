@@ -170,7 +170,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Ica
 | `make bench BENCH=trim CORNER=ss_cold` | Runs one testbench at one corner |
 | `make seq-sim` | Runs the self-checking testbench of rx_seq on its RTL and gate netlist |
 | `make seq-flow` | Places, routes and times rx_seq with the stock OpenROAD flow |
-| `make cputime` | Times one main run at tt and one at ss_cold (156.5 and 137.9 s of user CPU on commit 7ba143b, against the 3 minutes each run may take; `doc/runs.md`) |
+| `make cputime` | Times one main run at tt and one at ss_cold (235.5 s of user CPU at tt alone on the circuits of commit 41e212b, over the 3 minutes each run may take and listed in `signoff/pending`; `doc/runs.md`) |
 | `make trimwindow` | Runs the trim procedure on the model at every locked and crossed corner and in five samples, and writes `doc/trim_window.md` (outside CI) |
 | `make noisestudy` | Runs the noise architecture study on the model and writes `doc/noise_study.md` (outside CI) |
 | `make blocker450` | Runs the blocker testbench with the -25 dBm tone at 450 MHz at every locked corner (outside CI) |
