@@ -5,7 +5,7 @@
 * The capacitors taper from 118 fF to 8 fF. A small later stage follows its
 * predecessor within a few LO cycles, which keeps the gain at a 10 MHz IF,
 * and a small first stage keeps S11 below -12 dB at the balanced code.
-* Every stage's dummy switches hold its output's running DC within a few mV of vss, the clamp level, so
+* Every stage's dummy switches hold its output's running DC within a few mV of vss (s2 ends near +10 mV at ff_hot), so
 * the Gm-C gates stay at vmid after the clamps release, and each stage output can serve as a gain-step tap.
 * The last stage's wider switch leaves a negative offset at ff_hot that balances the positive one of the
 * narrow stages there.

@@ -8,8 +8,8 @@
 * The gain pins are received by buf_2, because the input of buf_1 alone is larger than a D pin.
 Xclk_in clk vss vss vdd vdd clk_cell sky130_fd_sc_hd__clkbuf_1 $ a real clock pin on lo_gen's clk_seq driver
 Xen_in en vss vss vdd vdd en_cell sky130_fd_sc_hd__buf_1 $ a real input pin on en
-Xgain1_in gain1 vss vss vdd vdd gain1_cell sky130_fd_sc_hd__buf_2
-Xgain0_in gain0 vss vss vdd vdd gain0_cell sky130_fd_sc_hd__buf_2
+Xgain1_in gain1 vss vss vdd vdd gain1_cell sky130_fd_sc_hd__buf_2 $ 1.73 fF of input, below the 1.98 fF D pin it stands for
+Xgain0_in gain0 vss vss vdd vdd gain0_cell sky130_fd_sc_hd__buf_2 $ as Xgain1_in
 Cpin_clk clk vss 30.1f $ 18 CLK pins less the clkbuf_1 input
 Cpin_en en vss 62.2f $ 16 RESET_B and two SET_B pins less the buf_1 input
 Cpin_gain1 gain1 vss 0.25f $ one D pin less the buf_2 input

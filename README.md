@@ -115,7 +115,7 @@ The gain pins select which pipeline node drives the Gm-C stage and the test buff
 
 The figures are transistor runs at tt and code 8 from the step testbench in `bash .ci/run` on commit 41e212b (the same figures as `signoff sim signoff/atrium.toml step --corner tt` on commit dc6042b), and the noise figure is the noise testbench's periodic estimate in the same run, at the same code. The span from step 0 to step 3 is 12.4 dB, and at step 3 a -30 dBm tone reads 0.29 dB below the -50 dBm gain. `doc/gain_steps.md` (`make gainsteps` and `make gainchange`) gives every step at the four locked corners, the model beside the transistors, the capacitance on each tap, and the settling after a gain change.
 
-The pins are synchronised to clk_seq, so you can change them at any time. rx_seq sees a new code on its third clk_seq edge after the change and re-arms: the selects move, fast rises again and ready falls on that edge, the clamps release 12 edges later and ready rises 38 edges later, as after enable. A part enabled at a non-zero code starts at step 0 and re-arms on the third edge, so its release and ready come three edges (15 ns) later than at step 0. Every tap is clamped to vss at release, and the charge-cancelling dummies of each pipeline stage hold the taps' running DC within a few mV of vss, so the Gm-C gates do not keep the jump between two taps' levels.
+The pins are synchronised to clk_seq, so you can change them at any time. rx_seq sees a new code on its third clk_seq edge after the change and re-arms: the selects move, fast rises again and ready falls on that edge, the clamps release 12 edges later and ready rises 38 edges later, as after enable. A part enabled at a non-zero code starts at step 0 and re-arms on the third edge, so its release and ready come three edges (15 ns) later than at step 0. Every tap is clamped to vss at release, and the charge-cancelling dummies of each pipeline stage hold the taps' running DC within a few mV of vss, so the Gm-C gates do not keep the jump between two taps' levels. The exception is s2 at ff_hot, which runs about 9.6 mV high with the Gm-C stage on it and leaves the gates 5 mV off at step 1 (`signoff/pending`).
 
 The switch on pb is 1.5 um wide and the others 0.42 um. A narrow switch on pb let the Gm-C load lag pb's LO-rate edges and moved pb's running DC by 10 mV at ff_hot (`doc/failures.md`). The multiplexer, its bus and the Gm-C and test-buffer input put 34.7 to 38.1 fF on pb besides its own stage at the four corners (model), over the 30 fF that the plan budgets for pb (`signoff/pending`), and add 30 to 33 fF to each earlier tap when it is selected.
 

@@ -128,7 +128,7 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **A differential clamp lost the plates' level.** Shorting each tap pair together instead of clamping it to vss made the gate offset independent of the tap's DC on a Gm-C block run with a 160 fF tap (1.9 mV at 0 and at -13 mV). On an 8.4 fF tap behind 300 kohm it left the gates 16.8 mV low, because nothing held the tap while vmid rose at enable and coupled through the coupling capacitors, so the tap was still 33 mV high at release. The clamp to vss stays.
 - **pb high again once s1 was fixed.** With pipe_first's dummies s1 and s2 came up to near vss, and pb followed: +2.0 mV (I) and +3.0 mV (Q) at tt and +4.9 mV at ff_hot, with the gates 4.5 mV above vmid at tt (step testbench and main on commit 51ef98e). Narrower pb-side dummies in the last stage lower pb most at tt and ff_hot, where the switch's charge is largest: 0.47 um left 3.1 mV at tt, 0.40 um is below the kit's smallest nfet width and has no model, and 0.42 um reads 2.17 mV at tt, 0.41 mV at ss_cold, 1.27 mV at ss_hot and 1.27 mV at ff_hot (scratch copies of 51ef98e).
 - **Gain-change testbench changed nothing.** Its pin changes were set before the fixture's own defaults, and the last .param of a name wins, so the first run held step 0 and found no falling ready. The deck now sets them after the fixture.
-- **Gain-step table lost a mode and judged the wrong code.** `make gainsteps` and `make gainchange` started together, each read the record at its start and wrote it at its end, so the later one dropped the other's figures. The script now reads the record again before it writes. The first `make gainsteps` also ran every corner at code 8, where S11 at ss_cold is -7.2 dB untrimmed, and counted the run as failed because `signoff sim` judges the tt rows at that corner too. The steps now run at each corner's trimmed code, and only a bench that printed nothing counts as failed.
+- **Gain-step table lost a mode and judged the wrong code.** `make gainsteps` and `make gainchange` started together, each read the record at its start and wrote it at its end, so the later one dropped the other's figures. The script now reads the record again before it writes. The first `make gainsteps` also ran every corner at code 8, where S11 at ss_cold is -7.2 dB untrimmed, and counted the run as failed because `signoff sim` judges the tt rows at that corner too. The steps now run at each corner's trimmed code, and only a bench that printed nothing counts as failed. The next run failed at every corner because signoff passes `--at code=8` as 8.0 and names the run folder after it, so the bench now reads the code as a number and checks it against the bank's codes, and the script finds the folder by its corner.
 - **Gain pin load over a D pin.** A kit buf_1 input (2.10 fF) is larger than the flop's D pin (1.98 fF) that the co-simulation wrapper stands for, so the gain pins are received by buf_2 (1.73 fF) with 0.25 fF beside it.
 - **Icarus stopped on the reference model.** An unpacked-array assignment in the sequencer's reference model ended compilation with "Sorry: cannot evaluate VEC4 expression" and a crash. The model uses two plain stages instead.
 - **seqcycle gave no figures at first.** It measured crossings past each output's last one, and a failed measure voids the run. Each output is now measured only up to its last crossing on the cell netlist. A first version of the deck also left out the gain pins' step to code 2, which showed as four sel0 crossings instead of five.
@@ -140,3 +140,5 @@ Each entry gives what failed, why, and the fix. Every figure is from the schemat
 - **pytest spun on many threads.** OpenBLAS started a thread per core on the model's small matrices, so the tests took 254 s of CPU in 93 s of wall time. `tests/conftest.py` keeps them on one thread (53 s of CPU).
 - **A timing run mixed two versions of the code.** A `signoff run signoff/core.toml` ran one corner on an edited `atrium/blocks.py`, because each command testbench imports the tree's code when it starts. That corner was run again, and no file was edited during a timed run after that.
 - **CI over its CPU and time with the gain steps.** With the LO block run and pytest's threads giving back about 17.7 CPU-minutes, the step testbench, the larger sequencer and the step admittances still took CI to 196.0 CPU-minutes and 1821 s (`time bash .ci/run` on commit 41e212b), against 180 CPU-minutes and 30 minutes. The figure stands in `signoff/pending` with where the room is.
+- **One main run over 3 CPU-minutes.** A main run at tt took 235.5 s of user CPU alone on the circuits of commit 41e212b. The circuits of commit c0e797f, before the gain steps, took 223.6 s in the same hour, and copies without the multiplexer or without the first stage's dummies took 243.0 and 242.2 s, so the steps cost about 5% and the machine ran slower than on the day of the 156.5 s figure. It stands in `signoff/pending`.
+- **s2 high at ff_hot with the Gm-C stage on it.** At step 1 s2 runs 9.4 to 9.9 mV above vss at ff_hot (about 6 mV without the Gm-C load), and the gates end 5.03 mV from vmid there, while stage 2's and stage 3's dummies on s2 are already at the kit's smallest width (`make gainsteps` on commit e5c35f4). It stands in `signoff/pending` until pipe_stage's dummies for stage 2 are changed.
