@@ -238,7 +238,7 @@ The landing with the tester's balance, the gate offset repair, the periodic nois
      - Not built yet. The core row is closed by the first stage's own sideband preference or the match's tilt, judged by the trim window's first-stage column.
      - Not built: ``signoff/pending`` (DR39 and core_image_balance).
    * - DR40
-     - At fs the gates are released while vmid is still 13 mV above its final value, and they end 5.6 to 7.2 mV above vmid.
+     - At fs the gates are released with vmid 13 mV above its final value at 1.8 V and end 5.6 to 7.2 mV above it. At 1.62 V vmid settles only after the release, and the gain fails 30 dB.
      - moderate
      - Not built yet. The bias will settle within 1 mV before the release by a faster start-up, and ``make crossed`` will run main at every crossed corner.
      - Not built: ``signoff/pending`` (DR40).

@@ -39,7 +39,7 @@ Each figure in this datasheet says where it comes from:
 
 ## Starting the receiver
 
-Hold the trim code, set the gain pins and start the clock, then raise en. The LO lines start on whole phase pulses within a few nanoseconds, the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners, and the sequencer releases the Gm-C gate ties and the clamp of the selected tap together on the 12th clk_seq edge (about 60 ns), or on the 15th at a non-zero gain step. The dummy switches of every pipeline stage hold the taps' running DC near the clamp level, so the Gm-C gates stay within 3 mV of vmid (gate offset below) and the gain does not drift after the run. ready rises on the 38th edge, about 190 ns after en, and the output has then settled within 1 dB at every corner (ready_margin_ns below). When en falls every block turns off, and the LO lines stay low while the clock runs.
+Hold the trim code, set the gain pins and start the clock, then raise en. The LO lines start on whole phase pulses within a few nanoseconds, the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners, and the sequencer releases the Gm-C gate ties and the clamp of the selected tap together on the 12th clk_seq edge (about 60 ns), or on the 15th at a non-zero gain step. At fs with a 1.62 V supply the bias settles only after the release, and the receiver fails its 30 dB gain. The dummy switches of every pipeline stage hold the taps' running DC near the clamp level, so the Gm-C gates stay within 3 mV of vmid (gate offset below) and the gain does not drift after the run. ready rises on the 38th edge, about 190 ns after en, and the output has then settled within 1 dB at every corner (ready_margin_ns below). When en falls every block turns off, and the LO lines stay low while the clock runs.
 
 ## Performance
 
