@@ -96,7 +96,7 @@ Every binding row of `signoff/atrium.toml` is met at every corner and mismatch s
 | ready | output | Asserted 38 clk_seq cycles (about 190 ns) after en rises, or after a gain change is seen, once the output has settled |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) and ground |
 
-Set the trim code that production trim stored for the part and the gain pins, start the clock and raise en. The LO lines start on whole phase pulses within a few nanoseconds, and the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners. While rx_seq holds fast high, the Gm-C gates are tied to vmid and the selected tap is clamped to vss. rx_seq releases both on its 12th clk_seq edge (about 60 ns), once vmid has settled, and raises ready on its 38th. At fs with a 1.62 V supply the bias settles only after the release, and the receiver fails its 30 dB gain. The dummy switches of every pipeline stage keep the taps' running DC near the clamp level, so the gates stay within 3 mV of vmid and the amplitude at ready is the one the output keeps. When en falls every block turns off and the LO lines stay low while the clock runs.
+Set the trim code that production trim stored for the part and the gain pins, start the clock and raise en. The LO lines start on whole phase pulses within a few nanoseconds, and the Gm-C bias reaches 1% of its final value within about 60 ns at the locked corners. While rx_seq holds fast high, the Gm-C gates are tied to vmid and the selected tap is clamped to vss. rx_seq releases both on its 12th clk_seq edge (about 60 ns), which at the locked corners comes after vmid has settled, and raises ready on its 38th. At fs with a 1.62 V supply the bias settles only after the release, and the receiver fails its 30 dB gain. The dummy switches of every pipeline stage keep the taps' running DC near the clamp level, so the gates stay within 3 mV of vmid and the amplitude at ready is the one the output keeps. When en falls every block turns off and the LO lines stay low while the clock runs.
 
 The balun is not part of the macro. `spice/balun.spice` models it for the testbenches as three coils (L1 = L2 = 5 nH, L3 = 35 nH) with every coupling 0.89, Q = 10 at 400 MHz and the centre taps of L2 and L3 grounded, so the RF nodes sit at 0 V and every switch gets the full supply as gate drive.
 
